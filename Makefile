@@ -1,0 +1,47 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+CELLS := mcml_buf_1
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef) build/lef/axp_site.lef
+
+.PHONY: all gds views limits extract test clean
+
+all: gds extract
+
+gds: $(GDS) $(LEF)
+
+build/gds/%.gds build/lef/%.lef: layout/%.tcl layout/template.tcl layout/rhigh_layers.py spec/mcml.tcl char/spec.tcl
+	@mkdir -p build/gds build/lef build/mag
+	MCML_CELL=$* $(MAGIC) layout/run.tcl > build/$*.magic.log 2>&1 || (cat build/$*.magic.log; exit 1)
+	$(PYTHON_EXE) layout/rhigh_layers.py build/gds/$*.gds
+
+build/lef/axp_site.lef: layout/site.tcl spec/mcml.tcl char/spec.tcl
+	@mkdir -p build/lef
+	tclsh layout/site.tcl $@
+
+extract: $(GDS)
+	signoff extract signoff/mcml.toml $(CELLS)
+
+# committed views, refreshed by hand after a change to a layout or the spec
+views: gds
+	cp build/lef/*.lef lef/
+
+limits:
+	tclsh char/limits.tcl spec/mcml.tcl signoff/mcml.limits.toml
+
+test: all
+	@mkdir -p build
+	tclsh tests/all.tcl | tee build/tests.txt
+	signoff run signoff/mcml.toml
+	@echo "signoff/pending:"
+	@cat signoff/pending
+	@tail -n 1 build/tests.txt
+
+clean:
+	rm -rf build

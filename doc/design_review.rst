@@ -1,0 +1,312 @@
+Design review
+=============
+
+The architecture was reviewed twice by engineers who had no part in the plan.
+They worked concrete cases through it at the worst corner, with real loads, and
+reported only faults that they could show with a failing case.
+
+A test that does not exist yet is named with the step of the order of work
+that brings it, where step 1 is the present one.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The replica set point was VCC minus the swing (1.50 V at tt), but an
+       active-inductor output rests one VGS below VCC (1.23 V). The loop drove
+       VBN down until the tails carried almost no current. Every swing,
+       logic and arc row failed, and the mirror and -40 C faults had nothing
+       left to break. A divider on VCC would also have tied the swing to VCC.
+     - high
+     - The generator servos the difference between a high replica at bleed
+       current and a low replica at tail current to IREF times RREF (rppd),
+       and reads both replicas without loading them.
+     - Generator bench printing VBN, tail current and swing at three corners
+       and four temperatures, judged by the swing rows. Step 2.
+   * - 2
+     - During a 1 us ramp to 1.89 V with VBN still at zero, the outputs float
+       to 1.55 V to 1.67 V and the bleeds and tails see more than 1.5 V at
+       every corner. The device-voltage row failed on a clean design.
+     - high
+     - The start-up path lifts VBN before VCC reaches 1.4 V. VCC above 1.5 V
+       with the bias off is outside the operating conditions, and the
+       datasheet says so.
+     - Ramp bench with mcml_bias_1 connected and the device-voltage row at
+       three corners, step 2. The datasheet statement comes with step 3.
+   * - 3
+     - The headroom budget was worked at 100 uA, but the servo sets about
+       173 uA at ss, -40 C, 1.71 V to hold the swing. The tail drain falls
+       from 0.27 V to about 0.15 V and the tail enters triode.
+     - high
+     - The stack is budgeted at the servoed current of that corner and the
+       tail is sized for a VDSAT of 0.10 V or less there. The VCC floor in
+       the spec rises if the margin is still under 50 mV.
+     - Headroom bench with the generator in the fixture at ss, -40 C,
+       1.71 V, step 2. The step 1 bench fixes VBN and cannot see the servoed
+       current.
+   * - 4
+     - Equation (6) of the shunt-peaked MCML paper takes VDD - VT as the load
+       overdrive, which holds only for a source near ground. Here the source
+       is on the output and the overdrive is VCC - V_OL - VT (about 0.27 V at
+       tt instead of 1.25 V), and the printed form gives a load 4.6 times too
+       narrow. VSWING in (6) is the differential swing.
+     - medium
+     - Equation (6) is re-derived with the load's own overdrive at the output
+       low level, the differential swing and the bleed current.
+     - Partly now, by the first hand sizing in the sizing document, which
+       uses the overdrive at V_OL. The sizing script test against a hand
+       calculation and the operating-point check of one size come with
+       step 4.
+   * - 5
+     - In a two-level cell the partner of the conducting switch sits at
+       threshold at tt and takes about 9 % of the tail current at ff, 150 C.
+       In MUX2 with A and B different that current lands in the off load and
+       the swing falls to 0.25 V to 0.28 V against a 0.27 V floor.
+     - medium
+     - The upper overdrive plus the switch VDS stays at least 0.1 V below the
+       swing, which needs a gain of 3 or more in equation (8) and a switch
+       VDS of 50 mV or less.
+     - Swing rows of every two-level cell in the input states where the
+       upper pairs disagree, from step 5 (AND2 and MUX2).
+   * - 6
+     - The rppd-load and PMOS-load outputs sit about 0.5 V above the
+       shunt-peaked levels and drive its pairs into triode. Under the
+       shunt-peaked servo the rppd swing would also run from 0.43 V at -40 C
+       to 0.18 V at 150 C.
+     - medium
+     - Each family has its own generator and drives only its own kind. The
+       load study feeds all three families from a fixed 100 uA tail mirrored
+       in the bench.
+     - Swing rows of each family with its own generator and the load-study
+       bench at equal tail current. Step 9.
+   * - 7
+     - The phase-detector bench placed lead and lag at plus and minus UI/4,
+       the zero crossings of UP - DN = UI/2 - 2p. Both cases read about zero,
+       the sign test measured gate delay, and a swap of UP and DN still
+       passed.
+     - medium
+     - The bench drives at the lock point plus and minus UI/8 and requires
+       the mean of UP - DN to match its hand value (plus or minus UI/4 times
+       the transition density) in sign and in size.
+     - Phase-detector bench rows and a planted UP and DN swap that the bench
+       must catch. Step 11.
+   * - 8
+     - A full-swing step settles with the rising load at bleed current and
+       the falling load at tail current, a ratio of 3.3 in gm, so no single
+       operating point fits both edges. Equation (5b) also drops terms of
+       equation (3) worth 10 % to 36 % across corners.
+     - medium
+     - A 20 mV differential step about the balanced point is fitted, with
+       gm, Cgs and Cgd of the load taken there and CL as the whole extracted
+       output node. The full form of (3) is printed beside (5b) and (5c), and
+       every miss stays in signoff/pending.
+     - Partly now, by the first hand sizing. The step fit, its test on an
+       analytic second-order response and the zeta and omega_n rows at three
+       corners and four temperatures come with step 4.
+   * - 9
+     - A MIM for VBN decoupling needs a 2.34 um Metal5 plate or a 1.64 um
+       TopMetal1 plate at 1.64 um spacing. No planned filler holds either,
+       and TopMetal1 would meet the platform's straps.
+     - medium
+     - The wider fillers carry NMOS gate capacitance from VBN to VSS.
+     - Filler DRC and LVS in signoff, and the loop-stability bench with the
+       decoupling in place. Step 10.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 9 26 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Status
+     - Fix
+     - Covered by
+   * - S1
+     - While VCC ramps through about 1.1 V the stack cannot make 0.3 V of
+       swing, and the amplifier drives VBN to its upper limit. At VCC = VBN =
+       1.8 V with the planned sizes (load 0.8 um, tail 20 um by 0.5 um, 10 %
+       bleed) the bleed pulls the high replica down to about 0.5 V, the pair
+       barely conducts and the replica difference is about 20 mV. The
+       amplifier reads too little swing and the loop stays latched with VBN
+       high.
+     - high
+     - not built yet
+     - mcml_bias_1 must clamp VBN below the fold-back point at every corner.
+       The ramp bench must have rows for a 1 us ramp, a 1 ms ramp, a brownout
+       and VBN starting high, and each row requires the final swing in band.
+     - Ramp bench rows, step 2.
+   * - S2
+     - With the gate on VSS and the source on VCC, the thin gate oxide of
+       every PMOS load sees up to 1.89 V against the 1.5 V limit. No sizing
+       changes that, and mcml_bufp_1, mcml_mux2p_1, mcml_dlatp_1 and
+       mcml_biasp_1 all fail.
+     - high
+     - not built yet
+     - The loads must be sg13_hv_pmos, whose thick oxide is rated for 3.3 V,
+       with the gate still on VSS. A first size of 3.7 um by 0.45 um gives a
+       0.297 V swing at tt. The 1 um NWell inset of the template stays (see
+       below).
+     - tests/cases/probe_pmos_load.sp now. Device-voltage, swing and DRC rows
+       of the PMOS family, step 9.
+   * - S3
+     - The rppd sheet resistance moves by about 10 % in res_wcs and
+       res_bcs, and IREF times RREF alone carries the swing out of the
+       0.27 V to 0.33 V band. The probe gives 0.3385 V at ss, 150 C and
+       0.2676 V at ff, -40 C.
+     - high
+     - still open (listed)
+     - IREF is to be made from a reference voltage across an rppd resistor
+       that matches RREF, which cancels the sheet resistance and its
+       temperature coefficient. The IREF pin definition must say so and the
+       signoff fixture must model it. The case stays open while the spec
+       still defines IREF as a fixed current.
+     - tests/cases/probe_rppd_spread.sp now. Swing rows at ss, 150 C and
+       ff, -40 C with the matched reference in the fixture, step 2.
+   * - S4
+     - Until IREF arrives the reference drop is zero and the amplifier drives
+       VBN to zero. The outputs float to within 0.2 V to 0.3 V of VCC and
+       1.6 V to 1.7 V lands across every bleed and tail.
+     - high
+     - not built yet
+     - The start-up path must hold a minimum VBN whenever IREF is absent. The
+       ramp bench must also run with IREF arriving after VCC has settled.
+     - Ramp bench row with a late IREF and the device-voltage row, step 2.
+   * - S5
+     - In the routed block the three families would share one abutted VBN
+       track, although each needs its own bias voltage.
+     - high
+     - not built yet
+     - Each family must have one VBN net, one generator and its own region of
+       whole rows. The manual must state that families never share a row.
+     - Routed block with more than one family and its LVS against a netlist
+       with one VBN net per family, from step 9.
+
+Reference spread
+~~~~~~~~~~~~~~~~
+
+RREF in the probe is an rppd of 1 um by 58.1 um carrying the spec's 20 uA,
+which gives 0.300 V at res_typ, 27 C. Each cornerRES section was run in its
+own ngspice session. The spread is the resistance at res_wcs or res_bcs
+against res_typ at the same temperature. The matched column makes IREF as
+0.30 V across a second rppd of the same size.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - Spread, res_wcs
+     - Spread, res_bcs
+     - Swing, res_typ
+     - Swing, res_wcs
+     - Swing, res_bcs
+     - Swing, matched
+   * - -40 C
+     - +9.95 %
+     - -9.95 %
+     - 0.2972 V
+     - 0.3267 V
+     - 0.2676 V
+     - 0.3000 V
+   * - 27 C
+     - +9.95 %
+     - -9.95 %
+     - 0.2999 V
+     - 0.3298 V
+     - 0.2701 V
+     - 0.3000 V
+   * - 125 C
+     - +9.96 %
+     - -9.96 %
+     - 0.3059 V
+     - 0.3364 V
+     - 0.2755 V
+     - 0.3000 V
+   * - 150 C
+     - +9.96 %
+     - -9.96 %
+     - 0.3078 V
+     - 0.3385 V
+     - 0.2772 V
+     - 0.3000 V
+
+The ss corner (res_wcs) leaves the band at 125 C and 150 C, and the ff corner
+(res_bcs) at -40 C. At 27 C the sheet resistance alone already puts the swing
+on both band edges, with nothing left for the IREF tolerance or the amplifier
+offset. The ratio of two equal rppd resistors is 1 by construction, so the
+matched reference holds 0.3000 V at every section and temperature. What
+remains is the tolerance of the reference voltage and the mismatch of the two
+resistors, which the probe does not simulate.
+
+Thick-oxide load
+~~~~~~~~~~~~~~~~
+
+The PDK provides a thin oxide for 1.2 V logic, with 1.5 V as the largest
+drain-source voltage of sg13_lv_pmos in its model library, and a thick oxide
+for a 3.3 V supply (sg13_hv_pmos, largest drain-source voltage 3.3 V). The
+shortest sg13_hv_pmos is 0.40 um (model range and rule Gat.a4). The probe uses
+0.45 um, two fingers, VCC at 1.80 V, tt, 27 C. Every load sees 1.80 V from
+gate to source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - W
+     - Drop at 100 uA
+     - On load, 110 uA
+     - Off load, 10 uA
+     - Swing
+   * - 3.5 um
+     - 0.3015 V
+     - 0.3461 V
+     - 0.0243 V
+     - 0.3218 V
+   * - 3.7 um
+     -
+     - 0.3203 V
+     - 0.0230 V
+     - 0.2972 V
+
+The load works in triode and its drop grows faster than its current. A load
+sized for 0.30 V at 100 uA gives a 0.32 V swing once the bleed is included.
+The load is therefore sized on the swing between the on and the off current.
+
+The 1 um inset leaves 2 um between the wells of neighbouring cells, which
+meets NW.b1 (1.8 um of PWell between wells on different nets) and NW.b
+(0.62 um on the same net). The maximal DRC deck does not check NW.b and NW.b1,
+because both need net connectivity, and the inset must hold them by
+construction. Below the VCC edge the load needs the 1 um inset, 0.62 um of
+NWell around thick-oxide P+ Activ (NW.c1), its finger width, another 0.62 um
+and 0.31 um from the well to thin-oxide N+ Activ (NW.d). With 3.7 um in four
+fingers the pairs and tail must then stay below about 4.1 um from the VSS
+edge. The inset therefore leaves room, but not for a stack with 2 um tail and
+pair fingers, and the PMOS cells need shorter pair fingers than the
+shunt-peaked buffer. ThickGateOx must extend 0.27 um over the hv Activ (TGO.a)
+and 0.34 um over its gate (TGO.c) and is kept inside the NWell, where TGO.b
+(0.27 um to thin-oxide Activ) and TGO.d (0.34 um to thin-oxide gates) are met
+with margin. ThickGateOx shapes closer than 0.86 um merge (TGO.e).
+
+Found sound
+-----------
+
+The reviewers found the following sound. Logic catches the MUX2 swap fault and
+LVS the open RBIAS. A halved replica mirror scales the swing by 0.71 or 1.41,
+which leaves the band at every temperature once the loop works. The VBN track
+at 1.26 um lies on the 0.42 um Metal3 grid in both row orientations. With the
+bias running, no device sees more than 1.40 V in steady state, and the
+shunt-peaked load oxide sees about 0.5 V. rhigh for zeta from 0.3 to 2.0 folds
+into the 7.56 um height. The triode argument for the lower pair holds. The
+60 minute CI budget could not be shown to fail from the plan's figures, so it
+is measured on every landing instead.

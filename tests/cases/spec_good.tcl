@@ -1,0 +1,55 @@
+# supply
+spec vcc            1.80    V
+spec vcc_min        1.71    V
+spec vcc_max        1.89    V
+spec vdd            1.20    V
+spec vdd_min        1.08    V
+spec vdd_max        1.32    V
+
+# bias
+spec tail_current   100e-6  A
+spec bleed_ratio    0.10    {}
+spec iref           20e-6   A
+spec iref_tolerance 0.02    {}
+spec tail_ratio_min 0.60    {}
+spec tail_ratio_max 1.80    {}
+
+# swing, single-ended; the differential swing is twice this, peak to peak
+spec swing          0.30    V
+spec swing_min      0.27    V
+spec swing_max      0.33    V
+
+# load and damping
+spec load_cap       20e-15  F
+# provisional until the damping sweep of the extracted buffer
+spec zeta           0.7     {}
+spec zeta_tolerance 0.20    {}
+spec overshoot_max  0.05    {}
+
+# device limits
+spec headroom_min   0.050   V
+spec device_vmax    1.50    V
+spec switch_share_min 0.99  {}
+spec phase_margin_min 60    deg
+
+spec temperatures   {-40 27 125 150} C
+
+# corners; vbn is the fixed bias used until the replica-bias generator lands
+corner tt process tt res typ vcc 1.80 temp 27  vbn 0.347
+corner ss process ss res wcs vcc 1.71 temp 125 vbn 0.355
+corner ff process ff res bcs vcc 1.89 temp -40 vbn 0.326
+
+# template
+spec site_name      axp_site {}
+spec site_width     0.48    um
+spec cell_height    7.56    um
+spec rail_layer     Metal1  {}
+spec rail_width     0.44    um
+spec vbn_layer      Metal3  {}
+spec vbn_width      0.50    um
+spec vbn_y          1.26    um
+spec pin_layer      Metal2  {}
+spec pin_pitch      0.48    um
+spec pin_offset     0.0     um
+spec ptap_policy    strip   {}
+spec well_inset     1.0     um
