@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed twice by engineers who had no part in the plan.
+The architecture was reviewed twice by reviewers who had no part in the plan.
 They worked concrete cases through it at the worst corner, with real loads, and
 reported only faults that they could show with a failing case.
 

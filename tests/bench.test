@@ -1,0 +1,377 @@
+package require tcltest 2.5
+package require fileutil
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root bench netlist.tcl]
+
+set cases [file join $root tests cases]
+set scratch [fileutil::maketempdir -prefix mcml-bench-]
+
+# square-law swing of the load pair at tt, 27 C
+# operating point of the extracted buffer with VBN at 0.394 V
+set hand {
+    beta        0.96e-3
+    vt_on       0.533
+    vt_off      0.558
+    current_on  111.9e-6
+    current_off 13.1e-6
+    swing       0.293
+}
+
+proc Netlist {label text} {
+    global scratch
+    set path [file join $scratch $label.spice]
+    fileutil::writeFile $path $text
+    return $path
+}
+
+proc Within {actual expected tolerance} {
+    if {abs($actual - $expected) <= $tolerance} {
+        return ok
+    }
+    return "$actual is not within $tolerance of $expected"
+}
+
+proc Rounded {figures} {
+    set result {}
+    dict for {name value} $figures {
+        lappend result $name [format %.6g $value]
+    }
+    return $result
+}
+
+# netlist reading
+set mixed {* two cells and stray devices
+.subckt mcml_inv_1 A Y VBN VCC VSS
+Xother Y A VSS VSS sg13_lv_nmos w=1u l=0.13u
+.ends mcml_inv_1
+.subckt mcml_buf_1 A A_N Y Y_N VBN VCC VSS
+* tail
+Xtail tail VBN VSS VSS sg13_lv_nmos
++ w=20u l=0.5u ng=10
+Xpair_a Y_N A tail
++ VSS sg13_lv_nmos w=8u l=0.13u ng=4
+Xr_y1 gate_y VCC VSS rhigh w=0.5u l=5.8u b=0
+C1 Y VSS 1f
+R1 Y Y_N 1k
+Xload_y VCC gate_y Y VSS sg13_lv_nmos w=0.7u l=0.13u ng=1
+.ends mcml_buf_1
+.subckt mcml_buf_2 A A_N Y Y_N VBN VCC VSS
+Xwide tail VBN VSS VSS sg13_lv_nmos w=40u l=0.5u ng=20
+.ends mcml_buf_2
+}
+
+test bench-mos-reads {only the named cell's nmos devices, continuations joined} -body {
+    netlist::mos [Netlist mixed $mixed] mcml_buf_1
+} -result {Xtail {tail VBN VSS VSS} Xpair_a {Y_N A tail VSS} Xload_y {VCC gate_y Y VSS}}
+
+test bench-mos-other-cell {another cell of the same file} -body {
+    netlist::mos [Netlist mixed $mixed] mcml_inv_1
+} -result {Xother {Y A VSS VSS}}
+
+test bench-mos-missing-file {a missing file fails} -body {
+    netlist::mos [file join $scratch absent.spice] mcml_buf_1
+} -returnCodes error -result "netlist: cannot read [file join $scratch absent.spice]"
+
+test bench-mos-absent-cell {a cell not in the file fails} -body {
+    netlist::mos [Netlist mixed $mixed] mcml_xor_1
+} -returnCodes error -result "netlist: [file join $scratch mixed.spice] holds 0 subcircuits named mcml_xor_1"
+
+test bench-mos-twice {a cell defined twice fails} -body {
+    set again ".subckt mcml_buf_1 A A_N Y Y_N VBN VCC VSS\nXtail tail VBN VSS VSS sg13_lv_nmos\n.ends mcml_buf_1\n"
+    netlist::mos [Netlist twice $mixed$again] mcml_buf_1
+} -returnCodes error -result "netlist: [file join $scratch twice.spice] holds 2 subcircuits named mcml_buf_1"
+
+test bench-mos-no-nmos {a cell without sg13_lv_nmos fails} -body {
+    set text ".subckt mcml_rbias A B VSS\nXr1 A B VSS rhigh w=0.5u l=5.8u b=0\n.ends mcml_rbias\n"
+    netlist::mos [Netlist resistors $text] mcml_rbias
+} -returnCodes error -result "netlist: mcml_rbias in [file join $scratch resistors.spice] has no sg13_lv_nmos"
+
+# device roles
+proc Role {nodes} {
+    set roles [netlist::roles [dict create Xone $nodes]]
+    dict for {role names} $roles {
+        if {"Xone" in $names} {
+            return $role
+        }
+    }
+    return none
+}
+
+set connections {
+    load_source_output   {VCC gate_y Y VSS}     load
+    load_drain_output    {Y gate_y VCC VSS}     load
+    bleed_drain_output   {Y VBN VSS VSS}        bleed
+    bleed_source_output  {VSS VBN Y_N VSS}      bleed
+    tail_drain_inner     {tail VBN VSS VSS}     tail
+    tail_source_inner    {VSS VBN tail VSS}     tail
+    pair_drain_output    {Y_N A tail VSS}       pair
+    pair_source_output   {tail A_N Y VSS}       pair
+    pair_select          {Y S tail VSS}         pair
+}
+foreach {label nodes role} $connections {
+    test bench-roles-$label "$nodes is a $role" -body [list Role $nodes] -result $role
+}
+
+test bench-roles-unknown {a device of no known role fails} -body {
+    netlist::roles {Xodd {Y gate_x tail VSS}}
+} -returnCodes error -result {netlist: Xodd (Y gate_x tail VSS) has no known role}
+
+test bench-roles-extracted {role counts of the extracted buffer} -body {
+    set extracted [netlist::roles [netlist::mos [file join $cases bench_buf_extracted.spice] mcml_buf_1]]
+    dict map {role names} $extracted {llength $names}
+} -result {tail 10 pair 8 load 2 bleed 2}
+
+# log parsing
+set log {Circuit: dcop mcml_buf_1
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+No. of Data Rows : 1
+state 1
+v(y) = 1.089538e+00
+@n.xdut.x0.nsg13_lv_nmos[ids] = 2.504813e-05
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+state 0
+V(Y) = 7.923763e-01
+@n.xdut.x0.nsg13_lv_nmos[ids] = 5.380706e-08
+Note: Simulation executed from .control section
+}
+
+test bench-readop-states {both states are read, chatter is skipped} -body {
+    netlist::readop $log
+} -result [list \
+    1 [list v(y) 1.089538e+00 {@n.xdut.x0.nsg13_lv_nmos[ids]} 2.504813e-05] \
+    0 [list v(y) 7.923763e-01 {@n.xdut.x0.nsg13_lv_nmos[ids]} 5.380706e-08]]
+
+set garbled {
+    two_words      {v(a) -i(b) = 1.0}   {netlist: unparsed line in state 1: v(a) -i(b) = 1.0}
+    open_exponent  {v(a) = 1.0e}        {netlist: value of v(a) in state 1 is not a number: 1.0e}
+    no_value       {v(a) = }            {netlist: unparsed line in state 1: v(a) = }
+    text_value     {v(a) = low}         {netlist: value of v(a) in state 1 is not a number: low}
+}
+foreach {label line message} $garbled {
+    test bench-readop-$label "a line \"$line\" fails" \
+        -body [list netlist::readop "state 1\nv(y) = 1.0\n$line\n"] \
+        -returnCodes error -result $message
+}
+
+# a diverged operating point can print nan
+test bench-readop-nan {a value of nan fails} -constraints miss -body {
+    netlist::readop "state 1\nv(y) = nan\n"
+} -returnCodes error -result {netlist: value of v(y) in state 1 is not a number: nan}
+
+test bench-readop-inf {a value of inf fails} -constraints miss -body {
+    netlist::readop "state 1\nv(y) = inf\n"
+} -returnCodes error -result {netlist: value of v(y) in state 1 is not a number: inf}
+
+test bench-readop-bare-equals {a line ending at the equals sign fails} -constraints miss -body {
+    netlist::readop "state 1\nv(y) = 1.0\nv(y_n) =\n"
+} -returnCodes error -result {netlist: unparsed line in state 1: v(y_n) =}
+
+test bench-readop-no-state {values before any state line fail} -body {
+    netlist::readop "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nv(y) = 1.0\n"
+} -returnCodes error -result {netlist: no operating point in the log}
+
+test bench-readop-empty {an empty log fails} -body {
+    netlist::readop ""
+} -returnCodes error -result {netlist: no operating point in the log}
+
+# figures from hand values
+set devices {
+    Xtail  {tail VBN VSS VSS}
+    Xpair  {Y_N A tail VSS}
+    Xload  {VCC gate_y Y VSS}
+    Xbleed {Y VBN VSS VSS}
+}
+set roles {tail Xtail pair Xpair load Xload bleed Xbleed}
+
+# device fields: ids vds vgs vdss
+set base {
+    1 {
+        v(y) 1.10 v(y_n) 0.80 v(xdut.tail) 0.45 i(vccdut) -120e-6
+        Xtail  {100e-6 0.45 0.40 0.15}
+        Xpair  {90e-6 0.35 0.65 0.17}
+        Xload  {110e-6 0.70 0.70 0.25}
+        Xbleed {10e-6 1.10 0.40 0.15}
+    }
+    0 {
+        v(y) 0.79 v(y_n) 1.10 v(xdut.tail) 0.46 i(vccdut) -121e-6
+        Xtail  {101e-6 0.46 0.40 0.15}
+        Xpair  {1e-6 0.60 0.30 0.12}
+        Xload  {20e-6 0.71 0.71 0.19}
+        Xbleed {11e-6 0.79 0.40 0.15}
+    }
+}
+
+proc Field {name field} {
+    return "@n.xdut.[string tolower $name].nsg13_lv_nmos\[$field\]"
+}
+
+# edits of state, key, field and value, where - drops the key
+proc Values {{edits {}} {table {}}} {
+    if {$table eq ""} {
+        set table $::base
+    }
+    set values {}
+    dict for {state entries} $table {
+        dict set values $state {}
+        dict for {key value} $entries {
+            if {[string match X* $key]} {
+                foreach field {ids vds vgs vdss} number $value {
+                    dict set values $state [Field $key $field] $number
+                }
+            } else {
+                dict set values $state $key $value
+            }
+        }
+    }
+    foreach {state key field value} $edits {
+        if {[string match X* $key]} {
+            set key [Field $key $field]
+        }
+        if {$value eq "-"} {
+            dict unset values $state $key
+        } else {
+            dict set values $state $key $value
+        }
+    }
+    return $values
+}
+
+proc Figures {{edits {}}} {
+    Rounded [netlist::figures [Values $edits] $::devices $::roles]
+}
+
+test bench-figures-hand {every figure of the hand values} -body {
+    Figures
+} -result {swing 0.3 tail_current_ua 100 tail_current_max_ua 101 supply_current_ua 120 tail_node_v 0.45 pair_margin_mv 180 tail_margin_mv 300 vmax 1.1}
+
+test bench-figures-swing-state1 {swing takes state 1 when it is smaller} -body {
+    dict get [Figures] swing
+} -result 0.3
+
+test bench-figures-swing-state0 {swing takes state 0 when it is smaller} -body {
+    dict get [Figures {0 v(y_n) {} 1.08}] swing
+} -result 0.29
+
+test bench-figures-swing-sense {a swing of the wrong sense comes out negative} -body {
+    dict get [Figures {0 v(y) {} 1.10 0 v(y_n) {} 0.79}] swing
+} -result -0.31
+
+test bench-figures-margins-state0 {margins take state 0 when it is smaller} -body {
+    set figures [Figures {0 Xpair vdss 0.50 0 Xtail vdss 0.20}]
+    dict filter $figures key *margin_mv
+} -result {pair_margin_mv 100 tail_margin_mv 260}
+
+set vmax_cases {
+    drain_source  {0 Xpair vds 1.30}                   1.3
+    gate_source   {0 Xpair vgs 1.25}                   1.25
+    gate_drain    {0 Xpair vgs 0.70 0 Xpair vds -0.60} 1.3
+    negative_vds  {1 Xload vds -1.40 1 Xload vgs -1.00} 1.4
+    negative_vgs  {1 Xload vds -0.30 1 Xload vgs -1.35} 1.35
+}
+foreach {label edits vmax} $vmax_cases {
+    test bench-figures-vmax-$label "vmax picks $label" \
+        -body "dict get \[Figures [list $edits]\] vmax" \
+        -result $vmax
+}
+
+# second tail finger with drain and source swapped
+proc Fingers {ids vds vdss} {
+    set devices [dict merge $::devices {Xtail2 {VSS VBN tail VSS}}]
+    set roles [dict replace $::roles tail {Xtail Xtail2}]
+    set table $::base
+    foreach state {1 0} {
+        dict set table $state Xtail2 [list $ids $vds -0.05 $vdss]
+    }
+    Rounded [netlist::figures [Values {} $table] $devices $roles]
+}
+
+test bench-figures-tail-sum {tail current sums |ids| of the fingers} -body {
+    dict filter [Fingers -40e-6 -0.45 0.15] key tail_current*
+} -result {tail_current_ua 140 tail_current_max_ua 141}
+
+test bench-figures-tail-finger-first {tail margin takes the first finger when it is least} -body {
+    dict get [Fingers -40e-6 -0.45 0.10] tail_margin_mv
+} -result 300
+
+test bench-figures-tail-finger-second {tail margin takes the second finger when it is least} -body {
+    dict get [Fingers -40e-6 -0.45 0.20] tail_margin_mv
+} -result 250
+
+test bench-figures-missing-state {a missing state fails} -body {
+    netlist::figures [dict remove [Values] 0] $devices $roles
+} -returnCodes error -result {netlist: states 1 in the log, expected 0 and 1}
+
+test bench-figures-third-state {a third state fails} -body {
+    set values [Values]
+    dict set values 2 [dict get $values 1]
+    netlist::figures $values $devices $roles
+} -returnCodes error -result {netlist: states 0,1,2 in the log, expected 0 and 1}
+
+test bench-figures-missing-device {a missing device value fails} -body {
+    netlist::figures [Values {0 Xpair vdss -}] $devices $roles
+} -returnCodes error -result {netlist: @n.xdut.xpair.nsg13_lv_nmos[vdss] missing in state 0}
+
+test bench-figures-missing-node {a missing node voltage fails} -body {
+    netlist::figures [Values {1 v(y_n) {} -}] $devices $roles
+} -returnCodes error -result {netlist: v(y_n) missing in state 1}
+
+# dcop bench log at tt, 27 C, on the extracted mcml_buf_1
+proc Real {} {
+    global cases
+    set devices [netlist::mos [file join $cases bench_buf_extracted.spice] mcml_buf_1]
+    set roles [netlist::roles $devices]
+    set values [netlist::readop [fileutil::cat [file join $cases bench_dcop_tt.log]]]
+    return [list [dict get $roles tail] $values [netlist::figures $values $devices $roles]]
+}
+
+test bench-real-tail-current {tail current against the supply less two bleeds of 10 %} -body {
+    lassign [Real] tail values figures
+    set expected [expr {[dict get $figures supply_current_ua] / 1.2}]
+    Within [dict get $figures tail_current_ua] $expected [expr {0.1 * $expected}]
+} -result ok
+
+test bench-real-swing {swing against the output voltages of both states} -body {
+    lassign [Real] tail values figures
+    set swing [dict get $figures swing]
+    set high [expr {[dict get $values 1 v(y)] - [dict get $values 1 v(y_n)]}]
+    set low [expr {[dict get $values 0 v(y_n)] - [dict get $values 0 v(y)]}]
+    list [Within $swing $high 1e-3] [Within $swing $low 1e-3] [expr {$swing > 0}]
+} -result {ok ok 1}
+
+# a tail finger has its source on VSS, so its VDS is the tail node voltage
+test bench-real-tail-margin {tail margin against the tail node voltage} -body {
+    lassign [Real] tail values figures
+    set least {}
+    foreach state {0 1} {
+        foreach name $tail {
+            set vds [netlist::device $values $state $name vds]
+            set vdsat [netlist::device $values $state $name vdss]
+            set margin [expr {abs($vds) - $vdsat}]
+            if {$least eq "" || $margin < [lindex $least 0]} {
+                set least [list $margin $state $vdsat]
+            }
+        }
+    }
+    lassign $least margin state vdsat
+    set node [expr {1e3 * [dict get $values $state v(xdut.tail)]}]
+    Within [expr {[dict get $figures tail_margin_mv] + 1e3 * $vdsat}] $node 1.0
+} -result ok
+
+test bench-hand-swing {square-law swing of the load pair} -body {
+    dict with hand {
+        set on [expr {$vt_on + sqrt(2 * $current_on / $beta)}]
+        set off [expr {$vt_off + sqrt(2 * $current_off / $beta)}]
+        Within [expr {$on - $off}] $swing 0.5e-3
+    }
+} -result ok
+
+test bench-real-hand-swing {swing of the log against the square-law swing} -body {
+    lassign [Real] tail values figures
+    set swing [dict get $hand swing]
+    Within [dict get $figures swing] $swing [expr {0.1 * $swing}]
+} -result ok
+
+file delete -force $scratch
+cleanupTests
