@@ -74,13 +74,13 @@ proc netlist::readop {log} {
         if {[regexp {^state (\S+)\s*$} $line -> state]} {
             continue
         }
-        if {$state eq "" || ![string match "* = *" $line] || [string match "Doing analysis*" $line]} {
+        if {$state eq "" || ![string match "*=*" $line] || [string match "Doing analysis*" $line]} {
             continue
         }
         if {![regexp {^\s*(\S+)\s+=\s+(\S+)\s*$} $line -> key value]} {
             error "netlist: unparsed line in state $state: $line"
         }
-        if {![string is double -strict $value]} {
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
             error "netlist: value of $key in state $state is not a number: $value"
         }
         dict set values $state [string tolower $key] $value

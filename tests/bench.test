@@ -156,15 +156,15 @@ foreach {label line message} $garbled {
 }
 
 # a diverged operating point can print nan
-test bench-readop-nan {a value of nan fails} -constraints miss -body {
+test bench-readop-nan {a value of nan fails} -body {
     netlist::readop "state 1\nv(y) = nan\n"
 } -returnCodes error -result {netlist: value of v(y) in state 1 is not a number: nan}
 
-test bench-readop-inf {a value of inf fails} -constraints miss -body {
+test bench-readop-inf {a value of inf fails} -body {
     netlist::readop "state 1\nv(y) = inf\n"
 } -returnCodes error -result {netlist: value of v(y) in state 1 is not a number: inf}
 
-test bench-readop-bare-equals {a line ending at the equals sign fails} -constraints miss -body {
+test bench-readop-bare-equals {a line ending at the equals sign fails} -body {
     netlist::readop "state 1\nv(y) = 1.0\nv(y_n) =\n"
 } -returnCodes error -result {netlist: unparsed line in state 1: v(y_n) =}
 
