@@ -54,6 +54,8 @@ namespace eval mcmlspec {
         bleed_ratio      <  1
         tail_current     >  0
         iref             >  0
+        iref_tolerance   >= 0
+        iref_tolerance   <  1
         tail_ratio_min   >  0
         tail_ratio_min   <  1
         tail_ratio_max   >  1
@@ -68,6 +70,9 @@ namespace eval mcmlspec {
         switch_share_min <= 1
         phase_margin_min >  0
         site_width       >  0
+        rail_width       >  0
+        vbn_width        >  0
+        pin_offset       >= 0
         cell_height      >  0
         pin_pitch        >  0
         well_inset       >= 0
@@ -227,14 +232,19 @@ proc mcmlspec::DefineKey {args} {
     }
 
     # type and unit
+    set known 0
     foreach {name type expected} $keys {
         if {$name ne $key} {
             continue
         }
+        set known 1
         CheckType "key $key" $type $value
         if {$unit ne $expected} {
             Reject "key $key has unit \"$unit\", expected \"$expected\""
         }
+    }
+    if {!$known} {
+        Reject "unknown key $key"
     }
 
     dict set state values $key $value

@@ -159,6 +159,11 @@ set ranges {
     vbn_rail_short    {{key cell_height 1.51}}                     {vbn_y cell_height} {{key cell_height 1.5101}}
     pin_pitch         {{key pin_pitch 0}}                          pin_pitch        {{key pin_pitch 0.0001}}
     well_inset        {{key well_inset -0.0001}}                   well_inset       {{key well_inset 0}}
+    iref_tolerance_low  {{key iref_tolerance -0.0001}}             iref_tolerance   {{key iref_tolerance 0}}
+    iref_tolerance_high {{key iref_tolerance 1}}                   iref_tolerance   {{key iref_tolerance 0.9999}}
+    rail_width        {{key rail_width 0}}                         rail_width       {{key rail_width 0.0001}}
+    vbn_width         {{key vbn_width 0}}                          vbn_width        {{key vbn_width 0.0001}}
+    pin_offset        {{key pin_offset -0.0001}}                   pin_offset       {{key pin_offset 0}}
 }
 foreach {label bad words fine} $ranges {
     test spec-range-$label-past "$label just past its bound fails" \
@@ -168,6 +173,10 @@ foreach {label bad words fine} $ranges {
         -body [list Check range-$label-allowed $fine $words] \
         -result loads
 }
+
+test spec-unknown-key {a key the reader does not know fails} -body {
+    Check unknown-key {{line {spec swing_mx 0.33 V}}} {swing_mx}
+} -result "fails naming swing_mx"
 
 # corner cases
 set corners {
