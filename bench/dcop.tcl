@@ -9,13 +9,15 @@ proc need {name} {
     return $::env($name)
 }
 
+if {[llength $argv] != 1} {
+    puts stderr "usage: tclsh bench/dcop.tcl CELL"
+    exit 1
+}
+set cell [lindex $argv 0]
+
 set header [need SIGNOFF_HEADER]
 set netlist [need SIGNOFF_NETLIST]
 set rundir [need SIGNOFF_DIR]
-set cell mcml_buf_1
-if {[info exists ::env(DCOP_CELL)]} {
-    set cell $::env(DCOP_CELL)
-}
 
 set devices [netlist::mos $netlist $cell]
 set roles [netlist::roles $devices]

@@ -373,5 +373,31 @@ test bench-real-hand-swing {swing of the log against the square-law swing} -body
     Within [dict get $figures swing] $swing [expr {0.1 * $swing}]
 } -result ok
 
+# the bench command itself
+proc Bench {environment args} {
+    global root
+    set saved [array get ::env]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    array set ::env $environment
+    set code [catch {exec tclsh [file join $root bench dcop.tcl] {*}$args 2>@1} output]
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+    return [list $code [lindex [split $output \n] 0]]
+}
+
+test bench-command-no-cell {the bench without a cell fails} -body {
+    Bench {}
+} -result {1 {usage: tclsh bench/dcop.tcl CELL}}
+
+test bench-command-no-header {the bench outside signoff fails} -body {
+    Bench {} mcml_buf_1
+} -result {1 {dcop: SIGNOFF_HEADER is not set}}
+
+test bench-command-no-netlist {a missing netlist fails} -body {
+    Bench [list SIGNOFF_HEADER x SIGNOFF_NETLIST [file join $scratch none.spice] SIGNOFF_DIR $scratch] mcml_buf_1
+} -match glob -result {1 {netlist: cannot read *none.spice}}
+
 file delete -force $scratch
 cleanupTests
