@@ -109,13 +109,12 @@ the row edge).
 Cells
 -----
 
-========== ===================== ======== ===========================
-cell       function              size     status
-========== ===================== ======== ===========================
-mcml_buf_1 Y = A, Y_N = !A       24.96 um drawn, DRC and LVS clean,
-                                 x 7.56 um extracted
-========== ===================== ======== ===========================
+========== ===================== ================== ==================================
+cell       function              size               status
+========== ===================== ================== ==================================
+mcml_buf_1 Y = A, Y_N = !A       31.20 um x 7.56 um drawn, DRC and LVS clean, extracted
+========== ===================== ================== ==================================
 
-The buffer is wide because of RBIAS, eight rhigh segments of 5.8 um a side
+The buffer is wide because of RBIAS, twelve rhigh segments of 5.5 um a side
 placed in a bank beside the transistors. The sizing and its bench figures are
 in the sizing document.

@@ -9,15 +9,15 @@ sizes below are the first hand sizing. The full re-derivation of equations (6)
 to (8) of the shunt-peaked MCML paper (section IV) with its Tcl script, and
 the damping sweep that fixes zeta, follow in a later step.
 
-=========== ========================= ===========================
-device      size                      role
-=========== ========================= ===========================
-tail        20 um / 0.5 um, 10 x 2 um sets the tail current from VBN
-bleed       2 um / 0.5 um, one a side keeps the off load on
-pair        8 um / 0.13 um, 4 x 2 um  steers the tail current
-load        0.7 um / 0.13 um          active inductor, 1/gm static
-RBIAS       8 x rhigh 0.5 um x 5.8 um gate resistor of each load
-=========== ========================= ===========================
+=========== =========================== ===========================
+device      size                        role
+=========== =========================== ===========================
+tail        20 um / 0.5 um, 10 x 2 um   sets the tail current from VBN
+bleed       2 um / 0.5 um, one a side   keeps the off load on
+pair        8 um / 0.13 um, 4 x 2 um    steers the tail current
+load        0.7 um / 0.13 um            active inductor, 1/gm static
+RBIAS       12 rhigh of 0.5 um x 5.5 um gate resistor of each load
+=========== =========================== ===========================
 
 Operating point
 ---------------
@@ -108,13 +108,14 @@ about 25 fF in all. For zeta = 0.7:
    R_{BIAS} = \frac{C_L}{4 \zeta^2 (C_{gs} + C_{gd})\, g_m}
             = \frac{25\,fF}{4 \cdot 0.49 \cdot 0.198\,fF \cdot 327\,\mu S} = 198\,k\Omega
 
-The layout holds eight rhigh segments of 0.5 um by 5.8 um a side, 139.7 kOhm at
-res_typ and 27 C (1360 Ohm per square on the 0.46 um effective width, and
-160 Ohm a head). The segments were sized from an earlier operating point with
-a 0.8 um load, so the drawn value is 30 % short of (7). Equation (5b) gives
-zeta = 0.83 for it. rhigh has a temperature coefficient of -2300 ppm/K, so
-RBIAS is 15 % higher at -40 C and 28 % lower at 150 C. zeta stays provisional
-in the specification until the damping sweep of the extracted buffer.
+The layout holds twelve rhigh segments of 0.5 um by 5.5 um a side in series,
+199 kOhm at res_typ and 27 C (1360 Ohm per square on the 0.46 um effective
+width, and 160 Ohm a head), so equation (5b) gives zeta = 0.70 for the drawn
+value. rhigh has a temperature coefficient of -2300 ppm/K, so RBIAS is 15 %
+higher at -40 C and 28 % lower at 150 C. Equation (5b) leaves out the body
+capacitance of the rhigh bank, about 0.6 fF a segment by the kit's rhigh model
+and so many times Cgs, spread along the resistor, so zeta stays provisional in the specification until the damping
+sweep of the extracted buffer.
 
 Bench figures
 -------------

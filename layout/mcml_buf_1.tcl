@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] template.tcl]
 
 set outdir [file join $root build]
-set width [template::start mcml_buf_1 52]
+set width [template::start mcml_buf_1 65]
 template::rails
 
 # tail and bleeds share one row of fingers on VBN: Y_N bleed, ten tail fingers, Y bleed
@@ -66,33 +66,32 @@ template::pin A_N 18 4.8 5.92
 template::via1 8.64 5.77
 
 # rbias banks: Y chain from the left, Y_N chain from the right, VCC in the middle
+set segments 12
 set bank 11.8
 set step 0.8
-for {set i 0} {$i < 16} {incr i} {
-    template::device rhigh rbias$i [expr {$bank + $i * $step}] 0.45 w 0.5 l 5.8 \
+for {set i 0} {$i < 2 * $segments} {incr i} {
+    template::device rhigh rbias$i [expr {$bank + $i * $step}] 0.45 w 0.5 l 5.5 \
         bar 0 guard 0 vias 0
 }
-set top 6.96
+set top 6.66
 set bottom 0.6
-foreach {first second end} {0 1 bottom 1 2 top 2 3 bottom 3 4 top 4 5 bottom 5 6 top 6 7 bottom
-                             15 14 bottom 14 13 top 13 12 bottom 12 11 top 11 10 bottom 10 9 top 9 8 bottom} {
-    set y [set $end]
-    set x1 [expr {$bank + $first * $step}]
-    set x2 [expr {$bank + $second * $step}]
-    if {$x1 > $x2} {
-        lassign [list $x1 $x2] x2 x1
+for {set i 0} {$i < $segments - 1} {incr i} {
+    set y [expr {$i % 2 ? $top : $bottom}]
+    foreach left [list $i [expr {2 * $segments - 2 - $i}]] {
+        set x [expr {$bank + $left * $step}]
+        template::rect metal1 $x [expr {$y - 0.14}] [expr {$x + $step + 0.5}] [expr {$y + 0.14}]
     }
-    template::rect metal1 $x1 [expr {$y - 0.14}] [expr {$x2 + 0.5}] [expr {$y + 0.14}]
 }
-template::rect metal1 [expr {$bank + 7 * $step}] [expr {$top - 0.14}] [expr {$bank + 8 * $step + 0.5}] [expr {$top + 0.14}]
-template::rect metal1 [expr {$bank + 7 * $step + 0.4}] $top [expr {$bank + 8 * $step + 0.1}] 7.4
+set middle [expr {$bank + ($segments - 1) * $step}]
+template::rect metal1 $middle [expr {$top - 0.14}] [expr {$middle + $step + 0.5}] [expr {$top + 0.14}]
+template::rect metal1 [expr {$middle + 0.4}] $top [expr {$middle + $step + 0.1}] 7.4
 
 # bias of the Y load on metal1, of the Y_N load on metal3 over the cell
 template::rect metal1 10.6 5.88 [expr {$bank + 0.2}] 6.08
 template::rect metal1 [expr {$bank + 0.0}] 5.88 [expr {$bank + 0.5}] [expr {$top + 0.14}]
 template::rect metal1 0.6 5.88 1.6 6.08
 template::stack 1.44 5.98
-set far [expr {$bank + 15 * $step + 0.25}]
+set far [expr {$bank + (2 * $segments - 1) * $step + 0.25}]
 template::rect metal3 1.29 5.83 [expr {$far + 0.15}] 6.13
 template::stack $far 5.98
 template::rect metal1 [expr {$far - 0.25}] 5.88 [expr {$far + 0.25}] [expr {$top + 0.14}]
