@@ -25,9 +25,9 @@ The cells run from a separate CML supply VCC of 1.80 V, because a pair, a tail a
 | GNU make, patch | | build and planted faults |
 | signoff | 1.6 | the project's sign-off |
 
-Every package that the brief names is served on this machine, so no substitute is used.
+Magic 8.3, netgen and ngspice 45 are the versions that the library is specified for, so no substitute tool is used.
 
-Sign-off is the command `signoff run signoff/mcml.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has every failing item on `signoff/pending`, which also lists every cell, row and fault of the brief that is not built yet.
+Sign-off is the command `signoff run signoff/mcml.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has every failing item on `signoff/pending`, which also lists every cell, specification row and planted fault of the library that is not built yet.
 
 ## Cells
 
