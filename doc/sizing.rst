@@ -159,4 +159,4 @@ the operating-point values of the table (beta 0.96 mA/V^2, I_on 111.9 uA,
 I_off 13.1 uA) gives 0.293 V. The bench's tail current, 100.4 uA, is the sum
 of the tail fingers, and it lies within 4 % of the DUT supply current divided
 by 1.2 (tail and two bleeds). Both comparisons run in tests/bench.test on a
-committed copy of the bench log.
+fresh run of the bench at tt, 27 C on the netlist that `make` extracts.

@@ -6,6 +6,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root bench netlist.tcl]
 
 set cases [file join $root tests cases]
+set extracted [file join $root build extracted mcml_buf_1.spice]
 set scratch [fileutil::maketempdir -prefix mcml-bench-]
 
 # square-law swing of the load pair at tt, 27 C
@@ -119,8 +120,8 @@ test bench-roles-unknown {a device of no known role fails} -body {
 } -returnCodes error -result {netlist: Xodd (Y gate_x tail VSS) has no known role}
 
 test bench-roles-extracted {role counts of the extracted buffer} -body {
-    set extracted [netlist::roles [netlist::mos [file join $cases bench_buf_extracted.spice] mcml_buf_1]]
-    dict map {role names} $extracted {llength $names}
+    set roles [netlist::roles [netlist::mos $extracted mcml_buf_1]]
+    dict map {role names} $roles {llength $names}
 } -result {tail 10 pair 8 load 2 bleed 2}
 
 # log parsing
@@ -317,13 +318,42 @@ test bench-figures-missing-node {a missing node voltage fails} -body {
     netlist::figures [Values {1 v(y_n) {} -}] $devices $roles
 } -returnCodes error -result {netlist: v(y_n) missing in state 1}
 
-# dcop bench log at tt, 27 C, on the extracted mcml_buf_1
+# a fresh run of the bench at tt, 27 C on the netlist that make extracts
 proc Real {} {
-    global cases
-    set devices [netlist::mos [file join $cases bench_buf_extracted.spice] mcml_buf_1]
+    global root extracted scratch real
+    if {[info exists real]} {
+        return $real
+    }
+    source [file join $root char spec.tcl]
+    set spec [mcmlspec::load [file join $root spec mcml.tcl]]
+    set corner [dict get $spec corners tt]
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set folder [file join $scratch real]
+    file mkdir $folder
+    set header [file join $folder header.spice]
+    fileutil::writeFile $header [join [list \
+        "* tt" \
+        ".lib [file join $models cornerMOSlv.lib] mos_tt" \
+        ".lib [file join $models cornerRES.lib] res_typ" \
+        ".temp [dict get $corner temp]" \
+        ".param vdd=[dict get $corner vcc]" \
+        ".param vbn=[dict get $corner vbn]"] \n]\n
+
+    set saved [array get ::env]
+    array set ::env [list SIGNOFF_HEADER $header SIGNOFF_NETLIST $extracted \
+        SIGNOFF_DIR $folder SIGNOFF_VDD [dict get $corner vcc]]
+    try {
+        exec tclsh [file join $root bench dcop.tcl] mcml_buf_1 2>@1
+    } finally {
+        array unset ::env SIGNOFF_*
+        array set ::env $saved
+    }
+
+    set devices [netlist::mos $extracted mcml_buf_1]
     set roles [netlist::roles $devices]
-    set values [netlist::readop [fileutil::cat [file join $cases bench_dcop_tt.log]]]
-    return [list [dict get $roles tail] $values [netlist::figures $values $devices $roles]]
+    set values [netlist::readop [fileutil::cat [file join $folder dcop.log]]]
+    set real [list [dict get $roles tail] $values [netlist::figures $values $devices $roles]]
+    return $real
 }
 
 test bench-real-tail-current {tail current against the supply less two bleeds of 10 %} -body {
