@@ -10,7 +10,7 @@ CELLS := mcml_buf_1
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/axp_site.lef
 
-.PHONY: all gds views limits extract test clean
+.PHONY: all gds views limits sizing sweep extract test clean
 
 all: gds extract
 
@@ -20,6 +20,8 @@ build/gds/%.gds build/lef/%.lef: layout/%.tcl layout/template.tcl layout/rhigh_l
 	@mkdir -p build/gds build/lef build/mag
 	MCML_CELL=$* $(MAGIC) layout/run.tcl > build/$*.magic.log 2>&1 || (cat build/$*.magic.log; exit 1)
 	$(PYTHON_EXE) layout/rhigh_layers.py build/gds/$*.gds
+
+build/gds/mcml_buf_1.gds build/lef/mcml_buf_1.lef: layout/mcml_buf_1.sizes
 
 build/lef/axp_site.lef: layout/site.tcl spec/mcml.tcl char/spec.tcl
 	@mkdir -p build/lef
@@ -34,6 +36,13 @@ views: gds
 
 limits:
 	tclsh char/limits.tcl spec/mcml.tcl signoff/mcml.limits.toml
+
+# generated tables of the sizing document, refreshed by hand like the views
+sizing:
+	tclsh char/sizing.tcl spec/mcml.tcl --table doc/sizing_table.rst
+
+sweep:
+	tclsh bench/sweep.tcl all "0.26 0.52" "0.3 0.5 0.7 0.8 0.9 1.0 1.4 2.0"
 
 test: all
 	@mkdir -p build

@@ -149,3 +149,163 @@ proc netlist::figures {values devices roles} {
         tail_margin_mv [expr {1e3 * [tcl::mathfunc::min {*}$tail_margin]}] \
         vmax [tcl::mathfunc::max {*}$vmax]]
 }
+
+# every element of one subcircuit: name -> {kind nodes model params}
+# where kind is mos, res, cap or other
+proc netlist::elements {path cell} {
+    if {![file readable $path]} {
+        error "netlist: cannot read $path"
+    }
+    set f [open $path]
+    set text [read $f]
+    close $f
+    regsub -all {\n\+} $text " " text
+
+    set inside 0
+    set found 0
+    set elements [dict create]
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $cell}]
+            incr found $inside
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || $first eq "" || [string index $first 0] eq "*"} {
+            continue
+        }
+        set name [lindex $words 0]
+        switch -- [string index $first 0] {
+            c {
+                if {[llength $words] < 4} {
+                    error "netlist: capacitor $name has no value: $line"
+                }
+                set value [Value [lindex $words 3]]
+                dict set elements $name [list cap [lrange $words 1 2] {} $value]
+            }
+            x {
+                set model {}
+                set at 0
+                for {set i 1} {$i < [llength $words]} {incr i} {
+                    if {[string match *=* [lindex $words $i]]} {
+                        break
+                    }
+                    set at $i
+                }
+                set model [lindex $words $at]
+                set nodes [lrange $words 1 [expr {$at - 1}]]
+                set params {}
+                foreach pair [lrange $words [expr {$at + 1}] end] {
+                    if {![regexp {^([^=]+)=(.+)$} $pair -> key value]} {
+                        error "netlist: unparsed parameter of $name: $pair"
+                    }
+                    dict set params [string tolower $key] $value
+                }
+                set kind [switch -glob -- $model {
+                    sg13_lv_nmos {format mos}
+                    rhigh - rppd - rsil {format res}
+                    default {format other}
+                }]
+                dict set elements $name [list $kind $nodes $model $params]
+            }
+            default {
+                dict set elements $name [list other [lrange $words 1 end] {} {}]
+            }
+        }
+    }
+    if {$found != 1} {
+        error "netlist: $path holds $found subcircuits named $cell"
+    }
+    return $elements
+}
+
+# spice number with an optional scale suffix
+proc netlist::Value {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    set text [string tolower $text]
+    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?[a-z]*$} $text -> number suffix]} {
+        error "netlist: value is not a number: $text"
+    }
+    if {$suffix eq ""} {
+        return [expr {double($number)}]
+    }
+    return [expr {$number * [dict get $scales $suffix]}]
+}
+
+# the active-inductor load of one output: load devices, gate net and the
+# rbias chain from the gate to VCC, in order
+proc netlist::load {elements output} {
+    set loads {}
+    set gates {}
+    dict for {name element} $elements {
+        lassign $element kind nodes
+        if {$kind ne "mos"} {
+            continue
+        }
+        lassign $nodes drain gate source
+        if {[lsort [list $drain $source]] eq [lsort [list VCC $output]]} {
+            lappend loads $name
+            lappend gates $gate
+        }
+    }
+    set gates [lsort -unique $gates]
+    if {[llength $loads] == 0} {
+        error "netlist: no load between VCC and $output"
+    }
+    if {[llength $gates] != 1} {
+        error "netlist: the loads of $output have gates [join $gates {, }], expected one net"
+    }
+    set gate [lindex $gates 0]
+
+    # walk the resistors from the gate to VCC
+    set chain {}
+    set node $gate
+    set used {}
+    while {$node ne "VCC"} {
+        set next {}
+        dict for {name element} $elements {
+            lassign $element kind nodes
+            if {$kind ne "res" || $name in $used} {
+                continue
+            }
+            lassign $nodes a b
+            if {$a eq $node} {
+                lappend next [list $name $b]
+            } elseif {$b eq $node} {
+                lappend next [list $name $a]
+            }
+        }
+        if {[llength $next] != 1} {
+            error "netlist: rbias of $output branches or ends at $node ([llength $next] resistors)"
+        }
+        lassign [lindex $next 0] name node
+        lappend used $name
+        lappend chain $name
+    }
+    return [dict create devices $loads gate $gate chain $chain]
+}
+
+# capacitors of the netlist between a node and every other node
+proc netlist::coupling {elements node} {
+    set result [dict create]
+    dict for {name element} $elements {
+        lassign $element kind nodes model value
+        if {$kind ne "cap"} {
+            continue
+        }
+        lassign $nodes a b
+        if {$a eq $node && $b ne $node} {
+            dict incr result $b 0
+            dict set result $b [expr {[dict get $result $b] + $value}]
+        } elseif {$b eq $node && $a ne $node} {
+            dict incr result $a 0
+            dict set result $a [expr {[dict get $result $a] + $value}]
+        }
+    }
+    return $result
+}

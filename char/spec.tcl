@@ -22,6 +22,10 @@ namespace eval mcmlspec {
         zeta             number  {}
         zeta_tolerance   number  {}
         overshoot_max    number  {}
+        fit_step         number  V
+        gain_min         number  {}
+        gate_cap_ratio_max number {}
+        high_margin      number  V
         headroom_min     number  V
         device_vmax      number  V
         switch_share_min number  {}
@@ -64,6 +68,13 @@ namespace eval mcmlspec {
         zeta_tolerance   >  0
         overshoot_max    >  0
         overshoot_max    <  1
+        fit_step         >  0
+        fit_step         <  swing
+        gain_min         >= 1
+        gate_cap_ratio_max > 0
+        gate_cap_ratio_max < 1
+        high_margin      >= 0
+        high_margin      <  device_vmax
         headroom_min     >  0
         device_vmax      >  0
         switch_share_min >  0

@@ -9,10 +9,12 @@ shunt-peaked MCML paper ("Analysis and design of shunt-peaked MCML with
 active-inductor loads", sections III and IV). A cell contains an
 sg13_lv_nmos tail source biased from the VBN track, one or two levels of
 differential pairs and two active-inductor loads. Each load is an
-sg13_lv_nmos of minimum length with its drain on VCC, its source on the output
-and its gate returned to VCC through RBIAS, drawn in rhigh. The gate resistor
-gives the output the second-order response of equations (4c), (5b) and (5c)
-of the paper.
+sg13_lv_nmos with its drain on VCC, its source on the output and its gate
+returned to VCC through RBIAS, drawn in rhigh. The gate resistor gives the
+output the second-order response of equations (4c), (5b) and (5c) of the
+paper. The load is 0.26 um long, twice the minimum, so that its gate
+capacitance outweighs the body capacitance of RBIAS, and no longer, so that
+the high level stays clear of the device limit (see the sizing document).
 
 A load that carries no current drifts towards VCC by an amount that depends on
 the bit pattern. Each output therefore has a bleed sink of 10 % of the tail
@@ -42,6 +44,23 @@ The input pair and the tail of every cell must keep VDS - VDSAT of at least
 between any two of drain, gate and source. With VBN at zero an output floats
 to within 0.2 V to 0.3 V of VCC, so VCC above 1.5 V with the bias off is
 outside the operating conditions.
+
+The table below is the budget of the drawn buffer at the tail current that
+holds the swing at 0.30 V, which is what the replica servo will set. VBN is
+found for each point by a DC search on the extracted buffer between a like
+driver and a like load, and the dcop bench then reports the node voltages
+and margins. The table is written by `tclsh bench/sweep.tcl budget`.
+
+.. include:: budget_table.rst
+
+The servo sets between 65 uA and 146 uA, the most at -40 C. The high level
+reaches 1.41 V at ff, 150 C, under the 1.45 V that the sizing keeps. The pair
+margin falls to 39 mV at ff, 125 C and 16 mV at ff, 150 C, because a pair
+driven by a like cell keeps about its threshold less the swing across it, and
+the threshold is least there. The tail at ss, -40 C, 1.71 V carries 131 uA
+with a VDSAT of about 0.14 V against the 0.10 V budget, with a margin of
+157 mV. Both are open items of the generator step, where these rows are
+measured with the real servo.
 
 Replica-bias generator
 ----------------------
@@ -112,9 +131,9 @@ Cells
 ========== ===================== ================== ==================================
 cell       function              size               status
 ========== ===================== ================== ==================================
-mcml_buf_1 Y = A, Y_N = !A       31.20 um x 7.56 um drawn, DRC and LVS clean, extracted
+mcml_buf_1 Y = A, Y_N = !A       19.20 um x 7.56 um drawn, DRC and LVS clean, extracted
 ========== ===================== ================== ==================================
 
-The buffer is wide because of RBIAS, twelve rhigh segments of 5.5 um a side
-placed in a bank beside the transistors. The sizing and its bench figures are
-in the sizing document.
+Each load and its RBIAS segment sit in a section beside the core, the Y_N side
+on the left and the Y side mirrored on the right. The sizing, the damping
+sweep and the step-response figures are in the sizing document.

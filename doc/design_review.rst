@@ -1,12 +1,13 @@
 Design review
 =============
 
-The architecture was reviewed twice by reviewers who had no part in the plan.
+The architecture was reviewed three times by reviewers who had no part in the plan.
 They worked concrete cases through it at the worst corner, with real loads, and
 reported only faults that they could show with a failing case.
 
 A test that does not exist yet is named with the step of the order of work
-that brings it, where step 1 is the present one.
+that brings it. Step 1 laid the first buffer and step 2 sized it for shunt
+peaking.
 
 First review
 ------------
@@ -31,7 +32,7 @@ First review
        current and a low replica at tail current to IREF times RREF (rppd),
        and reads both replicas without loading them.
      - Generator bench printing VBN, tail current and swing at three corners
-       and four temperatures, judged by the swing rows. Step 2.
+       and four temperatures, judged by the swing rows. Step 3.
    * - 2
      - During a 1 us ramp to 1.89 V with VBN still at zero, the outputs float
        to 1.55 V to 1.67 V and the bleeds and tails see more than 1.5 V at
@@ -41,7 +42,7 @@ First review
        with the bias off is outside the operating conditions, and the
        datasheet says so.
      - Ramp bench with mcml_bias_1 connected and the device-voltage row at
-       three corners, step 2. The datasheet statement comes with step 3.
+       three corners, step 4. The datasheet statement comes with step 5.
    * - 3
      - The headroom budget was worked at 100 uA, but the servo sets about
        173 uA at ss, -40 C, 1.71 V to hold the swing. The tail drain falls
@@ -51,7 +52,7 @@ First review
        tail is sized for a VDSAT of 0.10 V or less there. The VCC floor in
        the spec rises if the margin is still under 50 mV.
      - Headroom bench with the generator in the fixture at ss, -40 C,
-       1.71 V, step 2. The step 1 bench fixes VBN and cannot see the servoed
+       1.71 V, step 3. The present bench fixes VBN and cannot see the servoed
        current.
    * - 4
      - Equation (6) of the shunt-peaked MCML paper takes VDD - VT as the load
@@ -62,10 +63,9 @@ First review
      - medium
      - Equation (6) is re-derived with the load's own overdrive at the output
        low level, the differential swing and the bleed current.
-     - Partly now, by the first hand sizing in the sizing document, which
-       uses the overdrive at V_OL. The sizing script test against a hand
-       calculation and the operating-point check of one size come with
-       step 4.
+     - char/sizing.tcl, which uses the overdrive at V_OL and the bleed,
+       and its tests against hand values and against an operating point of
+       one computed size.
    * - 5
      - In a two-level cell the partner of the conducting switch sits at
        threshold at tt and takes about 9 % of the tail current at ff, 150 C.
@@ -76,7 +76,7 @@ First review
        swing, which needs a gain of 3 or more in equation (8) and a switch
        VDS of 50 mV or less.
      - Swing rows of every two-level cell in the input states where the
-       upper pairs disagree, from step 5 (AND2 and MUX2).
+       upper pairs disagree, from step 6 (AND2 and MUX2).
    * - 6
      - The rppd-load and PMOS-load outputs sit about 0.5 V above the
        shunt-peaked levels and drive its pairs into triode. Under the
@@ -87,7 +87,7 @@ First review
        load study feeds all three families from a fixed 100 uA tail mirrored
        in the bench.
      - Swing rows of each family with its own generator and the load-study
-       bench at equal tail current. Step 9.
+       bench at equal tail current. Step 10.
    * - 7
      - The phase-detector bench placed lead and lag at plus and minus UI/4,
        the zero crossings of UP - DN = UI/2 - 2p. Both cases read about zero,
@@ -98,7 +98,7 @@ First review
        the mean of UP - DN to match its hand value (plus or minus UI/4 times
        the transition density) in sign and in size.
      - Phase-detector bench rows and a planted UP and DN swap that the bench
-       must catch. Step 11.
+       must catch. Step 12.
    * - 8
      - A full-swing step settles with the rising load at bleed current and
        the falling load at tail current, a ratio of 3.3 in gm, so no single
@@ -109,9 +109,10 @@ First review
        gm, Cgs and Cgd of the load taken there and CL as the whole extracted
        output node. The full form of (3) is printed beside (5b) and (5c), and
        every miss stays in signoff/pending.
-     - Partly now, by the first hand sizing. The step fit, its test on an
-       analytic second-order response and the zeta and omega_n rows at three
-       corners and four temperatures come with step 4.
+     - The step bench (bench/step.tcl) with the zeta_error, omega_error
+       and overshoot rows at three corners and four temperatures, the fitter
+       tests on analytic second-order responses and a measured RLC step, and
+       the check of one fit against the AC response of the same netlist.
    * - 9
      - A MIM for VBN decoupling needs a 2.34 um Metal5 plate or a 1.64 um
        TopMetal1 plate at 1.64 um spacing. No planned filler holds either,
@@ -119,7 +120,7 @@ First review
      - medium
      - The wider fillers carry NMOS gate capacitance from VBN to VSS.
      - Filler DRC and LVS in signoff, and the loop-stability bench with the
-       decoupling in place. Step 10.
+       decoupling in place. Step 11.
 
 Second review
 -------------
@@ -147,7 +148,7 @@ Second review
      - mcml_bias_1 must clamp VBN below the fold-back point at every corner.
        The ramp bench must have rows for a 1 us ramp, a 1 ms ramp, a brownout
        and VBN starting high, and each row requires the final swing in band.
-     - Ramp bench rows, step 2.
+     - The VBN clamp with the generator, step 3. Ramp bench rows, step 4.
    * - S2
      - With the gate on VSS and the source on VCC, the thin gate oxide of
        every PMOS load sees up to 1.89 V against the 1.5 V limit. No sizing
@@ -160,7 +161,7 @@ Second review
        0.297 V swing at tt. The 1 um NWell inset of the template stays (see
        below).
      - tests/cases/probe_pmos_load.sp now. Device-voltage, swing and DRC rows
-       of the PMOS family, step 9.
+       of the PMOS family, step 10.
    * - S3
      - The rppd sheet resistance moves by about 10 % in res_wcs and
        res_bcs, and IREF times RREF alone carries the swing out of the
@@ -174,7 +175,7 @@ Second review
        signoff fixture must model it. The case stays open while the spec
        still defines IREF as a fixed current.
      - tests/cases/probe_rppd_spread.sp now. Swing rows at ss, 150 C and
-       ff, -40 C with the matched reference in the fixture, step 2.
+       ff, -40 C with the matched reference in the fixture, step 3.
    * - S4
      - Until IREF arrives the reference drop is zero and the amplifier drives
        VBN to zero. The outputs float to within 0.2 V to 0.3 V of VCC and
@@ -183,7 +184,7 @@ Second review
      - not built yet
      - The start-up path must hold a minimum VBN whenever IREF is absent. The
        ramp bench must also run with IREF arriving after VCC has settled.
-     - Ramp bench row with a late IREF and the device-voltage row, step 2.
+     - Ramp bench row with a late IREF and the device-voltage row, step 4.
    * - S5
      - In the routed block the three families would share one abutted VBN
        track, although each needs its own bias voltage.
@@ -192,7 +193,7 @@ Second review
      - Each family must have one VBN net, one generator and its own region of
        whole rows. The manual must state that families never share a row.
      - Routed block with more than one family and its LVS against a netlist
-       with one VBN net per family, from step 9.
+       with one VBN net per family, from step 10.
 
 Reference spread
 ~~~~~~~~~~~~~~~~
@@ -297,6 +298,78 @@ shunt-peaked buffer. ThickGateOx must extend 0.27 um over the hv Activ (TGO.a)
 and 0.34 um over its gate (TGO.c) and is kept inside the NWell, where TGO.b
 (0.27 um to thin-oxide Activ) and TGO.d (0.34 um to thin-oxide gates) are met
 with margin. ThickGateOx shapes closer than 0.86 um merge (TGO.e).
+
+Third review
+------------
+
+The plan was changed after the first buffer was measured. The load length
+became a sizing variable, the generator takes a voltage reference with a VBN
+clamp and a start-up hold, and sizing moved ahead of the generator. One
+reviewer read the requirements and the changed plan and ran small operating
+points in ngspice. Case 10 is the measurement that started the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 27 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The first buffer's 0.7 um by 0.13 um load has 0.2 fF of intrinsic gate
+       capacitance, so equation (7) asked for about 200 kOhm of rhigh. Its
+       7 fF of body capacitance tied the load gate to ground. On the
+       extracted buffer at tt, 27 C with 20 fF a wire, RBIAS replaced by
+       ideal resistors from 0 to 8 times its value moved the 100 ps delay by
+       at most 4 %.
+     - high
+     - The load length is a sizing variable. The body capacitance of RBIAS
+       plus Cgd must stay at most a quarter of Cgs.
+     - The damping sweep of drawn and extracted variants at 0.26 um and
+       0.52 um, with the twin whose RBIAS is shorted in the netlist beside
+       the chosen point (the sweep table in the sizing document). The
+       quarter rule cannot be met together with case 11, see the note below.
+   * - 11
+     - The threshold of sg13_lv_nmos falls with length (0.54 V at 0.13 um,
+       0.39 V at 0.52 um), the servo passes the shift to the high level, and
+       the bleed carries the whole high level. At ff, 1.89 V, 150 C it
+       reaches 1.50 V for a 2.8 um by 0.52 um load.
+     - high
+     - The sizing script bounds the length so that the high level at ff,
+       1.89 V, 150 C stays at least 50 mV under 1.5 V.
+     - char/sizing.tcl and its tests at the bound and 0.01 um past it
+       (1.448 V at 0.26 um, 1.451 V at 0.27 um). The device-voltage row at
+       ff, 150 C with the servoed current comes with the generator.
+   * - 12
+     - The PSP operating point reports the overlap capacitances apart from
+       cgs and cgd. For the first load they were larger than the intrinsic
+       part, so (5b) and (5c) without them would come out 17 % high at
+       2.8 um by 0.52 um.
+     - medium
+     - cgs + cgsol and cgd + cgdol are used in (3), (5b), (5c) and (6) to
+       (8), and Cgd counts in the quarter rule.
+     - The step bench and its zeta_error and omega_error rows, and the
+       sizing test that checks one computed size by an operating point.
+   * - 13
+     - A zeta chosen at tt falls to about 0.7 of that value at ss, res_wcs,
+       -40 C, where the rhigh sheet is higher and the servoed current is
+       higher. A tt choice of 0.7 would give about 16 % overshoot there.
+     - high
+     - Zeta is chosen where it is least, so the tt value sits near 1.0, and
+       the sweep prints that corner beside tt.
+     - The damping sweep (overshoot at ss, res_wcs, -40 C with the swing
+       servoed for every point) and the overshoot row at every corner and
+       temperature.
+
+The two length rules of cases 10 and 11 cannot both be met with
+sg13_lv_nmos. The sizing script finds that the quarter rule needs a load of at
+least 0.50 um, because the overlap capacitance to the drain alone is about a
+third of Cgs at 0.26 um, while the high-level bound allows at most 0.26 um.
+The device limit binds, so the load is 0.26 um long and the quarter rule is
+listed as unmet in signoff/pending. This change to the plan has not been
+reviewed yet.
 
 Found sound
 -----------

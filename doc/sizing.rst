@@ -1,162 +1,162 @@
 Sizing of mcml_buf_1
 ====================
 
-The buffer is a single level of current steering. A tail of ten 2 um by 0.5 um
-fingers sets the tail current from VBN, a pair of 8 um by 0.13 um steers it,
-and two 0.7 um by 0.13 um active-inductor loads turn it into the output swing.
-Each output also carries a 2 um by 0.5 um bleed, one tenth of the tail. The
-sizes below are the first hand sizing. The full re-derivation of equations (6)
-to (8) of the shunt-peaked MCML paper (section IV) with its Tcl script, and
-the damping sweep that fixes zeta, follow in a later step.
+The buffer is a single level of current steering. A tail of ten 2 um by
+0.5 um fingers sets the tail current from VBN, a pair of 8 um by 0.13 um
+steers it, and two active-inductor loads of 1.12 um by 0.26 um in two fingers
+turn it into the output swing. Each load gate returns to VCC through one rhigh
+segment of 0.5 um by 4.43 um (14.7 kOhm at tt, 27 C). Each output also
+carries a 2 um by 0.5 um bleed, one tenth of the tail. The cell is 19.2 um
+wide and 145.15 um2 in area.
 
-=========== =========================== ===========================
-device      size                        role
-=========== =========================== ===========================
-tail        20 um / 0.5 um, 10 x 2 um   sets the tail current from VBN
-bleed       2 um / 0.5 um, one a side   keeps the off load on
-pair        8 um / 0.13 um, 4 x 2 um    steers the tail current
-load        0.7 um / 0.13 um            active inductor, 1/gm static
-RBIAS       12 rhigh of 0.5 um x 5.5 um gate resistor of each load
-=========== =========================== ===========================
+============ ============================= ==================================
+device       size                          role
+============ ============================= ==================================
+tail         20 um / 0.5 um, 10 x 2 um     sets the tail current from VBN
+bleed        2 um / 0.5 um, one a side     keeps the off load on
+pair         8 um / 0.13 um, 4 x 2 um      steers the tail current
+load         1.12 um / 0.26 um, 2 fingers  active inductor, 1/gm static
+RBIAS        rhigh 0.5 um x 4.43 um        gate resistor of each load
+============ ============================= ==================================
 
-Operating point
----------------
+The load, its length and RBIAS come from char/sizing.tcl, which reads
+spec/mcml.tcl and takes mu Cox, thresholds and capacitances from ngspice
+operating points of sg13_lv_nmos. `make sizing` rewrites the table below,
+and a test requires the committed table to equal the one the script writes.
+The layout takes its sizes from layout/mcml_buf_1.sizes, and LVS holds the
+hand-written schematic to the same values.
 
-The device parameters come from an ngspice operating point of the extracted
-buffer at tt, 27 C, VCC 1.80 V and VBN 0.394 V, driven by a second buffer and
-loaded by a third, as in the dcop bench. The balanced point has both inputs at
-0.95 V.
+Equations
+---------
 
-===================================== ============ ============ ==========
-quantity                              on load      off load     balanced
-===================================== ============ ============ ==========
-drain current                         111.9 uA     13.1 uA      59.6 uA
-output voltage                        0.792 V      1.090 V      0.909 V
-VGS                                   1.008 V      0.710 V
-threshold with body effect            0.533 V      0.558 V      0.543 V
-gm                                    445 uS       126 uS       327 uS
-Cgs + Cgd                                                       0.198 fF
-===================================== ============ ============ ==========
-
-From the on load, beta = gm / (VGS - VT) = 0.94 mA/V^2 and
-2 Id / (VGS - VT)^2 = 0.99 mA/V^2. The mean, 0.96 mA/V^2, gives an effective
-mu Cox of 178 uA/V^2 for W/L = 0.7 / 0.13.
-
-Load, equation (6)
-------------------
-
-Equation (6) as printed takes VDD - VT as the load overdrive, which holds for
-a load whose source is near ground. Here the gate is on VCC and the source on
-the output, so the overdrive of the conducting load is VCC - V_OL - VT, about
-0.48 V, and VSWING in (6) is the differential swing 2 ISS RL of equation (1),
-0.60 V for the 0.30 V single-ended swing. With ISS = 100 uA:
+The load follows equation (6) of the shunt-peaked MCML paper (section IV),
+re-derived for a load whose gate is on VCC and whose source is the output.
+The swing is the difference of the two load gate-source voltages, the on load
+carrying ISS + IB and the off load IB:
 
 .. math::
 
-   \frac{W}{L} = \frac{2 I_{SS}}{V_{SW,diff}\,\mu C_{ox}\,(V_{CC} - V_{OL} - V_T)}
-               = \frac{200\,\mu A}{0.60 \cdot 178\,\mu A/V^2 \cdot 0.48\,V} = 3.9
+   V_{SW} = V_{T,on} - V_{T,off} + \sqrt{\frac{2 (I_{SS} + I_B)}{\beta}} - \sqrt{\frac{2 I_B}{\beta}}
 
-which is a width of 0.51 um. The printed form with VDD - VT = 1.27 V gives
-0.19 um, 3.7 times narrower than the load that is drawn.
+The printed (6) takes VDD - VT as the load overdrive, which holds only for a
+source near ground, and gives a load 4.1 times too narrow here. The linear
+form with the load's own overdrive VCC - V_OL - VT and the differential swing
+is printed beside it.
 
-The linear form sizes the load with the small-signal gm of the conducting load
-and leaves out the bleed and the difference in body effect between the two
-loads. The large-signal form keeps both. The swing is the difference of the
-two load gate-source voltages:
-
-.. math::
-
-   V_{SW} = V_{T,on} + \sqrt{\frac{2 (I_{SS} + I_B)}{\beta}} - V_{T,off} - \sqrt{\frac{2 I_B}{\beta}}
-
-With V_T,off - V_T,on = 0.025 V, I_B = 10 uA and VSW = 0.30 V, beta is
-1.02 mA/V^2, so W/L = 5.7 and W = 0.74 um. The drawn load is 0.70 um.
-
-Pair, equation (8)
-------------------
-
-Equation (8) gives the pair from the load and the static gain,
-(W/L)pair = Av^2 (W/L)load. A gain of at least 3 is kept so that a driving
-cell switches the whole tail current. With the 0.7 um load, 8 um gives
-Av = 3.4.
-
-Tail and VBN
-------------
-
-The tail current is set by VBN, which is a fixed voltage per corner until the
-replica-bias generator servoes it. The voltage of each corner sets 100 uA at
-the corner's own temperature in the dcop bench.
-
-====== ====== ======= ========
-corner VCC    temp    VBN
-====== ====== ======= ========
-tt     1.80 V 27 C    0.394 V
-ss     1.71 V 125 C   0.407 V
-ff     1.89 V -40 C   0.367 V
-====== ====== ======= ========
-
-RBIAS, equation (7)
--------------------
-
-Equation (7) sets GBIAS for a chosen zeta from the balanced-point gm and
-capacitances and the whole output capacitance CL. CL is the 20 fF load of the
-specification, 2.7 fF of wiring on Y from the extracted netlist and about
-2.5 fF of drain and source junctions (hand estimate from the extracted areas),
-about 25 fF in all. For zeta = 0.7:
+RBIAS follows equation (7) in the full form of equation (3). Every
+capacitance from the load gate to an AC ground is collected in
+Cg0 = Cgd + cgb + Cb, where Cb is the body capacitance of the rhigh segment,
+lumped at the gate. With D = CL (Cgs + Cg0) + Cgs Cg0:
 
 .. math::
 
-   R_{BIAS} = \frac{C_L}{4 \zeta^2 (C_{gs} + C_{gd})\, g_m}
-            = \frac{25\,fF}{4 \cdot 0.49 \cdot 0.198\,fF \cdot 327\,\mu S} = 198\,k\Omega
+   \omega_n^2 = \frac{g_m G}{D}, \qquad
+   2 \zeta \omega_n = \frac{G (C_L + C_{gs}) + g_m C_{g0}}{D}
 
-The layout holds twelve rhigh segments of 0.5 um by 5.5 um a side in series,
-199 kOhm at res_typ and 27 C (1360 Ohm per square on the 0.46 um effective
-width, and 160 Ohm a head), so equation (5b) gives zeta = 0.70 for the drawn
-value. rhigh has a temperature coefficient of -2300 ppm/K, so RBIAS is 15 %
-higher at -40 C and 28 % lower at 150 C. Equation (5b) leaves out the body
-capacitance of the rhigh bank, about 0.6 fF a segment by the kit's rhigh model
-and so many times Cgs, spread along the resistor, so zeta stays provisional in the specification until the damping
-sweep of the extracted buffer.
+and the zero of the load sits at G / (Cgs + Cg0). As Cg0 and Cgs/CL vanish
+this reduces to (5b), (5c) and (7). Cgs and Cgd include the overlap
+capacitances (cgsol and cgdol), which the PSP operating point reports apart
+and which for a short load exceed the intrinsic part. The pair follows
+equation (8) with a gain of at least 3.
 
-Bench figures
+Load length
+-----------
+
+The active inductor works only while the load gate follows its source through
+Cgs. The length is therefore bound from below by the quarter rule, with
+Cgd + cgb + Cb at most a quarter of Cgs. The threshold of sg13_lv_nmos falls
+with length, the servo passes the shift to the high level, and the bleed
+carries the whole high level. The length is therefore bound from above so
+that the high level at ff, 1.89 V, 150 C, at the tail current that holds the
+swing, stays at least 50 mV under the 1.5 V device limit.
+
+No length meets both rules. The overlap capacitance to the drain alone is
+about a third of Cgs at 0.26 um, so the quarter rule needs 0.50 um, while the
+high-level bound allows 0.26 um. The device limit binds, the load is 0.26 um
+long, and the quarter rule is listed as unmet in signoff/pending.
+
+.. include:: sizing_table.rst
+
+Damping sweep
 -------------
 
-The dcop bench (bench/dcop.tcl) runs the extracted buffer between a driving
-and a loading buffer, at the operating point of both input states, with the
-fixed VBN of each corner. The table is the output of `signoff run
-signoff/mcml.toml` on the layout of this revision. The margins are VDS - VDSAT
-of the worst pair and tail device.
+The damping factor was chosen from drawn and extracted variants of the
+buffer at two load lengths. bench/sweep.tcl draws each variant with the
+layout script, extracts it with `signoff extract` in its own folder, and runs
+the step bench on it at tt, 27 C and at ss with res_wcs, -40 C, the corner
+where zeta is least. At both corners VBN is set, by a DC search, to the value
+at which the cell's own swing is 0.30 V, as the replica servo will set it.
+Each load length has its width from (6). RBIAS is scaled from a base point of
+that length so that (5b) gives the target zeta at tt.
 
-====== ====== ======= ======== ============ ============ ======
-corner temp   swing   tail     pair margin  tail margin  vmax
-====== ====== ======= ======== ============ ============ ======
-tt     -40 C  0.231 V 63.2 uA  245 mV       359 mV       1.09 V
-tt     27 C   0.297 V 100.4 uA 153 mV       312 mV       1.09 V
-tt     125 C  0.407 V 150.7 uA 21 mV        222 mV       1.11 V
-tt     150 C  0.435 V 161.7 uA -2 mV        187 mV       1.14 V
-ss     -40 C  0.164 V 27.1 uA  333 mV       303 mV       1.01 V
-ss     27 C   0.229 V 54.4 uA  243 mV       246 mV       1.00 V
-ss     125 C  0.346 V 99.6 uA  90 mV        166 mV       1.06 V
-ss     150 C  0.379 V 110.7 uA 53 mV        140 mV       1.09 V
-ff     -40 C  0.277 V 99.4 uA  172 mV       463 mV       1.20 V
-ff     27 C   0.341 V 141.5 uA 84 mV        418 mV       1.20 V
-ff     125 C  0.442 V 192.3 uA -23 mV       313 mV       1.20 V
-ff     150 C  0.463 V 202.8 uA -39 mV       274 mV       1.20 V
-====== ====== ======= ======== ============ ============ ======
+The point with the least tt delay whose overshoot at ss, -40 C is within the
+specification's 5 % is 0.26 um with (5b) zeta 0.80 (full form 0.87, fit
+0.90). Its twin with RBIAS shorted in the netlist is 19 % slower, so the
+peaking works at this length. The 0.52 um load, which meets the quarter rule,
+is not faster at equal overshoot and breaks the high-level bound. At
+(5b) zeta 0.30 the rhigh body capacitance of six segments lifts the full-form
+zeta to 1.1, and the fit is undecided because a lumped gate node no longer
+describes the bank.
 
-With VBN fixed, the tail current follows the temperature, because the tail
-runs close to threshold, and the swing follows the current. The swing is in
-the 0.27 V to 0.33 V band only at tt, 27 C and ff, -40 C, and the pair margin
-falls below 50 mV where the hot corners carry more than 150 uA. These misses
-are listed in signoff/pending and are expected to close once the generator
-holds the swing. The tail margin and the device voltage meet their limits
-everywhere.
+The table is the output of `make sweep` on this revision, with the drawn
+variants' areas. Delay is the mean of the rising and falling 50 % delays at
+tt, 27 C with 20 fF a wire and a like driver and load.
 
-Hand check
-----------
+.. include:: sweep_table.rst
 
-At tt, 27 C the bench gives 0.297 V. The large-signal expression above with
-the operating-point values of the table (beta 0.96 mA/V^2, I_on 111.9 uA,
-I_off 13.1 uA) gives 0.293 V. The bench's tail current, 100.4 uA, is the sum
-of the tail fingers, and it lies within 4 % of the DUT supply current divided
-by 1.2 (tail and two bleeds). Both comparisons run in tests/bench.test on a
-fresh run of the bench at tt, 27 C on the netlist that `make` extracts.
+The specification's zeta is the tt value of the full form at the chosen
+point, 0.87. The sizing script computes RBIAS from it, 14.7 kOhm against the
+14.9 kOhm of the sweep point, because its CL leaves out the 2.7 fF of wiring.
+
+Step response
+-------------
+
+bench/step.tcl applies a differential step of 20 mV about the balanced point
+to the extracted buffer, loaded with 20 fF a wire and a like cell, and fits
+the response of equation (4c) with the zero where the full form puts it. gm,
+Cgs, Cgd and cgb come from the ngspice operating point at the balanced point.
+CL is the whole output node: the specification's 20 fF, the extracted wiring,
+the junction, intrinsic and overlap capacitance of the pair, bleed and load
+on the output, and the gate of the next cell's pair. The same bench measures
+overshoot and delay on full-swing edges through a like driver.
+
+The figures below come from `signoff run signoff/mcml.toml` on this revision,
+with the fixed VBN of each corner. The errors are those of (5b) and (5c)
+against the fit, which the zeta_error and omega_error rows judge.
+
+====== ====== ========= ========= ========= ========= ========= ========= ======= ======= ==========
+corner temp   zeta fit  zeta (5b) zeta full wn fit    wn (5c)   wn full   zeta    wn      overshoot
+                                            Grad/s    Grad/s    Grad/s    error   error
+====== ====== ========= ========= ========= ========= ========= ========= ======= ======= ==========
+tt     -40 C  0.90      0.81      0.87      11.2      13.7      11.6      10.6 %  22.3 %  0 %
+tt     27 C   0.91      0.82      0.88      13.0      15.5      13.1      9.6 %   18.8 %  0 %
+tt     125 C  0.97      0.92      0.96      15.0      17.1      14.5      4.6 %   13.6 %  0 %
+tt     150 C  0.99      0.96      0.99      15.5      17.4      14.7      3.0 %   12.3 %  0 %
+ss     -40 C  1.01      0.94      0.96      8.2       10.2      8.5       6.9 %   25.3 %  0 %
+ss     27 C   0.96      0.89      0.93      10.1      12.2      10.2      7.5 %   21.1 %  0 %
+ss     125 C  0.99      0.94      0.97      12.2      14.1      11.9      4.4 %   15.5 %  0 %
+ss     150 C  1.00      0.97      0.99      12.6      14.4      12.2      3.1 %   14.1 %  0 %
+ff     -40 C  0.90      0.80      0.87      14.4      17.4      14.7      10.5 %  21.0 %  0 %
+ff     27 C   0.92      0.85      0.90      16.2      19.1      16.2      8.4 %   17.6 %  0 %
+ff     125 C  1.00      0.98      1.00      18.2      20.5      17.4      2.4 %   12.3 %  0 %
+ff     150 C  1.03      1.02      1.04      18.7      20.7      17.7      0.7 %   10.9 %  0 %
+====== ====== ========= ========= ========= ========= ========= ========= ======= ======= ==========
+
+Equation (5b) meets the fit within the specification's 20 % everywhere.
+Equation (5c) misses it at four points, by up to 25.3 % at ss, -40 C, because
+it leaves out Cgs against CL and the gate-node capacitance. The full form
+meets the fit within 6 % at every point. The misses stand in signoff/pending.
+The full-swing edges show no overshoot at the fixed VBN of this step. With
+the swing servoed, the sweep gives 2.5 % at ss, -40 C.
+
+Hand checks
+-----------
+
+tests/step.test recomputes zeta and wn of (5b) and (5c) from the bench's own
+printed gm, capacitances and RBIAS, checks the full form against a hand
+calculation, compares the fitted zeta and wn with the AC response of the same
+netlist (the frequency where the pole pair, with the zero divided out, passes
+-90 degrees, and its gain there), and compares the bench's delays with
+ngspice's own measure of the same edges. tests/bench.test compares the dcop
+swing at tt, 27 C with the square-law swing of the load pair from its
+operating point (beta 1.04 mA/V^2, 0.287 V by hand against 0.292 V).

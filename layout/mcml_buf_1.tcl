@@ -1,100 +1,227 @@
 source [file join [file dirname [info script]] template.tcl]
+source [file join $root layout mcml_buf_1.sizes]
+
+# sizes, with a variant's overrides from MCML_SIZES
+set overrides {}
+if {[info exists env(MCML_SIZES)]} {
+    set overrides $env(MCML_SIZES)
+}
+set sizes [mcml_buf_1::merge $overrides]
+dict with sizes {}
 
 set outdir [file join $root build]
-set width [template::start mcml_buf_1 65]
+if {[info exists env(MCML_OUT)]} {
+    if {[string trim $env(MCML_OUT)] eq ""} {
+        error "mcml_buf_1: MCML_OUT is set but empty"
+    }
+    set outdir [file normalize $env(MCML_OUT)]
+}
+
+# each load and its rbias chain sit in a section beside the core, Y_N to the left and Y
+# mirrored to the right, placed by u, the distance outward from the core
+set inset 0.28
+set gap 0.6
+set margin 0.5
+set lowest 0.45
+set pin [expr {-[template::value pin_pitch]}]
+
+# the rail via sits low so that a mirrored row's via and metal2 keep their space,
+# and its pad then bounds the top of the rhigh poly
+set rail_via [expr {[template::value cell_height] - 0.26}]
+set highest [expr {$rail_via - 0.11 - 0.18 + 0.05}]
+
+# load, gate contact below
+# magic's w is the width of one finger, the schematic's the total
+set finger [template::snap [expr {double($load_w) / $load_nf}]]
+set load_pitch [expr {$load_l + 0.38}]
+set load_width [expr {$load_nf * $load_pitch + 0.30}]
+set load_bottom [expr {6.9 - 0.37 - $finger}]
+set strip_top 6.83
+set gate_y [expr {$load_bottom + 0.15}]
+
+# output strips of narrow fingers grow upward to the metal1 minimum area, and their
+# via keeps its space from the gate bar
+set output_top [expr {max($strip_top, $load_bottom + 0.79)}]
+set output_y [expr {($load_bottom + 0.44 + $output_top) / 2.0}]
+set output_y [template::snap [expr {min(6.75, max($load_bottom + 0.52, $output_y))}]]
+set outer_strip [expr {$inset + 0.15 + $load_nf * $load_pitch}]
+
+# rbias bank, below the load when it fits there, else beside it
+set length [expr {$rbias_l + 0.86}]
+set rbias_pitch [expr {$rbias_w + 0.3}]
+set bank_width [expr {$rbias_segments * $rbias_pitch - 0.3}]
+if {$lowest + $length > $highest + 1e-9} {
+    error "mcml_buf_1: rbias_l of $rbias_l um does not fit the cell height"
+}
+set bank_bottom [expr {$load_bottom - $gap - $length}]
+set under [expr {$bank_bottom >= $lowest - 1e-9}]
+if {$under} {
+    set bank $inset
+} else {
+    set bank [expr {$inset + $load_width + $gap}]
+    set bank_bottom [expr {max($lowest, min($highest - $length, $gate_y + 0.15 - $length))}]
+}
+set bank_bottom [template::snap $bank_bottom]
+set heads [list [expr {$bank_bottom + 0.15}] [expr {$bank_bottom + $length - 0.15}]]
+set last [expr {$rbias_segments - 1}]
+set supply_y [lindex $heads [expr {$rbias_segments % 2 ? 0 : 1}]]
+set direct [expr {!$under && $rbias_segments % 2 == 0}]
+set column [expr {max($outer_strip, $bank + $last * $rbias_pitch + $rbias_w / 2.0)}]
+
+# gate route, straight down to a bank below, else across and along the first segment
+set top [lindex $heads 1]
+if {$under} {
+    set gate_route [list [list [expr {$inset + 0.15}] [expr {$top - 0.08}] \
+        [expr {$inset + 0.41}] [expr {$gate_y + 0.08}]]]
+} else {
+    set gate_route [list \
+        [list [expr {$inset + $load_width - 0.15}] [expr {$gate_y - 0.08}] \
+            [expr {$bank + 0.41}] [expr {$gate_y + 0.08}]] \
+        [list [expr {$bank + 0.15}] [expr {min($gate_y, $top) - 0.08}] \
+            [expr {$bank + 0.41}] [expr {max($gate_y, $top) + 0.08}]]]
+}
+
+# cell width
+if {$under} {
+    set extent [expr {max($inset + $load_width, $bank + $bank_width, $column + 0.15)}]
+} else {
+    set extent [expr {$bank + $bank_width}]
+}
+set side_sites [template::sites [expr {$extent + $margin}]]
+set core_sites 24
+template::start mcml_buf_1 [expr {2 * $side_sites + $core_sites}]
+set core [expr {$side_sites * [template::value site_width]}]
+set core_width [expr {$core_sites * [template::value site_width]}]
 template::rails
+
+proc shift {x} {
+    global core
+    return [template::snap [expr {$core + $x}]]
+}
+
+proc at {u} {
+    global edge direction
+    return [template::snap [expr {$edge + $direction * $u}]]
+}
+
+proc band {layer u1 y1 u2 y2} {
+    set x1 [at $u1]
+    set x2 [at $u2]
+    template::rect $layer [expr {min($x1, $x2)}] [template::snap $y1] \
+        [expr {max($x1, $x2)}] [template::snap $y2]
+}
+
+proc lower {u1 u2} {
+    return [expr {min([at $u1], [at $u2])}]
+}
+
+proc segment {j} {
+    global bank rbias_pitch
+    return [expr {$bank + $j * $rbias_pitch}]
+}
 
 # tail and bleeds share one row of fingers on VBN: Y_N bleed, ten tail fingers, Y bleed
 set pitch 0.88
-template::device sg13_lv_nmos tail 0.33 0.37 w 2 l 0.5 nf 12 topc 1 botc 0 \
+template::device sg13_lv_nmos tail [shift 0.33] 0.37 w 2 l 0.5 nf 12 topc 1 botc 0 \
     viasrc 0 viadrn 0 viagate 0 conn_gates 1
 for {set k 1} {$k <= 11} {incr k 2} {
     set x [expr {0.48 + $k * $pitch}]
-    template::rect metal1 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] 0.62
+    template::rect metal1 [shift [expr {$x - 0.13}]] 0 [shift [expr {$x + 0.13}]] 0.62
 }
 for {set k 2} {$k <= 10} {incr k 2} {
-    template::via1 [expr {0.48 + $k * $pitch}] 1.9 0
+    template::via1 [shift [expr {0.48 + $k * $pitch}]] 1.9 0
 }
-template::rect metal2 2.09 1.75 9.43 2.05
+template::rect metal2 [shift 2.09] 1.75 [shift 9.43] 2.05
 
 # vbn jog from the track up to the gate bar
-template::stack 5.32 2.77
-template::rect metal3 5.17 1.01 5.47 2.92
+template::stack [shift 5.32] 2.77
+template::rect metal3 [shift 5.17] 1.01 [shift 5.47] 2.92
 
 # differential pair, four fingers with the sources outside and in the middle
 foreach {name left} {pair_a 1.71 pair_an 7.47} {
-    template::device sg13_lv_nmos $name $left 3.37 w 2 l 0.13 nf 4 topc 1 botc 0 \
+    template::device sg13_lv_nmos $name [shift $left] 3.37 w 2 l 0.13 nf 4 topc 1 botc 0 \
         viasrc 0 viadrn 0 viagate 0 conn_gates 1
     set first [expr {$left + 0.15}]
     set middle [expr {$first + 1.02}]
-    template::rect metal1 [expr {$first - 0.13}] 3.06 [expr {$first + 2.17}] 3.36
+    template::rect metal1 [shift [expr {$first - 0.13}]] 3.06 [shift [expr {$first + 2.17}]] 3.36
     foreach k {0 2 4} {
         set x [expr {$first + $k * 0.51}]
-        template::rect metal1 [expr {$x - 0.13}] 3.06 [expr {$x + 0.13}] 3.7
+        template::rect metal1 [shift [expr {$x - 0.13}]] 3.06 [shift [expr {$x + 0.13}]] 3.7
     }
-    template::via1 $middle 3.21
-    template::rect metal2 [expr {$middle - 0.1}] 1.75 [expr {$middle + 0.1}] 3.36
+    template::via1 [shift $middle] 3.21
+    template::rect metal2 [shift [expr {$middle - 0.1}]] 1.75 [shift [expr {$middle + 0.1}]] 3.36
     foreach k {1 3} {
-        template::via1 [expr {$first + $k * 0.51}] 4.35
+        template::via1 [shift [expr {$first + $k * 0.51}]] 4.35
     }
-    template::rect metal1 [expr {$first + 0.12}] 5.67 [expr {$first + 1.92}] 5.87
+    template::rect metal1 [shift [expr {$first + 0.12}]] 5.67 [shift [expr {$first + 1.92}]] 5.87
 }
-template::rect metal2 0.38 4.25 3.49 4.45
-template::rect metal2 8.03 4.25 11.14 4.45
+template::rect metal2 [shift 0.38] 4.25 [shift 3.49] 4.45
+template::rect metal2 [shift 8.03] 4.25 [shift 11.14] 4.45
 
-# loads, gate contact below so that drain and source reach up
-template::device sg13_lv_nmos load_yn 0.33 5.83 w 0.7 l 0.13 nf 1 topc 0 botc 1 \
-    viasrc 0 viadrn 0 viagate 0
-template::device sg13_lv_nmos load_y 10.38 5.83 w 0.7 l 0.13 nf 1 topc 0 botc 1 \
-    viasrc 0 viadrn 0 viagate 0
-foreach x {0.99 10.53} {
-    template::rect metal1 [expr {$x - 0.13}] 6.3 [expr {$x + 0.13}] 7.4
-}
-template::via1 0.48 6.6 0
-template::via1 11.04 6.6 0
-
-# outputs, each joining bleed, pair drain and load source
-template::via1 0.48 1.55 0
-template::via1 11.04 1.55 0
-template::pin Y_N 1 1.3 6.9
-template::pin Y 23 1.3 6.9
+# outputs, each joining bleed, pair drain and the load's metal2 from the side
+template::via1 [shift 0.48] 1.55 0
+template::via1 [shift 11.04] 1.55 0
+template::pin Y_N [expr {$side_sites + 1}] 1.3 6.9
+template::pin Y [expr {$side_sites + 23}] 1.3 6.9
 
 # inputs, on the middle track of each pair
-template::pin A 6 4.8 5.92
-template::via1 2.88 5.77
-template::pin A_N 18 4.8 5.92
-template::via1 8.64 5.77
+template::pin A [expr {$side_sites + 6}] 4.8 5.92
+template::via1 [shift 2.88] 5.77
+template::pin A_N [expr {$side_sites + 18}] 4.8 5.92
+template::via1 [shift 8.64] 5.77
 
-# rbias banks: Y chain from the left, Y_N chain from the right, VCC in the middle
-set segments 12
-set bank 11.8
-set step 0.8
-for {set i 0} {$i < 2 * $segments} {incr i} {
-    template::device rhigh rbias$i [expr {$bank + $i * $step}] 0.45 w 0.5 l 5.5 \
-        bar 0 guard 0 vias 0
-}
-set top 6.66
-set bottom 0.6
-for {set i 0} {$i < $segments - 1} {incr i} {
-    set y [expr {$i % 2 ? $top : $bottom}]
-    foreach left [list $i [expr {2 * $segments - 2 - $i}]] {
-        set x [expr {$bank + $left * $step}]
-        template::rect metal1 $x [expr {$y - 0.14}] [expr {$x + $step + 0.5}] [expr {$y + 0.14}]
+# sections
+foreach {output edge direction} [list yn $core -1 y [expr {$core + $core_width}] 1] {
+
+    # load: outer strip and every second one to VCC, the rest to the output
+    template::device sg13_lv_nmos load_$output [lower $inset [expr {$inset + $load_width}]] \
+        $load_bottom w $finger l $load_l nf $load_nf topc 0 botc 1 \
+        viasrc 0 viadrn 0 viagate 0 conn_gates 1
+    band metal1 [expr {$inset + 0.15}] [expr {$gate_y - 0.08}] \
+        [expr {$inset + $load_width - 0.15}] [expr {$gate_y + 0.08}]
+    for {set k 0} {$k <= $load_nf} {incr k} {
+        set u [expr {$inset + 0.15 + $k * $load_pitch}]
+        if {($load_nf - $k) % 2 == 0} {
+            band metal1 [expr {$u - 0.13}] [expr {$strip_top - 0.1}] \
+                [expr {$u + 0.13}] [template::value cell_height]
+        } else {
+            band metal1 [expr {$u - 0.13}] [expr {$load_bottom + 0.44}] \
+                [expr {$u + 0.13}] $output_top
+            template::via1 [at $u] $output_y
+            set reach $u
+        }
+    }
+    band metal2 $pin [expr {$output_y - 0.1}] [expr {$reach + 0.1}] [expr {$output_y + 0.1}]
+
+    # rbias chain, straps at the bottom after even segments and at the top after odd ones
+    for {set j 0} {$j < $rbias_segments} {incr j} {
+        template::device rhigh rbias_${output}_$j \
+            [lower [segment $j] [expr {[segment $j] + $rbias_w}]] $bank_bottom \
+            w $rbias_w l $rbias_l bar 0 guard 0 vias 0
+    }
+    for {set j 0} {$j < $last} {incr j} {
+        set y [lindex $heads [expr {$j % 2}]]
+        band metal1 [expr {[segment $j] + 0.02}] [expr {$y - 0.1}] \
+            [expr {[segment [expr {$j + 1}]] + $rbias_w - 0.02}] [expr {$y + 0.1}]
+    }
+
+    # gate to the top head of the first segment
+    foreach route $gate_route {
+        band metal1 {*}$route
+    }
+
+    # last segment to VCC, on metal2 unless its free head is a top head in the open
+    set centre [expr {[segment $last] + $rbias_w / 2.0}]
+    if {$direct} {
+        band metal1 [expr {$centre - 0.13}] $supply_y [expr {$centre + 0.13}] [template::value cell_height]
+    } else {
+        if {$column > $centre} {
+            band metal1 $centre [expr {$supply_y - 0.1}] [expr {$column + 0.15}] [expr {$supply_y + 0.1}]
+        }
+        template::via1 [at $column] $supply_y
+        band metal2 [expr {$column - 0.1}] $supply_y [expr {$column + 0.1}] $rail_via
+        template::via1 [at $column] $rail_via
     }
 }
-set middle [expr {$bank + ($segments - 1) * $step}]
-template::rect metal1 $middle [expr {$top - 0.14}] [expr {$middle + $step + 0.5}] [expr {$top + 0.14}]
-template::rect metal1 [expr {$middle + 0.4}] $top [expr {$middle + $step + 0.1}] 7.4
-
-# bias of the Y load on metal1, of the Y_N load on metal3 over the cell
-template::rect metal1 10.6 5.88 [expr {$bank + 0.2}] 6.08
-template::rect metal1 [expr {$bank + 0.0}] 5.88 [expr {$bank + 0.5}] [expr {$top + 0.14}]
-template::rect metal1 0.6 5.88 1.6 6.08
-template::stack 1.44 5.98
-set far [expr {$bank + (2 * $segments - 1) * $step + 0.25}]
-template::rect metal3 1.29 5.83 [expr {$far + 0.15}] 6.13
-template::stack $far 5.98
-template::rect metal1 [expr {$far - 0.25}] 5.88 [expr {$far + 0.25}] [expr {$top + 0.14}]
 
 template::finish mcml_buf_1 {A A_N Y Y_N VBN VCC VSS} $outdir
-

@@ -132,3 +132,14 @@ proc template::finish {name order outdir} {
     gds write [file join $outdir gds $name.gds]
     lef write [file join $outdir lef $name.lef] -hide
 }
+
+# least number of whole sites that covers a length
+proc template::sites {length} {
+    set site [value site_width]
+    return [expr {int(ceil($length / $site - 1e-6))}]
+}
+
+# rounded to the 5 nm manufacturing grid
+proc template::snap {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}

@@ -21,10 +21,16 @@ spec swing_max      0.33    V
 
 # load and damping
 spec load_cap       20e-15  F
-# provisional until the damping sweep of the extracted buffer
-spec zeta           0.7     {}
+# tt value of the full form of (3), chosen by the damping sweep; about 0.7 of it at ss, res_wcs, -40 C
+spec zeta           0.87    {}
 spec zeta_tolerance 0.20    {}
 spec overshoot_max  0.05    {}
+spec fit_step       0.020   V
+
+# sizing rules
+spec gain_min       3       {}
+spec gate_cap_ratio_max 0.25 {}
+spec high_margin    0.050   V
 
 # device limits
 spec headroom_min   0.050   V

@@ -10,14 +10,15 @@ set extracted [file join $root build extracted mcml_buf_1.spice]
 set scratch [fileutil::maketempdir -prefix mcml-bench-]
 
 # square-law swing of the load pair at tt, 27 C
-# operating point of the extracted buffer with VBN at 0.394 V
+# operating point of the extracted buffer with VBN at 0.394 V, both load fingers
+# beta is the mean of gm / (VGS - VT) and 2 ID / (VGS - VT)^2 of the on load
 set hand {
-    beta        0.96e-3
-    vt_on       0.533
-    vt_off      0.558
-    current_on  111.9e-6
-    current_off 13.1e-6
-    swing       0.293
+    beta        1.04e-3
+    vt_on       0.439
+    vt_off      0.465
+    current_on  117.0e-6
+    current_off 13.6e-6
+    swing       0.287
 }
 
 proc Netlist {label text} {
@@ -119,10 +120,15 @@ test bench-roles-unknown {a device of no known role fails} -body {
     netlist::roles {Xodd {Y gate_x tail VSS}}
 } -returnCodes error -result {netlist: Xodd (Y gate_x tail VSS) has no known role}
 
+# a load of load_nf fingers extracts as that many devices a side
 test bench-roles-extracted {role counts of the extracted buffer} -body {
+    source [file join $root char variant.tcl]
+    set fingers [dict get [variant::sizes {}] load_nf]
     set roles [netlist::roles [netlist::mos $extracted mcml_buf_1]]
-    dict map {role names} $roles {llength $names}
-} -result {tail 10 pair 8 load 2 bleed 2}
+    set counts [dict map {role names} $roles {llength $names}]
+    dict set counts load [expr {[dict get $counts load] / (2.0 * $fingers)}]
+    set counts
+} -result {tail 10 pair 8 load 1.0 bleed 2}
 
 # log parsing
 set log {Circuit: dcop mcml_buf_1

@@ -5,8 +5,10 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root char spec.tcl]
 
-set good [fileutil::cat [file join $root tests cases spec_good.tcl]]
 set scratch [fileutil::maketempdir -prefix mcml-spec-]
+set committed [file join $root spec mcml.tcl]
+file copy $committed [file join $scratch mcml.tcl]
+set good [fileutil::cat [file join $scratch mcml.tcl]]
 
 # case files
 proc Case {label edits} {
@@ -101,17 +103,17 @@ proc Check {label edits words} {
 
 # the committed specification
 test spec-committed-loads {spec/mcml.tcl loads} -body {
-    set spec [mcmlspec::load [file join $root spec mcml.tcl]]
+    set spec [mcmlspec::load $committed]
     list [dict get $spec swing] [dict get $spec temperatures] [dict keys [dict get $spec corners]]
 } -result {0.30 {-40 27 125 150} {tt ss ff}}
 
 test spec-committed-corner {a corner holds its five fields in order} -body {
-    set spec [mcmlspec::load [file join $root spec mcml.tcl]]
+    set spec [mcmlspec::load $committed]
     dict get $spec corners ss
 } -result {process ss res wcs vcc 1.71 temp 125 vbn 0.407}
 
 test spec-committed-keys {every required key is returned} -body {
-    set spec [mcmlspec::load [file join $root spec mcml.tcl]]
+    set spec [mcmlspec::load $committed]
     set absent {}
     foreach {key type unit} $mcmlspec::keys {
         if {![dict exists $spec $key]} {
@@ -121,7 +123,7 @@ test spec-committed-keys {every required key is returned} -body {
     set absent
 } -result {}
 
-test spec-good-loads {the good case loads} -body {
+test spec-good-loads {an unedited copy loads} -body {
     Check good {} {}
 } -result loads
 
@@ -147,7 +149,7 @@ set ranges {
     overshoot_max_low  {{key overshoot_max 0}}                     overshoot_max    {{key overshoot_max 0.0001}}
     overshoot_max_high {{key overshoot_max 1}}                     overshoot_max    {{key overshoot_max 0.9999}}
     headroom_min      {{key headroom_min 0}}                       headroom_min     {{key headroom_min 0.0001}}
-    device_vmax       {{key device_vmax 0}}                        device_vmax      {{key device_vmax 0.0001}}
+    device_vmax       {{key device_vmax 0} {key high_margin 0}}    device_vmax      {{key device_vmax 0.0001} {key high_margin 0}}
     switch_share_min_low  {{key switch_share_min 0}}               switch_share_min {{key switch_share_min 0.0001}}
     switch_share_min_high {{key switch_share_min 1.0001}}          switch_share_min {{key switch_share_min 1}}
     phase_margin_min  {{key phase_margin_min 0}}                   phase_margin_min {{key phase_margin_min 0.0001}}
@@ -164,6 +166,13 @@ set ranges {
     rail_width        {{key rail_width 0}}                         rail_width       {{key rail_width 0.0001}}
     vbn_width         {{key vbn_width 0}}                          vbn_width        {{key vbn_width 0.0001}}
     pin_offset        {{key pin_offset -0.0001}}                   pin_offset       {{key pin_offset 0}}
+    fit_step_low      {{key fit_step 0}}                           fit_step         {{key fit_step 0.0001}}
+    fit_step_high     {{key fit_step 0.30}}                        {fit_step swing} {{key fit_step 0.2999}}
+    gain_min          {{key gain_min 0.9999}}                      gain_min         {{key gain_min 1}}
+    gate_cap_ratio_max_low  {{key gate_cap_ratio_max 0}}           gate_cap_ratio_max {{key gate_cap_ratio_max 0.0001}}
+    gate_cap_ratio_max_high {{key gate_cap_ratio_max 1}}           gate_cap_ratio_max {{key gate_cap_ratio_max 0.9999}}
+    high_margin_low   {{key high_margin -0.0001}}                  high_margin      {{key high_margin 0}}
+    high_margin_high  {{key high_margin 1.50}}                     {high_margin device_vmax} {{key high_margin 1.4999}}
 }
 foreach {label bad words fine} $ranges {
     test spec-range-$label-past "$label just past its bound fails" \
@@ -193,7 +202,7 @@ set corners {
     extra_field    {{corner tt cap wcs}}            {tt cap}
     no_tt          {{dropcorner tt}}                {tt}
     no_ss          {{dropcorner ss}}                {ss}
-    duplicate      {{line {corner tt process tt res typ vcc 1.80 temp 27 vbn 0.347}}} {tt twice}
+    duplicate      {{line {corner tt process tt res typ vcc 1.80 temp 27 vbn 0.394}}} {tt twice}
     odd_fields     {{line {corner sf process sf res typ vcc 1.80 temp}}} {sf temp}
     bad_name       {{line {corner {a b} process sf res typ vcc 1.80 temp 27 vbn 0.3}}} {corner}
     no_name        {{line corner}}                  {corner}
@@ -209,7 +218,7 @@ set allowed {
     vcc_at_max     {{corner tt vcc 1.89}}
     vbn_below_vcc  {{corner tt vbn 1.7999}}
     vbn_above_zero {{corner tt vbn 0.0001}}
-    fields_reordered {{dropcorner ff} {line {corner ff vbn 0.326 temp -40 vcc 1.89 res bcs process ff}}}
+    fields_reordered {{dropcorner ff} {line {corner ff vbn 0.367 temp -40 vcc 1.89 res bcs process ff}}}
     more_corners   {{line {corner sf process sf res typ vcc 1.80 temp 27 vbn 0.34}}}
 }
 foreach {label edits} $allowed {
@@ -219,7 +228,7 @@ foreach {label edits} $allowed {
 }
 
 test spec-corner-order {corners keep the file's order} -body {
-    set path [Case corner-order {{dropcorner tt} {line {corner tt process tt res typ vcc 1.80 temp 27 vbn 0.347}}}]
+    set path [Case corner-order {{dropcorner tt} {line {corner tt process tt res typ vcc 1.80 temp 27 vbn 0.394}}}]
     dict keys [dict get [mcmlspec::load $path] corners]
 } -result {ss ff tt}
 
@@ -250,6 +259,11 @@ set garbled {
     too_many_words    {{raw vcc {spec vcc 1.80 V extra}}}      {vcc}
     no_words          {{line spec}}                            {without key}
     wrong_unit        {{unit tail_current uA}}                 {tail_current uA}
+    fit_step_unit     {{unit fit_step mV}}                     {fit_step mV}
+    gain_min_unit     {{unit gain_min V/V}}                    {gain_min V/V}
+    gate_cap_ratio_max_unit {{unit gate_cap_ratio_max %}}      {gate_cap_ratio_max}
+    high_margin_unit  {{unit high_margin mV}}                  {high_margin mV}
+    high_margin_no_unit {{unit high_margin {}}}                {high_margin}
     bad_key_name      {{line {spec Vcc 1.80 V}}}               {Vcc}
     reserved_key      {{line {spec corners 1 {}}}}             {corners}
     temperatures_empty {{key temperatures {}}}                 {temperatures}

@@ -1,0 +1,73 @@
+namespace eval variant {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable file [file join $root layout mcml_buf_1.sizes]
+    variable counts {one two three four five six seven eight nine ten eleven twelve}
+}
+
+# the layout's defaults with a variant's overrides, checked against the drawable ranges
+proc variant::sizes {overrides} {
+    Load
+    return [mcml_buf_1::merge $overrides]
+}
+
+proc variant::schematic {sizes} {
+    variable counts
+    Load
+    mcml_buf_1::check $sizes
+    dict with sizes {}
+
+    set load "sg13_lv_nmos w=[Number $load_w]u l=[Number $load_l]u ng=$load_nf"
+    set segment "rhigh w=[Number $rbias_w]u l=[Number $rbias_l]u b=0"
+    set count [lindex $counts [expr {$rbias_segments - 1}]]
+    set noun [expr {$rbias_segments == 1 ? "segment" : "segments"}]
+
+    set lines {}
+    lappend lines "* mcml_buf_1: shunt-peaked MCML buffer, Y = A, Y_N = !A"
+    lappend lines ".subckt mcml_buf_1 A A_N Y Y_N VBN VCC VSS"
+    lappend lines ""
+    lappend lines "* tail and bleeds"
+    lappend lines "Xtail tail VBN VSS VSS sg13_lv_nmos w=20u l=0.5u ng=10"
+    lappend lines "Xbleed_y Y VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1"
+    lappend lines "Xbleed_yn Y_N VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1"
+    lappend lines ""
+    lappend lines "* pair"
+    lappend lines "Xpair_a Y_N A tail VSS sg13_lv_nmos w=8u l=0.13u ng=4"
+    lappend lines "Xpair_an Y A_N tail VSS sg13_lv_nmos w=8u l=0.13u ng=4"
+    lappend lines ""
+    lappend lines "* active-inductor loads"
+    lappend lines "Xload_y VCC gate_y Y VSS $load"
+    lappend lines "Xload_yn VCC gate_yn Y_N VSS $load"
+    lappend lines ""
+    lappend lines "* rbias, $count rhigh $noun a side"
+    foreach side {y yn} {
+        set from gate_$side
+        for {set i 1} {$i <= $rbias_segments} {incr i} {
+            set to [expr {$i == $rbias_segments ? "VCC" : "r_$side$i"}]
+            lappend lines "Xr_$side$i $from $to VSS $segment"
+            set from $to
+        }
+    }
+    lappend lines ".ends mcml_buf_1"
+    return "[join $lines \n]\n"
+}
+
+proc variant::Load {} {
+    variable file
+    if {![file readable $file]} {
+        error "variant: cannot read $file"
+    }
+    namespace eval :: [list source $file]
+}
+
+proc variant::Number {value} {
+    return [format %g $value]
+}
+
+# tclsh char/variant.tcl ?KEY VALUE ...? prints the schematic of one variant
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {variant::schematic [variant::sizes $argv]} text]} {
+        puts stderr $text
+        exit 1
+    }
+    puts -nonewline $text
+}

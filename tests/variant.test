@@ -1,0 +1,227 @@
+package require tcltest 2.5
+package require fileutil
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root char variant.tcl]
+
+set scratch [fileutil::maketempdir -prefix mcml-variant-]
+set schematic [file join $root cells mcml_buf_1.spice]
+
+proc Devices {text} {
+    set result {}
+    foreach line [split $text \n] {
+        if {[string match -nocase x* $line]} {
+            lappend result $line
+        }
+    }
+    return $result
+}
+
+proc Lines {text pattern} {
+    set result {}
+    foreach line [split $text \n] {
+        if {[string match $pattern $line]} {
+            lappend result $line
+        }
+    }
+    return $result
+}
+
+# schematic writer
+test variant-defaults-match-cell {the defaults give the devices of cells/mcml_buf_1.spice} -body {
+    set written [Devices [variant::schematic [variant::sizes {}]]]
+    set drawn [Devices [fileutil::cat $schematic]]
+    expr {$written eq $drawn ? "same" : "written:\n[join $written \n]\ncell:\n[join $drawn \n]"}
+} -result same
+
+test variant-defaults-counted {the cell file holds two loads and the default chains} -body {
+    set sizes [variant::sizes {}]
+    list [llength [Lines [fileutil::cat $schematic] Xload_*]] \
+        [llength [Lines [fileutil::cat $schematic] Xr_*]] [expr {2 * [dict get $sizes rbias_segments]}]
+} -result {2 2 2}
+
+test variant-one-segment {one segment runs from the gate straight to VCC} -body {
+    set text [variant::schematic [variant::sizes {rbias_segments 1 rbias_w 1.0 rbias_l 0.5}]]
+    list [Lines $text Xr_*] [Lines $text {\* rbias*}]
+} -result {{{Xr_y1 gate_y VCC VSS rhigh w=1u l=0.5u b=0} {Xr_yn1 gate_yn VCC VSS rhigh w=1u l=0.5u b=0}} {{* rbias, one rhigh segment a side}}}
+
+test variant-twelve-segments {twelve segments in series a side, ending on VCC} -body {
+    set text [variant::schematic [variant::sizes {load_w 0.7 load_l 0.13 load_nf 1 rbias_l 5.5 rbias_segments 12}]]
+    set chain [Lines $text Xr_y*]
+    list [llength $chain] [lindex $chain 0] [lindex $chain 11] [lindex $chain 12] [lindex $chain end]
+} -result {24 {Xr_y1 gate_y r_y1 VSS rhigh w=0.5u l=5.5u b=0} {Xr_y12 r_y11 VCC VSS rhigh w=0.5u l=5.5u b=0} {Xr_yn1 gate_yn r_yn1 VSS rhigh w=0.5u l=5.5u b=0} {Xr_yn12 r_yn11 VCC VSS rhigh w=0.5u l=5.5u b=0}}
+
+test variant-load-fingers {the loads carry the whole width and ng} -body {
+    Lines [variant::schematic [variant::sizes {load_w 2.8 load_l 0.52 load_nf 4}]] Xload_*
+} -result {{Xload_y VCC gate_y Y VSS sg13_lv_nmos w=2.8u l=0.52u ng=4} {Xload_yn VCC gate_yn Y_N VSS sg13_lv_nmos w=2.8u l=0.52u ng=4}}
+
+test variant-tail-pair-fixed {tail, bleeds and pair do not follow the sizes} -body {
+    set small [Lines [variant::schematic [variant::sizes {load_w 0.3 load_l 0.13 load_nf 1}]] {X[tbp]*}]
+    set large [Lines [variant::schematic [variant::sizes {load_w 12 load_l 1.0 load_nf 4}]] {X[tbp]*}]
+    list [llength $small] [expr {$small eq $large}]
+} -result {5 1}
+
+test variant-schematic-missing-key {a sizes dict without every key fails} -body {
+    variant::schematic [dict remove [variant::sizes {}] rbias_l]
+} -returnCodes error -result {mcml_buf_1: size rbias_l is missing}
+
+test variant-schematic-unknown-key {a sizes dict with a stray key fails} -body {
+    variant::schematic [dict merge [variant::sizes {}] {rbias_m 2}]
+} -returnCodes error -result {mcml_buf_1: unknown size rbias_m}
+
+test variant-schematic-checked {the writer checks the ranges too} -body {
+    variant::schematic [dict replace [variant::sizes {}] rbias_w 0.4]
+} -returnCodes error -result {mcml_buf_1: rbias_w is 0.4, outside 0.5 to 2.0}
+
+# overrides
+test variant-sizes-defaults {no overrides give the defaults of the sizes file} -body {
+    variant::sizes {}
+} -result {load_w 1.12 load_l 0.26 load_nf 2 rbias_w 0.5 rbias_l 4.43 rbias_segments 1}
+
+test variant-sizes-override {an override replaces one default} -body {
+    dict get [variant::sizes {rbias_segments 6}] rbias_segments
+} -result 6
+
+test variant-sizes-unknown {an unknown key fails, naming it} -body {
+    variant::sizes {load_w 1.1 rbias_ohms 2000}
+} -returnCodes error -match glob -result {mcml_buf_1: unknown size rbias_ohms *}
+
+test variant-sizes-garbled {overrides that are not a dict fail} -body {
+    variant::sizes {load_w 1.1 rbias_l}
+} -returnCodes error -result {mcml_buf_1: sizes are not a dict: load_w 1.1 rbias_l}
+
+foreach value {abc -1 nan inf 1e3 0x10 {} {1 2}} {
+    test variant-sizes-not-number-[string map {{ } _} $value] "rbias_l of '$value' fails" -body {
+        variant::sizes [list rbias_l $value]
+    } -returnCodes error -match glob -result {mcml_buf_1: rbias_l is *, not a plain number}
+}
+
+# limits, each at the bound and just past it
+set limits {
+    load_w          {load_nf 1 load_w 0.3}   {load_nf 1 load_w 0.295}   {outside 0.3 to 12.0}
+    load_w          {load_nf 4 load_w 12.0}  {load_nf 4 load_w 12.02}   {outside 0.3 to 12.0}
+    load_l          {load_l 0.13}            {load_l 0.125}             {outside 0.13 to 1.0}
+    load_l          {load_l 1.0}             {load_l 1.005}             {outside 0.13 to 1.0}
+    load_nf         {load_nf 1 load_w 1.1}   {load_nf 0}                {outside 1 to 4}
+    load_nf         {load_nf 4 load_w 1.2}   {load_nf 5}                {outside 1 to 4}
+    rbias_w         {rbias_w 0.5}            {rbias_w 0.495}            {outside 0.5 to 2.0}
+    rbias_w         {rbias_w 2.0}            {rbias_w 2.005}            {outside 0.5 to 2.0}
+    rbias_l         {rbias_l 0.5}            {rbias_l 0.495}            {outside 0.5 to 5.75}
+    rbias_l         {rbias_l 5.75}           {rbias_l 5.755}            {outside 0.5 to 5.75}
+    rbias_segments  {rbias_segments 1}       {rbias_segments 0}         {outside 1 to 12}
+    rbias_segments  {rbias_segments 12}      {rbias_segments 13}        {outside 1 to 12}
+}
+set index 0
+foreach {key inside outside message} $limits {
+    incr index
+    test variant-limit-$index-inside "$inside is drawable" -body {
+        dict get [variant::sizes $inside] $key
+    } -result [dict get $inside $key]
+    test variant-limit-$index-outside "$outside fails" -body {
+        variant::sizes $outside
+    } -returnCodes error -result "mcml_buf_1: $key is [dict get $outside $key], $message"
+}
+
+test variant-nf-three {three load fingers fail} -body {
+    variant::sizes {load_nf 3 load_w 1.2}
+} -returnCodes error -result {mcml_buf_1: load_nf is 3, not 1, 2 or 4}
+
+test variant-segments-whole {a fraction of a segment fails} -body {
+    variant::sizes {rbias_segments 2.5}
+} -returnCodes error -result {mcml_buf_1: rbias_segments is 2.5, not a whole number}
+
+test variant-finger-least {fingers of 0.3 um are drawable} -body {
+    dict get [variant::sizes {load_w 1.2 load_nf 4}] load_w
+} -result 1.2
+
+test variant-finger-too-narrow {fingers under 0.3 um fail} -body {
+    variant::sizes {load_w 1.18 load_nf 4}
+} -returnCodes error -result {mcml_buf_1: load_w gives fingers of 0.295 um, outside 0.3 to 3.0}
+
+test variant-finger-greatest {fingers of 3 um are drawable} -body {
+    dict get [variant::sizes {load_w 6.0 load_nf 2}] load_w
+} -result 6.0
+
+test variant-finger-too-wide {fingers over 3 um fail} -body {
+    variant::sizes {load_w 3.005 load_nf 1}
+} -returnCodes error -result {mcml_buf_1: load_w gives fingers of 3.005 um, outside 0.3 to 3.0}
+
+test variant-finger-grid {fingers off the 5 nm grid fail} -body {
+    variant::sizes {load_w 1.005 load_nf 2}
+} -returnCodes error -result {mcml_buf_1: load_w gives fingers of 0.5025 um, off the 0.005 um grid}
+
+test variant-length-grid {a length off the 5 nm grid fails} -body {
+    variant::sizes {rbias_l 2.001}
+} -returnCodes error -result {mcml_buf_1: rbias_l is 2.001, off the 0.005 um grid}
+
+# sizes file
+test variant-sizes-file-missing {a missing sizes file fails} -setup {
+    set saved $variant::file
+    set variant::file [file join $scratch absent.sizes]
+} -body {
+    variant::sizes {}
+} -cleanup {
+    set variant::file $saved
+} -returnCodes error -result "variant: cannot read [file join $scratch absent.sizes]"
+
+test variant-schematic-file-missing {the writer fails without the sizes file too} -setup {
+    set saved $variant::file
+    set variant::file [file join $scratch absent.sizes]
+} -body {
+    variant::schematic {load_w 1.1 load_l 0.26 load_nf 2 rbias_w 0.5 rbias_l 2.0 rbias_segments 2}
+} -cleanup {
+    set variant::file $saved
+} -returnCodes error -result "variant: cannot read [file join $scratch absent.sizes]"
+
+test variant-sizes-file-garbled {a sizes file that does not parse fails} -setup {
+    set saved $variant::file
+    set variant::file [file join $scratch garbled.sizes]
+    fileutil::writeFile $variant::file "namespace eval mcml_buf_1 \{\n"
+} -body {
+    variant::sizes {}
+} -cleanup {
+    set variant::file $saved
+    variant::sizes {}
+} -returnCodes error -match glob -result {*missing close-brace*}
+
+# layout script
+proc Draw {sizes out} {
+    global root env
+    set magic [list magic -dnull -noconsole -rcfile \
+        [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]]
+    set saved [array get env MCML_*]
+    set env(MCML_CELL) mcml_buf_1
+    set env(MCML_SIZES) $sizes
+    set env(MCML_OUT) $out
+    set code [catch {exec {*}$magic [file join $root layout run.tcl] 2>@1} output]
+    array unset env MCML_*
+    array set env $saved
+    return [list $code $output]
+}
+
+if {![info exists env(PDK_ROOT)]} {
+    set env(PDK_ROOT) /opt/pdk
+}
+
+test variant-layout-unknown-key {the layout script stops on an unknown key, naming it} -body {
+    lassign [Draw {rbias_ohms 2000} [file join $scratch unknown]] code output
+    list $code [string match "*unknown size rbias_ohms*" $output] [file exists [file join $scratch unknown]]
+} -result {1 1 0}
+
+test variant-layout-out-of-range {the layout script stops on a size out of range, naming it} -body {
+    lassign [Draw {rbias_l 5.8} [file join $scratch range]] code output
+    list $code [string match "*rbias_l is 5.8, outside 0.5 to 5.75*" $output] [file exists [file join $scratch range]]
+} -result {1 1 0}
+
+test variant-layout-out-folder {a variant is written into MCML_OUT at its own width} -body {
+    set out [file join $scratch narrow]
+    lassign [Draw {rbias_segments 1 rbias_l 1.0} $out] code output
+    set lef [fileutil::cat [file join $out lef mcml_buf_1.lef]]
+    regexp {SIZE (\S+) BY (\S+)} $lef -> width height
+    list $code [file exists [file join $out gds mcml_buf_1.gds]] [file exists [file join $out mag mcml_buf_1.mag]] \
+        $width $height [expr {round($width / 0.48) * 0.48 == $width}]
+} -result {0 1 1 16.320 7.560 1}
+
+file delete -force $scratch
+cleanupTests
