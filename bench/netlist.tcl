@@ -2,38 +2,12 @@ namespace eval netlist {}
 
 # mos devices of one subcircuit: name -> {drain gate source bulk}
 proc netlist::mos {path cell} {
-    if {![file readable $path]} {
-        error "netlist: cannot read $path"
-    }
-    set f [open $path]
-    set text [read $f]
-    close $f
-    regsub -all {\n\+} $text " " text
-
-    set inside 0
-    set found 0
     set devices [dict create]
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt"} {
-            set inside [expr {[lindex $words 1] eq $cell}]
-            incr found $inside
-            continue
+    dict for {name element} [elements $path $cell] {
+        lassign $element kind nodes model
+        if {$model eq "sg13_lv_nmos" && [llength $nodes] == 4} {
+            dict set devices $name $nodes
         }
-        if {$first eq ".ends"} {
-            set inside 0
-            continue
-        }
-        if {!$inside || [string index $first 0] ne "x"} {
-            continue
-        }
-        if {[lsearch -exact $words sg13_lv_nmos] == 5} {
-            dict set devices [lindex $words 0] [lrange $words 1 4]
-        }
-    }
-    if {$found != 1} {
-        error "netlist: $path holds $found subcircuits named $cell"
     }
     if {[dict size $devices] == 0} {
         error "netlist: $cell in $path has no sg13_lv_nmos"
