@@ -118,7 +118,7 @@ proc step::deck {cell header netlist vcm elements output spec} {
     lappend lines "ac lin 1 1e6 1e6" "echo state probe" "print abs(i(vc0))"
     lappend lines "tran 1p ${stop}p"
     lappend lines "wrdata small.txt v(y)-v(y_n)"
-    lappend lines "wrdata full.txt v(d)-v(d_n) v(z)-v(z_n)"
+    lappend lines "wrdata full.txt v(d)-v(d_n) v(z)-v(z_n) v(z) v(z_n)"
     lappend lines .endc .end
     return [join $lines \n]\n
 }
@@ -236,23 +236,20 @@ proc step::predicted {half} {
     return [dict create zeta5b $zeta5b wn5c $wn5c zetafull $zetafull wnfull $wnfull cg0 $cg0 zero $zero]
 }
 
-# worst overshoot and mean 50 % delay of both full-swing edges
-proc step::edges {times input output} {
+# worst overshoot and 50 % delays of both full-swing edges, on the
+# differential output and on each single output
+proc step::edges {times input output {singles {}}} {
     variable rise
     variable fall
     variable stop
     set worst 0.0
+    set single 0.0
     set delays {}
     foreach {from to} [list $rise $fall $fall $stop] {
-        set t {}
-        set y {}
-        foreach time $times value $output {
-            if {$time >= $from * 1e-12 && $time < $to * 1e-12} {
-                lappend t $time
-                lappend y $value
-            }
+        set worst [expr {max($worst, [stepfit::overshoot {*}[window $times $output $from $to]])}]
+        foreach wave $singles {
+            set single [expr {max($single, [stepfit::overshoot {*}[window $times $wave $from $to]])}]
         }
-        set worst [expr {max($worst, [stepfit::overshoot $t $y])}]
         set in [crossing $times $input [expr {$from * 1e-12}]]
         set out [crossing $times $output [expr {$from * 1e-12}]]
         if {$out <= $in} {
@@ -260,7 +257,20 @@ proc step::edges {times input output} {
         }
         lappend delays [expr {$out - $in}]
     }
-    return [dict create overshoot $worst delay_rise [lindex $delays 0] delay_fall [lindex $delays 1]]
+    return [dict create overshoot $worst overshoot_single $single \
+        delay_rise [lindex $delays 0] delay_fall [lindex $delays 1]]
+}
+
+proc step::window {times values from to} {
+    set t {}
+    set v {}
+    foreach time $times value $values {
+        if {$time >= $from * 1e-12 && $time < $to * 1e-12} {
+            lappend t $time
+            lappend v $value
+        }
+    }
+    return [list $t $v]
 }
 
 # first zero crossing after a time
@@ -327,10 +337,13 @@ proc step::main {argv} {
     set half [halfcircuit $values $elements Y $spec [dict create c [netlist::lookup $values probe abs(i(vc0))]]]
     set predicted [predicted $half]
 
-    set full [stepfit::read [file join $folder full.txt] 1]
-    set input [dict get $full values]
-    set output [dict get [stepfit::read [file join $folder full.txt] 2] values]
-    set edges [edges [dict get $full times] $input $output]
+    set waves {}
+    foreach column {1 2 3 4} {
+        set full [stepfit::read [file join $folder full.txt] $column]
+        lappend waves [dict get $full values]
+    }
+    lassign $waves input output positive negative
+    set edges [edges [dict get $full times] $input $output [list $positive $negative]]
 
     variable figures
     set figures [dict create \
@@ -348,7 +361,9 @@ proc step::main {argv} {
         wn_5c_grad [expr {1e-9 * [dict get $predicted wn5c]}] \
         wn_full_grad [expr {1e-9 * [dict get $predicted wnfull]}] \
         zero_grad [expr {1e-9 * [dict get $predicted zero]}] \
-        overshoot_pct [expr {100 * [dict get $edges overshoot]}] \
+        overshoot_pct [expr {100 * max([dict get $edges overshoot], [dict get $edges overshoot_single])}] \
+        overshoot_diff_pct [expr {100 * [dict get $edges overshoot]}] \
+        overshoot_single_pct [expr {100 * [dict get $edges overshoot_single]}] \
         delay_rise_ps [expr {1e12 * [dict get $edges delay_rise]}] \
         delay_fall_ps [expr {1e12 * [dict get $edges delay_fall]}]]
 

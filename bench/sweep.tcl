@@ -149,13 +149,18 @@ proc sweep::twin {folder netlist} {
     set vcm [expr {[dict get $sweep::corners tt vcc] - 0.70}]
     set deck [list "twin" ".include $header" ".include $copy" "vcc vcc 0 {vdd}" "vbn vbn 0 {vbn}" \
         {*}[step::fullswing mcml_buf_1 $vcm 20e-15] \
-        .control "set num_threads=1" "tran 1p ${step::stop}p" "wrdata full.txt v(d)-v(d_n) v(z)-v(z_n)" .endc .end]
+        .control "set num_threads=1" "tran 1p ${step::stop}p" "wrdata full.txt v(d)-v(d_n) v(z)-v(z_n) v(z) v(z_n)" .endc .end]
     fileutil::writeFile [file join $run twin.sp] [join $deck \n]\n
     step::spice $run twin.sp twin.log
-    set input [dict get [stepfit::read [file join $run full.txt] 1] values]
-    set full [stepfit::read [file join $run full.txt] 2]
-    set edges [step::edges [dict get $full times] $input [dict get $full values]]
-    return [dict create vbn $vbn overshoot_pct [expr {100 * [dict get $edges overshoot]}] \
+    set waves {}
+    foreach column {1 2 3 4} {
+        set full [stepfit::read [file join $run full.txt] $column]
+        lappend waves [dict get $full values]
+    }
+    lassign $waves input output positive negative
+    set edges [step::edges [dict get $full times] $input $output [list $positive $negative]]
+    return [dict create vbn $vbn \
+        overshoot_pct [expr {100 * max([dict get $edges overshoot], [dict get $edges overshoot_single])}] \
         delay_rise_ps [expr {1e12 * [dict get $edges delay_rise]}] \
         delay_fall_ps [expr {1e12 * [dict get $edges delay_fall]}]]
 }

@@ -15,6 +15,6 @@ Xload_y VCC gate_y Y VSS sg13_lv_nmos w=1.12u l=0.26u ng=2
 Xload_yn VCC gate_yn Y_N VSS sg13_lv_nmos w=1.12u l=0.26u ng=2
 
 * rbias, one rhigh segment a side
-Xr_y1 gate_y VCC VSS rhigh w=0.5u l=4.43u b=0
-Xr_yn1 gate_yn VCC VSS rhigh w=0.5u l=4.43u b=0
+Xr_y1 gate_y VCC VSS rhigh w=0.5u l=3.61u b=0
+Xr_yn1 gate_yn VCC VSS rhigh w=0.5u l=3.61u b=0
 .ends mcml_buf_1

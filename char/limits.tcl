@@ -53,7 +53,7 @@ namespace eval mcmllimits {
         overshoot {
             figure step.overshoot_pct unit % temperatures yes
             max {$overshoot_max * 100}
-            about "overshoot of the full-swing output edges"
+            about "overshoot of the full-swing edges, differential and on each output"
         }
         loop_phase_margin {
             figure loop.phase_margin_deg unit deg temperatures no

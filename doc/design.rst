@@ -131,7 +131,7 @@ Cells
 ========== ===================== ================== ==================================
 cell       function              size               status
 ========== ===================== ================== ==================================
-mcml_buf_1 Y = A, Y_N = !A       19.20 um x 7.56 um drawn, DRC and LVS clean, extracted
+mcml_buf_1 Y = A, Y_N = !A       16.32 um x 7.56 um drawn, DRC and LVS clean, extracted
 ========== ===================== ================== ==================================
 
 Each load and its RBIAS segment sit in a section beside the core, the Y_N side

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed three times by reviewers who had no part in the plan.
+The architecture was reviewed four times by reviewers who had no part in the plan.
 They worked concrete cases through it at the worst corner, with real loads, and
 reported only faults that they could show with a failing case.
 
@@ -365,11 +365,71 @@ points in ngspice. Case 10 is the measurement that started the change.
 
 The two length rules of cases 10 and 11 cannot both be met with
 sg13_lv_nmos. The sizing script finds that the quarter rule needs a load of at
-least 0.50 um, because the overlap capacitance to the drain alone is about a
+least 0.49 um, because the overlap capacitance to the drain alone is about a
 third of Cgs at 0.26 um, while the high-level bound allows at most 0.26 um.
 The device limit binds, so the load is 0.26 um long and the quarter rule is
-listed as unmet in signoff/pending. This change to the plan has not been
-reviewed yet.
+listed as unmet in signoff/pending. This change was reviewed as below.
+
+Fourth review
+-------------
+
+The sized buffer was reviewed against the requirements and the changed plan:
+a load of 1.12 um by 0.26 um, RBIAS of one rhigh segment, the quarter rule
+left unmet because the high-level bound binds, and zeta chosen by the damping
+sweep. The reviewer worked schematic decks in ngspice with a VBN search in
+place of the servo, and did not see the layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 27 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - With the swing held at 0.30 V, the conducting pair device keeps
+       27 mV of VDS - VDSAT at ff, 1.89 V, 125 C and 5 mV at 150 C, and is in
+       triode at ff, 1.71 V, 150 C (-7 mV). A pair driven by a like cell keeps
+       about its threshold less the swing, so no pair size helps: a longer
+       pair lowers the threshold, and a 2.5 um pair that meets 50 mV has a
+       gain of 2.1 against 3.
+     - high
+     - None by sizing. The specification must lower the swing or the top
+       temperature, or keep the miss listed. The pair_margin row stays in
+       signoff/pending with the servoed figures of the budget table (39 mV
+       at ff, 125 C and 16 mV at ff, 150 C on the extracted cell).
+     - The budget table in the design document now, and the pair_margin row
+       with mcml_bias_1 in the fixture, step 3.
+   * - 17
+     - At ss, res_wcs, -40 C with the swing servoed, the falling single
+       output undershoots by 9 % of the swing, while the differential
+       overshoot is 0.5 %, because the rising side still settles at bleed
+       current. A limit on the differential edge alone cannot see it.
+     - medium
+     - The overshoot row takes the worst of the differential output and
+       each single output. The damping sweep was rerun on that measure and
+       chose a larger zeta (full form 0.94 at tt against 0.87).
+     - The step bench's overshoot figure and its tests, the overshoot row at
+       every corner and temperature, and the sweep table (4.3 % at ss,
+       -40 C for the chosen point).
+   * - 18
+     - At ss, -40 C, 1.71 V and 130 uA the tail VDSAT is 0.141 V against the
+       0.10 V of the plan. A tail of 40 um gives 0.118 V and 80 um 0.104 V,
+       both at 0.5 um.
+     - low
+     - Open. The tail keeps 157 mV of margin there, more than the 50 mV row
+       asks. Whether the 0.10 V rule gives way to the margin is left to the
+       generator step, where the two-level stack is budgeted.
+     - The budget table now, and the F3 row of signoff/pending.
+
+The reviewer found the following sound: RBIAS of 14.7 kOhm at the earlier
+choice, the delay with and without RBIAS (76 ps and 94 ps in schematic), the
+high level of 1.41 V at ff, 1.89 V, 150 C (the mirrored bleeds carry more than
+the ideal sinks of the sizing script), the servoed tail current of 63 uA to
+150 uA, ss, res_wcs, -40 C as the corner of least zeta, and the zero of the
+fit at G / (Cgs + Cg0).
 
 Found sound
 -----------

@@ -5,9 +5,9 @@ The buffer is a single level of current steering. A tail of ten 2 um by
 0.5 um fingers sets the tail current from VBN, a pair of 8 um by 0.13 um
 steers it, and two active-inductor loads of 1.12 um by 0.26 um in two fingers
 turn it into the output swing. Each load gate returns to VCC through one rhigh
-segment of 0.5 um by 4.43 um (14.7 kOhm at tt, 27 C). Each output also
-carries a 2 um by 0.5 um bleed, one tenth of the tail. The cell is 19.2 um
-wide and 145.15 um2 in area.
+segment of 0.5 um by 3.61 um (12.0 kOhm at tt, 27 C). Each output also
+carries a 2 um by 0.5 um bleed, one tenth of the tail. The cell is 16.32 um
+wide and 123.38 um2 in area.
 
 ============ ============================= ==================================
 device       size                          role
@@ -16,7 +16,7 @@ tail         20 um / 0.5 um, 10 x 2 um     sets the tail current from VBN
 bleed        2 um / 0.5 um, one a side     keeps the off load on
 pair         8 um / 0.13 um, 4 x 2 um      steers the tail current
 load         1.12 um / 0.26 um, 2 fingers  active inductor, 1/gm static
-RBIAS        rhigh 0.5 um x 4.43 um        gate resistor of each load
+RBIAS        rhigh 0.5 um x 3.61 um        gate resistor of each load
 ============ ============================= ==================================
 
 The load, its length and RBIAS come from char/sizing.tcl, which reads
@@ -71,7 +71,7 @@ that the high level at ff, 1.89 V, 150 C, at the tail current that holds the
 swing, stays at least 50 mV under the 1.5 V device limit.
 
 No length meets both rules. The overlap capacitance to the drain alone is
-about a third of Cgs at 0.26 um, so the quarter rule needs 0.50 um, while the
+about a third of Cgs at 0.26 um, so the quarter rule needs 0.49 um, while the
 high-level bound allows 0.26 um. The device limit binds, the load is 0.26 um
 long, and the quarter rule is listed as unmet in signoff/pending.
 
@@ -89,9 +89,15 @@ at which the cell's own swing is 0.30 V, as the replica servo will set it.
 Each load length has its width from (6). RBIAS is scaled from a base point of
 that length so that (5b) gives the target zeta at tt.
 
+Overshoot is taken on the full-swing edges, on the differential output and
+on each single output, and the worst of the three counts. The single outputs
+are the harder limit. At ss, -40 C the falling output, which settles at tail
+current, undershoots by about three times the differential overshoot, while
+the rising one still settles at bleed current.
+
 The point with the least tt delay whose overshoot at ss, -40 C is within the
-specification's 5 % is 0.26 um with (5b) zeta 0.80 (full form 0.87, fit
-0.90). Its twin with RBIAS shorted in the netlist is 19 % slower, so the
+specification's 5 % is 0.26 um with (5b) zeta 0.90 (full form 0.94, fit
+0.96). Its twin with RBIAS shorted in the netlist is 16 % slower, so the
 peaking works at this length. The 0.52 um load, which meets the quarter rule,
 is not faster at equal overshoot and breaks the high-level bound. At
 (5b) zeta 0.30 the rhigh body capacitance of six segments lifts the full-form
@@ -105,8 +111,8 @@ tt, 27 C with 20 fF a wire and a like driver and load.
 .. include:: sweep_table.rst
 
 The specification's zeta is the tt value of the full form at the chosen
-point, 0.87. The sizing script computes RBIAS from it, 14.7 kOhm against the
-14.9 kOhm of the sweep point, because its CL leaves out the 2.7 fF of wiring.
+point, 0.94. The sizing script computes RBIAS from it, 12.0 kOhm against the
+11.8 kOhm of the sweep point, because its CL leaves out the 2.7 fF of wiring.
 
 Step response
 -------------
@@ -128,26 +134,26 @@ against the fit, which the zeta_error and omega_error rows judge.
 corner temp   zeta fit  zeta (5b) zeta full wn fit    wn (5c)   wn full   zeta    wn      overshoot
                                             Grad/s    Grad/s    Grad/s    error   error
 ====== ====== ========= ========= ========= ========= ========= ========= ======= ======= ==========
-tt     -40 C  0.90      0.81      0.87      11.2      13.7      11.6      10.6 %  22.3 %  0 %
-tt     27 C   0.91      0.82      0.88      13.0      15.5      13.1      9.6 %   18.8 %  0 %
-tt     125 C  0.97      0.92      0.96      15.0      17.1      14.5      4.6 %   13.6 %  0 %
-tt     150 C  0.99      0.96      0.99      15.5      17.4      14.7      3.0 %   12.3 %  0 %
-ss     -40 C  1.01      0.94      0.96      8.2       10.2      8.5       6.9 %   25.3 %  0 %
-ss     27 C   0.96      0.89      0.93      10.1      12.2      10.2      7.5 %   21.1 %  0 %
-ss     125 C  0.99      0.94      0.97      12.2      14.1      11.9      4.4 %   15.5 %  0 %
-ss     150 C  1.00      0.97      0.99      12.6      14.4      12.2      3.1 %   14.1 %  0 %
-ff     -40 C  0.90      0.80      0.87      14.4      17.4      14.7      10.5 %  21.0 %  0 %
-ff     27 C   0.92      0.85      0.90      16.2      19.1      16.2      8.4 %   17.6 %  0 %
-ff     125 C  1.00      0.98      1.00      18.2      20.5      17.4      2.4 %   12.3 %  0 %
-ff     150 C  1.03      1.02      1.04      18.7      20.7      17.7      0.7 %   10.9 %  0 %
+tt     -40 C  0.96      0.89      0.93      12.5      15.1      12.9      7.3 %   21.0 %  0.1 %
+tt     27 C   0.97      0.91      0.95      14.5      17.1      14.6      6.2 %   17.4 %  0.2 %
+tt     125 C  1.04      1.02      1.04      16.8      18.8      16.1      1.6 %   12.2 %  0 %
+tt     150 C  1.06      1.06      1.07      17.2      19.1      16.4      0.1 %   10.9 %  0 %
+ss     -40 C  1.08      1.04      1.04      9.1       11.3      9.5       4.3 %   24.0 %  0 %
+ss     27 C   1.03      0.98      1.00      11.3      13.5      11.4      4.6 %   19.7 %  0 %
+ss     125 C  1.06      1.04      1.05      13.6      15.5      13.2      1.5 %   14.0 %  0 %
+ss     150 C  1.08      1.07      1.07      14.1      15.9      13.5      0.4 %   12.7 %  0 %
+ff     -40 C  0.95      0.89      0.93      16.0      19.1      16.4      7.2 %   19.8 %  0.3 %
+ff     27 C   0.98      0.93      0.97      18.0      21.0      18.0      5.1 %   16.4 %  0.1 %
+ff     125 C  1.08      1.08      1.09      20.3      22.5      19.4      0.3 %   11.0 %  0 %
+ff     150 C  1.11      1.13      1.13      20.8      22.8      19.6      1.9 %   9.7 %   0 %
 ====== ====== ========= ========= ========= ========= ========= ========= ======= ======= ==========
 
-Equation (5b) meets the fit within the specification's 20 % everywhere.
-Equation (5c) misses it at four points, by up to 25.3 % at ss, -40 C, because
-it leaves out Cgs against CL and the gate-node capacitance. The full form
-meets the fit within 6 % at every point. The misses stand in signoff/pending.
-The full-swing edges show no overshoot at the fixed VBN of this step. With
-the swing servoed, the sweep gives 2.5 % at ss, -40 C.
+Equation (5b) meets the fit within the specification's 20 % everywhere, by
+7.3 % at worst. Equation (5c) misses it at tt, -40 C and ss, -40 C, by up to
+24.0 %, because it leaves out Cgs against CL and the gate-node capacitance.
+The full form meets the fit within 6 % at every point. The misses stand in
+signoff/pending. The full-swing edges overshoot by at most 0.3 % at the fixed
+VBN of this step. With the swing servoed, the sweep gives 4.3 % at ss, -40 C.
 
 Hand checks
 -----------

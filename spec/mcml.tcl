@@ -22,7 +22,7 @@ spec swing_max      0.33    V
 # load and damping
 spec load_cap       20e-15  F
 # tt value of the full form of (3), chosen by the damping sweep; about 0.7 of it at ss, res_wcs, -40 C
-spec zeta           0.87    {}
+spec zeta           0.94    {}
 spec zeta_tolerance 0.20    {}
 spec overshoot_max  0.05    {}
 spec fit_step       0.020   V

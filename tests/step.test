@@ -155,6 +155,40 @@ test step-edges-delay {delays from the input to the output crossing} -body {
     list [dict get $edges delay_rise] [dict get $edges delay_fall]
 } -result {4.05e-11 4.05e-11}
 
+# single outputs: the worse of the two, whichever output it is on
+proc Singles {first second} {
+    set times {}
+    set input {}
+    set output {}
+    set waves {{} {}}
+    for {set ps 0} {$ps < 1260} {incr ps} {
+        lappend times [expr {$ps * 1e-12}]
+        set high [expr {$ps >= 70 && $ps < 670}]
+        lappend input [expr {$high ? 0.3 : -0.3}]
+        lappend output [expr {$ps >= 90 && $ps < 690 ? 0.3 : -0.3}]
+        set index 0
+        foreach peak [list $first $second] {
+            set level [expr {($ps >= 90 && $ps < 690) == ($index == 0) ? 1.2 : 0.9}]
+            set since [expr {$ps >= 690 ? $ps - 690 : $ps - 90}]
+            if {$since >= 0 && $since < 40} {
+                set toward [expr {$level > 1.0 ? 1 : -1}]
+                set level [expr {$level + $toward * 0.3 * $peak * sin(acos(-1) * $since / 40.0)}]
+            }
+            lset waves $index [concat [lindex $waves $index] $level]
+            incr index
+        }
+    }
+    format %.3g [dict get [step::edges $times $input $output $waves] overshoot_single]
+}
+
+test step-edges-single-first {single overshoot takes the first output where it is larger} -body {
+    Singles 0.09 0.04
+} -result 0.09
+
+test step-edges-single-second {single overshoot takes the second output where it is larger} -body {
+    Singles 0.03 0.07
+} -result 0.07
+
 test step-edges-early {an output that moves before its input fails} -body {
     set times {}
     set input {}

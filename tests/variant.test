@@ -77,7 +77,7 @@ test variant-schematic-checked {the writer checks the ranges too} -body {
 # overrides
 test variant-sizes-defaults {no overrides give the defaults of the sizes file} -body {
     variant::sizes {}
-} -result {load_w 1.12 load_l 0.26 load_nf 2 rbias_w 0.5 rbias_l 4.43 rbias_segments 1}
+} -result {load_w 1.12 load_l 0.26 load_nf 2 rbias_w 0.5 rbias_l 3.61 rbias_segments 1}
 
 test variant-sizes-override {an override replaces one default} -body {
     dict get [variant::sizes {rbias_segments 6}] rbias_segments

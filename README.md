@@ -35,7 +35,7 @@ Sign-off is the command `signoff run signoff/mcml.toml`. Only a run whose last l
 
 | cell | function | status |
 |---|---|---|
-| mcml_buf_1 | Y = A, Y_N = !A | sized for shunt peaking, drawn, DRC, abutment, LVS, extraction and LEF clean; 19.20 um x 7.56 um; benches with a fixed VBN per corner |
+| mcml_buf_1 | Y = A, Y_N = !A | sized for shunt peaking, drawn, DRC, abutment, LVS, extraction and LEF clean; 16.32 um x 7.56 um; benches with a fixed VBN per corner |
 
 The inverter is the buffer with its outputs read the other way round. The other cells of the library are listed in `signoff/pending`.
 
