@@ -261,6 +261,17 @@ proc step::edges {times input output {singles {}}} {
         delay_rise [lindex $delays 0] delay_fall [lindex $delays 1]]
 }
 
+# edges of a written full-swing run: input, output and both single outputs
+proc step::fulledges {path} {
+    set waves {}
+    foreach column {1 2 3 4} {
+        set full [stepfit::read $path $column]
+        lappend waves [dict get $full values]
+    }
+    lassign $waves input output positive negative
+    return [edges [dict get $full times] $input $output [list $positive $negative]]
+}
+
 proc step::window {times values from to} {
     set t {}
     set v {}
@@ -337,13 +348,7 @@ proc step::main {argv} {
     set half [halfcircuit $values $elements Y $spec [dict create c [netlist::lookup $values probe abs(i(vc0))]]]
     set predicted [predicted $half]
 
-    set waves {}
-    foreach column {1 2 3 4} {
-        set full [stepfit::read [file join $folder full.txt] $column]
-        lappend waves [dict get $full values]
-    }
-    lassign $waves input output positive negative
-    set edges [edges [dict get $full times] $input $output [list $positive $negative]]
+    set edges [fulledges [file join $folder full.txt]]
 
     variable figures
     set figures [dict create \

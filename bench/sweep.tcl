@@ -152,13 +152,7 @@ proc sweep::twin {folder netlist} {
         .control "set num_threads=1" "tran 1p ${step::stop}p" "wrdata full.txt v(d)-v(d_n) v(z)-v(z_n) v(z) v(z_n)" .endc .end]
     fileutil::writeFile [file join $run twin.sp] [join $deck \n]\n
     step::spice $run twin.sp twin.log
-    set waves {}
-    foreach column {1 2 3 4} {
-        set full [stepfit::read [file join $run full.txt] $column]
-        lappend waves [dict get $full values]
-    }
-    lassign $waves input output positive negative
-    set edges [step::edges [dict get $full times] $input $output [list $positive $negative]]
+    set edges [step::fulledges [file join $run full.txt]]
     return [dict create vbn $vbn \
         overshoot_pct [expr {100 * max([dict get $edges overshoot], [dict get $edges overshoot_single])}] \
         delay_rise_ps [expr {1e12 * [dict get $edges delay_rise]}] \
