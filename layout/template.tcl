@@ -76,8 +76,14 @@ proc template::rails {} {
     set height [value cell_height]
     set half [expr {[value rail_width] / 2.0}]
 
+    # one contact in the middle of every site, so that the strips of two rows that share
+    # this edge line up whatever the cells and their flips
     rect ptap 0 -0.15 $width 0.15
-    rect ptapc 0.2 -0.08 [expr {$width - 0.2}] 0.08
+    set site [value site_width]
+    for {set k 0} {$k < round($width / $site)} {incr k} {
+        set x [expr {($k + 0.5) * $site}]
+        rect ptapc [expr {$x - 0.08}] -0.08 [expr {$x + 0.08}] 0.08
+    }
     rect metal1 0 -$half $width $half
     rect metal1 0 [expr {$height - $half}] $width [expr {$height + $half}]
     terminal VSS metal1 0 -$half $width $half
@@ -97,7 +103,7 @@ proc template::pin {name track y1 y2} {
     return $x
 }
 
-proc template::finish {name order outdir} {
+proc template::finish {name order outdir {outputs {Y Y_N Q Q_N}}} {
     variable width
     variable ports
     set height [value cell_height]
@@ -108,7 +114,7 @@ proc template::finish {name order outdir} {
     set index 1
     foreach port $order {
         set use [expr {$port eq "VSS" ? "ground" : ($port eq "VCC" ? "power" : "signal")}]
-        set class [expr {$port in {Y Y_N Q Q_N} ? "output" : ($port in {VCC VSS} ? "inout" : "input")}]
+        set class [expr {$port in $outputs ? "output" : ($port in {VCC VSS} ? "inout" : "input")}]
         foreach shape [dict get $ports $port] {
             lassign $shape layer x1 y1 x2 y2
             box values ${x1}um ${y1}um ${x2}um ${y2}um

@@ -1,0 +1,630 @@
+source [file join [file dirname [info script]] template.tcl]
+
+# tail fingers and bleed width of the replicas
+set tail_fingers 5
+set bleed_w 1
+
+# a bleed wider than 2 um meets the gates of the upper row
+if {$bleed_w < 0.3 || $bleed_w > 2.0} {
+    error "mcml_bias_1: bleed_w of $bleed_w um is outside 0.3 to 2.0"
+}
+
+set outdir [file join $root build]
+if {[info exists env(MCML_OUT)]} {
+    if {[string trim $env(MCML_OUT)] eq ""} {
+        error "mcml_bias_1: MCML_OUT is set but empty"
+    }
+    set outdir [file normalize $env(MCML_OUT)]
+}
+
+# rows, by the lower edge of their diffusion
+set row_l 0.55
+set row_h 3.47
+set row_hh 5.47
+set top_row 4.25
+set bottom_row 1.31
+set res_y 0.45
+set pitch 0.8
+set height [template::value cell_height]
+
+proc snap {value} {
+    return [template::snap $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    template::rect $layer [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
+        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
+}
+
+# wires between via centres, drawn past each end to enclose the vias
+proc hwire {layer y x1 x2 {width 0.2}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - 0.15}] [expr {$y - $half}] [expr {max($x1, $x2) + 0.15}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {width 0.2}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - 0.15}] [expr {$x + $half}] [expr {max($y1, $y2) + 0.15}]
+}
+
+# a vertical run that ends exactly where given
+proc run {layer x y1 y2} {
+    rect $layer [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+}
+
+proc cut {layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc via1 {x y} {
+    cut via1 $x $y
+}
+
+proc via2 {x y} {
+    cut via2 $x $y
+}
+
+# gate bars are too narrow to enclose a via on their own
+proc bar_via {x y} {
+    template::via1 [snap $x] [snap $y]
+}
+
+proc stack {x y} {
+    template::stack [snap $x] [snap $y]
+}
+
+# via2 with flat pads, for a run that ends close to a parallel wire
+proc via2_flat {x y} {
+    via2 $x $y
+    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
+    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
+}
+
+proc span {nf l} {
+    return [expr {$nf * ($l + 0.38) + 0.3}]
+}
+
+# a transistor placed by the lower left corner of its diffusion, gate contacts on one side
+proc mos {kind name x y w l nf side} {
+    global device
+    set pmos [string match *pmos $kind]
+    set dx [expr {$pmos ? 0.31 : 0.0}]
+    if {$side eq "top"} {
+        set dy [expr {$pmos ? 0.31 : 0.18}]
+        set contacts {topc 1 botc 0}
+    } else {
+        set dy 0.37
+        set contacts {topc 0 botc 1}
+    }
+    template::device $kind $name [snap [expr {$x - $dx}]] [snap [expr {$y - $dy}]] \
+        w $w l $l nf $nf {*}$contacts viasrc 0 viadrn 0 viagate 0 conn_gates 1
+    dict set device $name [dict create x $x y $y w $w l $l nf $nf side $side]
+}
+
+proc param {name key} {
+    global device
+    return [dict get $device $name $key]
+}
+
+proc strip {name k} {
+    return [expr {[param $name x] + 0.15 + $k * ([param $name l] + 0.38)}]
+}
+
+proc right {name} {
+    return [expr {[param $name x] + [span [param $name nf] [param $name l]]}]
+}
+
+proc top {name} {
+    return [expr {[param $name y] + [param $name w]}]
+}
+
+proc gate {name} {
+    if {[param $name side] eq "top"} {
+        return [expr {[top $name] + 0.22}]
+    }
+    return [expr {[param $name y] - 0.22}]
+}
+
+# metal1 of strip k stretched to y
+proc reach {name k y} {
+    set x [strip $name $k]
+    set low [expr {[param $name y] + 0.07}]
+    set high [expr {[top $name] - 0.07}]
+    rect metal1 [expr {$x - 0.13}] [expr {min($y, $low)}] [expr {$x + 0.13}] [expr {max($y, $high)}]
+}
+
+proc to_vss {name strips} {
+    foreach k $strips {
+        reach $name $k 0
+    }
+}
+
+proc to_vcc {name strips} {
+    global height
+    foreach k $strips {
+        reach $name $k $height
+    }
+}
+
+# strip joined to its own gate bar
+proc diode {name k} {
+    if {[param $name side] eq "top"} {
+        reach $name $k [expr {[gate $name] + 0.08}]
+    } else {
+        reach $name $k [expr {[gate $name] - 0.08}]
+    }
+}
+
+# metal2 bus at y over the given strips, stretching any strip that ends short of it
+proc bus {name strips y {from ""} {to ""}} {
+    set xs {}
+    foreach k $strips {
+        set x [strip $name $k]
+        if {$y > [top $name] - 0.22} {
+            reach $name $k [expr {$y + 0.15}]
+        }
+        via1 $x $y
+        lappend xs $x
+    }
+    foreach x [list $from $to] {
+        if {$x ne ""} {
+            lappend xs $x
+        }
+    }
+    hwire metal2 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+}
+
+# resistor segment 0.5 um wide, placed by the lower left corner of its poly
+proc segment {kind name x l} {
+    global res_y
+    template::device $kind $name [snap $x] $res_y w 0.5 l $l bar 0 guard 0 vias 0
+}
+
+proc head {l end} {
+    global res_y
+    if {$end eq "bottom"} {
+        return [expr {$res_y + 0.15}]
+    }
+    return [expr {$res_y + $l + 0.71}]
+}
+
+proc strap {x1 x2 y} {
+    rect metal1 [expr {min($x1, $x2) + 0.02}] [expr {$y - 0.1}] [expr {max($x1, $x2) + 0.48}] [expr {$y + 0.1}]
+}
+
+proc head_via {x y} {
+    rect metal1 [expr {$x + 0.12}] [expr {$y - 0.15}] [expr {$x + 0.38}] [expr {$y + 0.15}]
+    via1 [expr {$x + 0.25}] $y
+}
+
+# low runs on metal3 under the bias track and drops to the strips it meets
+proc low_drop {x} {
+    via2 $x 0.6
+    rect metal2 [expr {$x - 0.15}] 0.45 [expr {$x + 0.15}] 0.97
+    via1 $x 0.82
+}
+
+proc vbn_drop {x y} {
+    via1 $x $y
+    vwire metal2 $x 1.26 $y
+    via2 $x 1.26
+}
+
+proc vss_drop {x y} {
+    via1 $x $y
+    vwire metal2 $x 0.26 $y
+    bar_via $x 0.26
+}
+
+proc tie {x} {
+    global height
+    rect ntap $x 4.4 [expr {$x + 1.0}] 6.2
+    rect ntapc [expr {$x + 0.2}] 4.6 [expr {$x + 0.8}] 6.0
+    rect metal1 [expr {$x + 0.2}] 4.6 [expr {$x + 0.8}] $height
+}
+
+# nwell tie along the top of a full-height device, met by its supply strips
+proc tie_strip {x1 x2} {
+    rect ntap $x1 5.8 $x2 6.3
+    rect ntapc [expr {$x1 + 0.2}] 5.95 [expr {$x2 - 0.2}] 6.15
+    rect metal1 [expr {$x1 + 0.2}] 5.95 [expr {$x2 - 0.2}] 6.15
+}
+
+proc px {p} {
+    global rppd_x pitch
+    return [expr {$rppd_x + $p * $pitch}]
+}
+
+# rppd link between the heads of segments a and b, over a track on metal2 or metal3
+proc hop {layer a b y track} {
+    foreach p [list $a $b] {
+        set x [expr {[px $p] + 0.25}]
+        head_via [px $p] $y
+        if {$layer eq "metal3"} {
+            vwire metal2 $x $y $track 0.3
+            via2 $x $track
+        } else {
+            vwire metal2 $x $y $track
+        }
+    }
+    hwire $layer $track [expr {[px $a] + 0.25}] [expr {[px $b] + 0.25}]
+}
+
+# columns, left to right
+set rb_x 0.7
+set bias_x [expr {$rb_x + 6 * $pitch + 0.95}]
+set comp_x [expr {$bias_x + 0.5}]
+set vi_x [expr {$comp_x + [span 1 11] + 0.4}]
+set riser_x [expr {$vi_x + [span 5 1] + 0.37}]
+set amp_x [expr {$vi_x + [span 5 1] + 0.7}]
+
+# upper row from amp_x: amplifier tail with hold, clamp, error amplifier
+# lower row from amp_x: reference load, return mirror, replicas
+set clamp_x [expr {$amp_x + [span 3 8] + 0.7}]
+set return_x [expr {$amp_x + [span 2 8] + 0.7}]
+set bleed_h_x [expr {$return_x + [span 4 4] + 0.85}]
+set tail_x [expr {$bleed_h_x + [span 1 0.5] + 0.7}]
+set bleed_l_x [expr {$tail_x + [span $tail_fingers 0.5] + 0.7}]
+set pair_x [expr {$bleed_l_x + [span 1 0.5] + 0.7}]
+set pair_right [expr {$pair_x + [span 2 0.13]}]
+set amp_n_x [expr {$pair_right - [span 4 1]}]
+set amp_p_x [expr {$amp_n_x - 0.7 - [span 4 1]}]
+if {$amp_p_x < $clamp_x + [span 1 3] + 0.7} {
+    error "mcml_bias_1: the error amplifier does not fit beside the clamp"
+}
+set high_x [expr {$pair_right + 0.4}]
+set loads_x [expr {$high_x + 1.0}]
+set low_x [expr {$loads_x + 2.65}]
+set rppd_x [expr {$loads_x + 3.4}]
+set shift_x [expr {$rppd_x + 34 * $pitch + 0.25}]
+set well_x [expr {$shift_x + 1.45}]
+set mirror_x [expr {$well_x + 2 * [span 4 1] + [span 4 2] + 3 * 0.62}]
+set well_right [expr {$mirror_x + [span 12 4] + 0.31}]
+set sites [template::sites [expr {$well_right + [template::value well_inset]}]]
+
+set device {}
+template::start mcml_bias_1 $sites
+template::rails
+
+# bias resistor, VCC at the top of the first segment and bias at the bottom of the last
+set rb_l 5.75
+for {set j 0} {$j < 7} {incr j} {
+    segment rhigh rb_$j [expr {$rb_x + $j * $pitch}] $rb_l
+}
+for {set j 0} {$j < 6} {incr j} {
+    strap [expr {$rb_x + $j * $pitch}] [expr {$rb_x + ($j + 1) * $pitch}] [head $rb_l [expr {$j % 2 ? "top" : "bottom"}]]
+}
+rect metal1 [expr {$rb_x + 0.12}] [head $rb_l top] [expr {$rb_x + 0.38}] $height
+set y [head $rb_l bottom]
+rect metal1 [expr {$rb_x + 6 * $pitch + 0.02}] [expr {$y - 0.1}] [expr {$bias_x + 0.13}] [expr {$y + 0.1}]
+rect metal1 [expr {$bias_x - 0.13}] [expr {$y - 0.1}] [expr {$bias_x + 0.13}] 5.33
+
+# compensation capacitor
+mos sg13_lv_nmos comp $comp_x $row_l 4 11 1 top
+to_vss comp {0 1}
+set x [expr {$comp_x + 2.0}]
+stack $x [gate comp]
+vwire metal3 $x 1.26 [gate comp]
+
+# bias mirror above the capacitor and the current source, grounded through the capacitor's strip
+mos sg13_lv_nmos nb $comp_x $row_hh 1 2 8 bottom
+rect metal1 [expr {$bias_x - 0.13}] 5.17 [strip nb 0] 5.33
+diode nb 1
+diode nb 7
+bus nb {0 2 4 6 8} 5.88
+set x [strip comp 1]
+run metal2 $x 4.15 5.98
+via1 $x 4.3
+bus nb {3 5} 6.3
+via2 [strip nb 5] 6.3
+run metal3 [strip nb 5] 3.68 6.45
+
+# reference current source
+mos sg13_lv_nmos vi $vi_x $row_l 4 1 5 top
+bus vi {1 3 5} 0.82
+rect metal2 [expr {[strip vi 1] - 0.1}] 0.45 [expr {[strip vi 5] + 0.1}] 0.95
+bus vi {0 2 4} 2.1
+via2 [strip vi 4] 2.1
+stack [strip vi 5] 3.36
+set gate_vi_x [expr {[strip vi 4] + 0.69}]
+stack $gate_vi_x [gate vi]
+
+# gate_vi down the gap to the reference load, bias across it to the amplifier tail
+rect metal1 [strip vi 5] [expr {[gate vi] - 0.08}] [expr {$riser_x + 0.1}] [expr {[gate vi] + 0.08}]
+rect metal1 [expr {$riser_x - 0.1}] 1.0 [expr {$riser_x + 0.1}] [expr {[gate vi] + 0.08}]
+rect metal1 [expr {$riser_x - 0.1}] 1.0 [expr {$amp_x + 0.28}] 1.2
+rect metal1 [strip nb 8] 5.17 [expr {$riser_x + 0.15}] 5.33
+bar_via $riser_x [gate nb]
+set x [expr {$amp_x + 0.77}]
+hwire metal2 [gate nb] $riser_x $x
+vwire metal2 $x [expr {$row_h - 0.22}] [gate nb]
+bar_via $x [expr {$row_h - 0.22}]
+
+# amplifier tail on two fingers and hold on the first, over the reference load
+mos sg13_lv_nmos amp_tail $amp_x $row_h 2 8 3 bottom
+mos sg13_lv_nmos ref $amp_x $row_l 2 8 2 top
+vbn_drop [strip amp_tail 0] 3.8
+stack [strip amp_tail 2] 4.2
+
+# ground strips of the tail drop onto the reference load and, past its end, the return mirror
+set x [strip amp_tail 1]
+via1 $x 3.8
+vwire metal2 $x 2.3 3.8
+via1 $x 2.3
+to_vss ref {1}
+set x [strip amp_tail 3]
+via1 $x 3.8
+vwire metal2 $x 2.0 3.8
+
+# ref_d leaves through the gap beside the reference load
+diode ref 2
+set refd_x [expr {[right ref] + 0.38}]
+via1 [strip ref 2] 1.9
+hwire metal2 1.9 [strip ref 2] $refd_x
+vwire metal2 $refd_x 1.9 5.04
+via2 $refd_x 5.04
+
+# return mirror: low on its end strips, return in the middle
+mos sg13_lv_nmos return $return_x $row_l 2 4 4 top
+to_vss return {1 3}
+diode return 2
+low_drop [strip return 0]
+low_drop [strip return 4]
+set x [strip return 2]
+via1 $x 2.66
+vwire metal2 $x 2.66 2.94 0.3
+via2 $x 2.94
+hwire metal2 2.0 [strip return 1] [strip amp_tail 3]
+via1 [strip return 1] 2.0
+
+# clamp
+mos sg13_lv_nmos clamp $clamp_x $row_h 1.7 3 1 bottom
+vbn_drop [strip clamp 1] 3.8
+set x [strip clamp 0]
+via1 $x 4.8
+vwire metal2 $x 4.8 5.88
+via2 $x 5.88
+set x [expr {([strip clamp 0] + [strip clamp 1]) / 2.0}]
+bar_via $x [gate clamp]
+vwire metal2 $x [gate clamp] 4.62
+via2 $x 4.62
+
+# error amplifier
+mos sg13_lv_nmos amp_p $amp_p_x $row_h 2 1 4 bottom
+mos sg13_lv_nmos amp_n $amp_n_x $row_h 2 1 4 bottom
+bus amp_p {1 3} 4.62
+bus amp_n {1 3} 5.04
+bus amp_p {0 2 4} 4.2
+bus amp_n {0 2 4} 4.2 [strip amp_p 0]
+via2 [strip amp_p 0] 4.2
+hwire metal3 4.2 [strip amp_tail 2] [strip amp_p 0]
+set x [strip amp_p 3]
+run metal2 $x 4.52 5.61
+via2 $x 5.46
+set x [strip amp_n 3]
+run metal2 $x 4.94 6.87
+via2 $x 6.72
+set shift_gate_x [expr {([strip amp_p 1] + [strip amp_p 2]) / 2.0}]
+via2 $shift_gate_x 2.52
+vwire metal2 $shift_gate_x 2.52 [gate amp_p]
+bar_via $shift_gate_x [gate amp_p]
+
+# replicas in the lower row, under the error amplifier
+mos sg13_lv_nmos bleed_h $bleed_h_x $row_l $bleed_w 0.5 1 top
+mos sg13_lv_nmos tail $tail_x $row_l 2 0.5 $tail_fingers top
+mos sg13_lv_nmos bleed_l $bleed_l_x $row_l $bleed_w 0.5 1 top
+mos sg13_lv_nmos pair $pair_x $row_l 2 0.13 2 top
+
+to_vss bleed_h {0}
+to_vss bleed_l {0}
+set vss {}
+set drains {}
+for {set k 0} {$k <= $tail_fingers} {incr k} {
+    if {$k % 2} {
+        lappend drains $k
+    } else {
+        lappend vss $k
+    }
+}
+to_vss tail $vss
+bus tail $drains 1.72 [strip pair 1]
+via1 [strip pair 1] 1.72
+bus bleed_h {1} 1.3 $high_x
+low_drop [strip bleed_l 1]
+low_drop [strip pair 0]
+low_drop [strip pair 2]
+
+# vbn gates joined through the gaps, then down to the track on the left
+foreach {a b} {bleed_h tail tail bleed_l} {
+    set x [expr {[right $a] + 0.35}]
+    rect metal1 [expr {[strip $a [param $a nf]] - 0.1}] [expr {[gate $a] - 0.08}] [expr {$x + 0.1}] [expr {[gate $a] + 0.08}]
+    rect metal1 [expr {$x - 0.1}] [expr {min([gate $a], [gate $b]) - 0.08}] [expr {$x + 0.1}] [expr {max([gate $a], [gate $b]) + 0.08}]
+    rect metal1 [expr {$x - 0.1}] [expr {[gate $b] - 0.08}] [expr {[strip $b 0] + 0.1}] [expr {[gate $b] + 0.08}]
+}
+set x [expr {[param bleed_h x] - 0.45}]
+rect metal1 [expr {$x - 0.1}] [expr {[gate bleed_h] - 0.08}] [strip bleed_h 0] [expr {[gate bleed_h] + 0.08}]
+rect metal1 [expr {$x - 0.13}] 1.26 [expr {$x + 0.13}] [expr {[gate bleed_h] + 0.08}]
+stack $x 1.26
+
+# high: bleed, pair gate, error amplifier gate and the load
+set x [expr {([strip pair 0] + [strip pair 1]) / 2.0}]
+rect metal1 [expr {$x - 0.13}] [gate pair] [expr {$x + 0.13}] [gate amp_n]
+rect metal1 [strip pair 2] [expr {[gate pair] - 0.08}] [expr {$high_x + 0.15}] [expr {[gate pair] + 0.08}]
+bar_via $high_x [gate pair]
+rect metal2 [expr {$high_x - 0.1}] 1.15 [expr {$high_x + 0.1}] 6.72
+
+# replica loads above their gate resistors
+set load_l 3.61
+foreach name {h l} x [list $loads_x [expr {$loads_x + 1.44}]] {
+    segment rhigh r_$name $x $load_l
+    mos sg13_lv_nmos load_$name $x 6.34 0.56 0.26 1 bottom
+    rect metal1 [expr {$x + 0.15}] [expr {[head $load_l top] - 0.08}] [expr {$x + 0.41}] [expr {[gate load_$name] + 0.08}]
+    to_vcc load_$name {0}
+}
+set y [head $load_l bottom]
+rect metal1 [expr {$loads_x - 0.5}] [expr {$y - 0.1}] [expr {$loads_x + 1.92}] [expr {$y + 0.1}]
+rect metal1 [expr {$loads_x - 0.5}] [expr {$y - 0.1}] [expr {$loads_x - 0.3}] $height
+via1 [strip load_h 1] 6.62
+hwire metal2 6.62 $high_x [strip load_h 1]
+via1 [strip load_l 1] 6.62
+hwire metal2 6.62 [strip load_l 1] $low_x
+vwire metal2 $low_x 0.6 6.62
+via2 $low_x 0.6
+
+# rppd array, rref on every third position and r1 on the others, dummies at the ends
+set rppd_l 5.75
+for {set p 0} {$p <= 34} {incr p} {
+    segment rppd rppd_$p [px $p] $rppd_l
+}
+set bottom [head $rppd_l bottom]
+set top [head $rppd_l top]
+set r1 {}
+set rref {}
+for {set p 1} {$p <= 33} {incr p} {
+    if {$p % 3 == 2} {
+        lappend rref $p
+    } else {
+        lappend r1 $p
+    }
+}
+
+# r1 joins neighbours on metal1 at the bottom and hops rref on metal2 at the top
+foreach a [lrange $r1 0 end-1] b [lrange $r1 1 end] {
+    if {$b - $a == 1} {
+        strap [px $a] [px $b] $bottom
+    } else {
+        hop metal2 $a $b $top [expr {$top - 0.53}]
+    }
+}
+
+# rref hops r1 on metal3 at the top and metal2 at the bottom, in turn
+set end top
+foreach a [lrange $rref 0 end-1] b [lrange $rref 1 end] {
+    if {$end eq "top"} {
+        hop metal3 $a $b $top 7.14
+        set end bottom
+    } else {
+        hop metal2 $a $b $bottom [expr {$bottom + 0.46}]
+        set end top
+    }
+}
+
+# dummies and the grounded end of r1
+foreach p {0 34} x [list [expr {[px 0] - 0.42}] [expr {[px 34] + 0.7}]] {
+    rect metal1 $x 0 [expr {$x + 0.2}] [expr {$top + 0.1}]
+    rect metal1 [expr {min($x, [px $p] + 0.02)}] [expr {$top - 0.1}] [expr {max($x + 0.2, [px $p] + 0.48)}] [expr {$top + 0.1}]
+    rect metal1 [expr {[px $p] + 0.12}] 0 [expr {[px $p] + 0.38}] $bottom
+}
+rect metal1 [expr {[px 33] + 0.12}] 0 [expr {[px 33] + 0.38}] $bottom
+
+# source rises from the first segment, low leaves under the bias track, shift over the top and past the last dummy
+set x [expr {[px 1] + 0.25}]
+head_via [px 1] $bottom
+vwire metal2 $x $bottom 3.36
+via2 $x 3.36
+stack [expr {[px 2] + 0.25}] $bottom
+hwire metal3 0.6 [strip return 0] [expr {[px 2] + 0.25}]
+set x [expr {[px 32] + 0.25}]
+head_via [px 32] $top
+vwire metal2 $x $top 7.14 0.3
+via2 $x 7.14
+hwire metal3 7.14 $x $shift_x
+via2 $shift_x 7.14
+vwire metal2 $shift_x 2.52 7.14
+via2 $shift_x 2.52
+
+# pmos top row: error amplifier loads and the pull-up with its cascode, nwell tie on the left
+tie $well_x
+mos sg13_lv_pmos amp_nd [expr {$well_x + 1.4}] $top_row 1 1 4 bottom
+mos sg13_lv_pmos up [expr {[right amp_nd] + 0.62}] $top_row 1 1 8 bottom
+mos sg13_lv_pmos up_cascode [expr {[right up] + 0.62}] $top_row 2 0.5 1 bottom
+to_vcc amp_nd {0 2 4}
+to_vcc up {0 2 4 6 8}
+diode amp_nd 1
+diode amp_nd 3
+diode up 1
+diode up 3
+bus up {5 7} 4.62 [strip up_cascode 0]
+via1 [strip up_cascode 0] 4.62
+stack [strip up_cascode 1] 5.88
+set x [strip amp_nd 1]
+via1 $x 4.8
+vwire metal2 $x 4.8 6.72
+via2 $x 6.72
+set x [strip up 1]
+via1 $x 4.8
+vwire metal2 $x 4.8 5.46
+via2 $x 5.46
+
+# pmos bottom row: reference pair and its tail, then the three mirrors
+mos sg13_lv_pmos ref_n $well_x $bottom_row 2 1 4 bottom
+mos sg13_lv_pmos ref_p [expr {[right ref_n] + 0.62}] $bottom_row 2 1 4 bottom
+mos sg13_lv_pmos ref_tail [expr {[right ref_p] + 0.62}] $bottom_row 2 2 4 bottom
+foreach k {0 2 4} {
+    reach ref_tail $k 3.62
+}
+diode ref_tail 3
+bus ref_n {0 2 4} 2.52
+bus ref_p {0 2 4} 2.52
+bus ref_tail {1} 2.52 [strip ref_n 0]
+
+# gate_vi and ref_d rise beside the devices of the top row
+set x [expr {$well_x + 0.5}]
+bus ref_n {1 3} 2.94 $x
+run metal2 $x 2.84 4.77
+via2 $x 4.62
+set x [expr {[right amp_nd] + 0.31}]
+bus ref_p {1 3} 2.94 $x
+run metal2 $x 2.84 5.19
+via2 $x 5.04
+
+# pbias from the tail diode to the cascode gate
+set pbias_x [expr {[param up_cascode x] + 0.59}]
+via1 [strip ref_tail 3] 3.0
+hwire metal2 3.0 [strip ref_tail 3] $pbias_x
+run metal2 $pbias_x 3.0 [gate up_cascode]
+via2 $pbias_x 3.78
+bar_via $pbias_x [gate up_cascode]
+
+# source to the gate of ref_n, from the left
+set x [expr {$well_x - 0.45}]
+rect metal1 [expr {$x - 0.15}] [expr {[gate ref_n] - 0.08}] [strip ref_n 0] [expr {[gate ref_n] + 0.08}]
+bar_via $x [gate ref_n]
+run metal2 $x [gate ref_n] 3.51
+via2 $x 3.36
+
+# the three mirrors on twelve fingers of 4 um, drains in the order mirror inject return return inject mirror
+mos sg13_lv_pmos mirror $mirror_x $bottom_row 4 4 12 bottom
+to_vcc mirror {0 2 4 6 8 10 12}
+tie_strip $mirror_x [right mirror]
+rect metal1 [expr {[strip ref_tail 0] - 0.13}] 3.42 [expr {[strip mirror 0] + 0.13}] 3.64
+set x [expr {[strip mirror 0] + 2.19}]
+bar_via $x [gate mirror]
+vwire metal2 $x [gate mirror] 2.1
+bus mirror {1 11} 2.1 $x
+bus mirror {3 9} 2.52
+bus mirror {5 7} 2.94
+via2 [strip mirror 1] 2.1
+via2 [strip mirror 3] 2.52
+via2 [strip mirror 5] 2.94
+
+rect nwell [expr {$well_x - 0.31}] 1.0 $well_right 6.56
+
+# long tracks on metal3
+hwire metal3 2.1 [strip vi 4] [strip mirror 1]
+hwire metal3 2.52 $shift_gate_x [strip mirror 3]
+hwire metal3 2.94 [strip return 2] [strip mirror 5]
+hwire metal3 3.36 [strip vi 5] [expr {$well_x - 0.45}]
+hwire metal3 3.78 [strip nb 5] $pbias_x
+hwire metal3 4.62 $gate_vi_x [expr {$well_x + 0.5}]
+hwire metal3 5.04 $refd_x [expr {[right amp_nd] + 0.31}]
+hwire metal3 5.46 [strip amp_p 3] [strip up 1]
+hwire metal3 5.88 [strip clamp 0] [strip up_cascode 1]
+hwire metal3 6.72 [strip amp_n 3] [strip amp_nd 1]
+
+# reference input
+set track [expr {int(ceil(([strip ref_p 1] + 0.3) / [template::value pin_pitch]))}]
+set x [template::pin VREF $track 0.94 2.2]
+bar_via $x [gate ref_p]
+
+template::finish mcml_bias_1 {VBN VREF VCC VSS} $outdir {VBN}
