@@ -6,11 +6,11 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-CELLS := mcml_buf_1
+CELLS := mcml_buf_1 mcml_bias_1
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/axp_site.lef
 
-.PHONY: all gds views limits sizing sweep extract test clean
+.PHONY: all gds views limits sizing sweep servo-table extract test clean
 
 all: gds extract
 
@@ -43,6 +43,13 @@ sizing:
 
 sweep:
 	tclsh bench/sweep.tcl all "0.26 0.52" "0.3 0.5 0.7 0.8 0.9 1.0 1.4 2.0"
+
+# servoed figures of the last signoff run, for the design document
+servo-table:
+	tclsh char/table.tcl build/signoff/mcml/spec/values.csv doc/servo_table.rst \
+		vbn_zero "VBN V" replica_swing_zero "replica V" swing "buffer swing V" \
+		tail_current "tail uA" pair_margin "pair margin mV" tail_margin "tail margin mV" \
+		bias_current_zero "generator uA" clamp_headroom "clamp above VBN mV" fold_margin "fold above clamp mV"
 
 test: all
 	@mkdir -p build

@@ -20,6 +20,10 @@ set netlist [need SIGNOFF_NETLIST]
 set rundir [need SIGNOFF_DIR]
 
 set devices [netlist::mos $netlist $cell]
+if {[catch {netlist::includes $netlist mcml_bias_1} included]} {
+    puts stderr "dcop: $included"
+    exit 1
+}
 set roles [netlist::roles $devices]
 foreach role {tail pair load bleed} {
     if {[llength [dict get $roles $role]] == 0} {
@@ -28,7 +32,7 @@ foreach role {tail pair load bleed} {
     }
 }
 
-# deck: ideal levels into a driver cell, the cell under test, one cell of load
+# deck: ideal levels into a driver cell, the cell under test, one cell of load, all on the generator's VBN
 set vdd [need SIGNOFF_VDD]
 set high [expr {$vdd - 0.55}]
 set low [expr {$vdd - 0.85}]
@@ -36,10 +40,12 @@ set deck [file join $rundir dcop.sp]
 set out [open $deck w]
 puts $out "dcop $cell"
 puts $out ".include $header"
-puts $out ".include $netlist"
+foreach path $included {
+    puts $out ".include $path"
+}
 puts $out "vcc vcc 0 {vdd}"
 puts $out "vccdut vccdut 0 {vdd}"
-puts $out "vbn vbn 0 {vbn}"
+puts $out [join [netlist::generator] \n]
 puts $out "vin in 0 $high"
 puts $out "vinn in_n 0 $low"
 puts $out "xdrv in in_n d d_n vbn vcc 0 $cell"
@@ -52,7 +58,7 @@ foreach {state a a_n} [list 1 $high $low 0 $low $high] {
     puts $out "alter vinn dc = $a_n"
     puts $out "op"
     puts $out "echo state $state"
-    foreach vector {v(y) v(y_n) v(xdut.tail) i(vccdut)} {
+    foreach vector {v(y) v(y_n) v(xdut.tail) v(vbn) i(vccdut)} {
         puts $out "print $vector"
     }
     foreach name [dict keys $devices] {

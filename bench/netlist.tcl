@@ -1,4 +1,6 @@
-namespace eval netlist {}
+namespace eval netlist {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
 
 # mos devices of one subcircuit: name -> {drain gate source bulk}
 proc netlist::mos {path cell} {
@@ -86,6 +88,7 @@ proc netlist::figures {values devices roles} {
     set tail_current {}
     set pair_margin {}
     set tail_margin {}
+    set tail_vdsat {}
     set vmax {}
     foreach state $states {
         set y [lookup $values $state v(y)]
@@ -105,6 +108,9 @@ proc netlist::figures {values devices roles} {
                 lappend ${role}_margin [expr {$vds - [device $values $state $name vdss]}]
             }
         }
+        foreach name [dict get $roles tail] {
+            lappend tail_vdsat [device $values $state $name vdss]
+        }
 
         dict for {name nodes} $devices {
             set vds [device $values $state $name vds]
@@ -119,6 +125,7 @@ proc netlist::figures {values devices roles} {
         tail_current_max_ua [expr {1e6 * [tcl::mathfunc::max {*}$tail_current]}] \
         supply_current_ua [expr {-1e6 * [lookup $values 1 i(vccdut)]}] \
         tail_node_v [lookup $values 1 v(xdut.tail)] \
+        tail_vdsat_mv [expr {1e3 * [tcl::mathfunc::max {*}$tail_vdsat]}] \
         pair_margin_mv [expr {1e3 * [tcl::mathfunc::min {*}$pair_margin]}] \
         tail_margin_mv [expr {1e3 * [tcl::mathfunc::min {*}$tail_margin]}] \
         vmax [tcl::mathfunc::max {*}$vmax]]
@@ -181,7 +188,7 @@ proc netlist::elements {path cell} {
                     dict set params [string tolower $key] $value
                 }
                 set kind [switch -glob -- $model {
-                    sg13_lv_nmos {format mos}
+                    sg13_lv_nmos - sg13_lv_pmos {format mos}
                     rhigh - rppd - rsil {format res}
                     default {format other}
                 }]
@@ -282,4 +289,47 @@ proc netlist::coupling {elements node} {
         }
     }
     return $result
+}
+
+# the netlist of the run and, for a cell it lacks, the extraction that make writes
+proc netlist::includes {netlist cells} {
+    if {![file readable $netlist]} {
+        error "netlist: cannot read $netlist"
+    }
+    set f [open $netlist]
+    set text [read $f]
+    close $f
+    set result [list $netlist]
+    foreach cell $cells {
+        if {[regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s" $text]} {
+            continue
+        }
+        set path [file join $netlist::root build extracted $cell.spice]
+        if {![file readable $path]} {
+            error "netlist: $cell is neither in $netlist nor in $path"
+        }
+        lappend result $path
+    }
+    return $result
+}
+
+# VBN from the generator with an ideal reference and the largest load of the spec
+proc netlist::generator {} {
+    return [list "vref vref 0 {vref}" "vccbias vccbias 0 {vdd}" \
+        "xbias vbn vref vccbias 0 mcml_bias_1" "cvbn vbn 0 {vbn_load}"]
+}
+
+# a header as signoff writes it, for runs outside signoff
+proc netlist::header {spec name path} {
+    set corner [dict get $spec corners $name]
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set load [expr {[dict get $spec vbn_cells_max] * [dict get $spec vbn_cell_cap]}]
+    set f [open $path w]
+    puts $f [join [list "* $name" \
+        ".lib [file join $models cornerMOSlv.lib] mos_[dict get $corner process]" \
+        ".lib [file join $models cornerRES.lib] res_[dict get $corner res]" \
+        ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vcc]" \
+        ".param vref=[dict get $spec vref]" ".param vbn_load=$load"] \n]
+    close $f
+    return $path
 }

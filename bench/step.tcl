@@ -12,6 +12,9 @@ namespace eval step {
     variable rise 60
     variable fall 660
     variable stop 1260
+
+    # VBN lines of every deck, the generator unless a fixed VBN is asked for
+    variable supply {}
 }
 
 proc step::need {name} {
@@ -58,8 +61,21 @@ proc step::fields {values instance device} {
     return $result
 }
 
+# netlists to include, and the VBN lines
+proc step::top {header netlists} {
+    variable supply
+    set lines [list ".include $header"]
+    foreach path $netlists {
+        lappend lines ".include $path"
+    }
+    if {$supply eq ""} {
+        set supply [netlist::generator]
+    }
+    return [list {*}$lines "vcc vcc 0 {vdd}" {*}$supply]
+}
+
 # the deck: balanced operating point, a small step and a full-swing chain
-proc step::deck {cell header netlist vcm elements output spec} {
+proc step::deck {cell header netlists vcm elements output spec} {
     variable fields
     variable start
     variable stop
@@ -67,8 +83,7 @@ proc step::deck {cell header netlist vcm elements output spec} {
     set half [expr {[dict get $spec fit_step] / 2.0}]
     set wire [dict get $spec load_cap]
 
-    lappend lines "step $cell" ".include $header" ".include $netlist"
-    lappend lines "vcc vcc 0 {vdd}" "vbn vbn 0 {vbn}"
+    lappend lines "step $cell" {*}[top $header $netlists]
 
     # small step about the balanced point
     lappend lines "va a 0 pwl(0 [expr {$vcm - $half}] ${start}p [expr {$vcm - $half}] [expr {$start + 1}]p [expr {$vcm + $half}])"
@@ -320,10 +335,12 @@ proc step::thin {times values most} {
     return [list $t $v]
 }
 
+# "fixed" takes VBN from the parameter vbn of the header, for the damping sweep
 proc step::main {argv} {
     variable start
-    if {[llength $argv] != 1} {
-        error "usage: tclsh bench/step.tcl CELL"
+    variable supply
+    if {[llength $argv] ni {1 2} || ([llength $argv] == 2 && [lindex $argv 1] ne "fixed")} {
+        error "usage: tclsh bench/step.tcl CELL ?fixed?"
     }
     set cell [lindex $argv 0]
     set header [need SIGNOFF_HEADER]
@@ -332,17 +349,24 @@ proc step::main {argv} {
     set vdd [need SIGNOFF_VDD]
     set spec [mcmlspec::load [file join $::root spec mcml.tcl]]
     set elements [netlist::elements $netlist $cell]
+    if {[llength $argv] == 2} {
+        set supply [list "vbn vbn 0 {vbn}"]
+        set netlists [list $netlist]
+    } else {
+        set supply [netlist::generator]
+        set netlists [netlist::includes $netlist mcml_bias_1]
+    }
 
     # common mode of a like driver's outputs
-    set lines [list "levels $cell" ".include $header" ".include $netlist" \
-        "vcc vcc 0 {vdd}" "vbn vbn 0 {vbn}" "vb b 0 [expr {$vdd - 0.55}]" "vbn_ b_n 0 [expr {$vdd - 0.85}]" \
+    set lines [list "levels $cell" {*}[top $header $netlists] \
+        "vb b 0 [expr {$vdd - 0.55}]" "vbn_ b_n 0 [expr {$vdd - 0.85}]" \
         "xdrv b b_n d d_n vbn vcc 0 $cell" "xload d d_n o o_n vbn vcc 0 $cell" \
         .control "set num_threads=1" op "echo state levels" "print v(d) v(d_n)" .endc .end]
     fileutil::writeFile [file join $folder levels.sp] [join $lines \n]\n
     set values [netlist::readop [spice $folder levels.sp levels.log]]
     set vcm [expr {([netlist::lookup $values levels v(d)] + [netlist::lookup $values levels v(d_n)]) / 2.0}]
 
-    fileutil::writeFile [file join $folder step.sp] [deck $cell $header $netlist $vcm $elements Y $spec]
+    fileutil::writeFile [file join $folder step.sp] [deck $cell $header $netlists $vcm $elements Y $spec]
     set log [spice $folder step.sp step.log]
     set values [netlist::readop $log]
     set half [halfcircuit $values $elements Y $spec [dict create c [netlist::lookup $values probe abs(i(vc0))]]]

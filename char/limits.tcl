@@ -30,6 +30,12 @@ namespace eval mcmllimits {
             min {$headroom_min * 1e3}
             about "saturation headroom of the tail source"
         }
+        tail_vdsat {
+            figure dcop.tail_vdsat_mv unit mV temperatures -40 corners ss
+            max {$tail_vdsat_max * 1e3}
+            about "saturation voltage of the tail at the servoed current of the slow, cold corner"
+            reason "the budget is set at the servoed current of ss, -40 C, 1.71 V"
+        }
         device_voltage {
             figure dcop.vmax unit V temperatures yes
             max {$device_vmax}
@@ -61,6 +67,97 @@ namespace eval mcmllimits {
             about "phase margin of the replica-bias loop"
             cell mcml_bias_1
         }
+        vbn_zero {
+            figure bias.vbn_zero unit V temperatures yes
+            min {$vbn_min}
+            max {$vbn_max}
+            about "VBN from a zero start"
+            cell mcml_bias_1
+        }
+        vbn_high {
+            figure bias.vbn_high unit V temperatures yes
+            min {$vbn_min}
+            max {$vbn_max}
+            about "VBN from a start with VBN held at VCC"
+            cell mcml_bias_1
+        }
+        start_difference {
+            figure bias.start_difference_mv unit mV temperatures yes
+            max {$start_difference_max * 1e3}
+            about "VBN from a zero start against VBN from a start held high"
+            cell mcml_bias_1
+        }
+        replica_swing_zero {
+            figure bias.swing_zero unit V temperatures yes
+            min {$swing_min}
+            max {$swing_max}
+            about "replica difference from a zero start"
+            cell mcml_bias_1
+        }
+        replica_swing_high {
+            figure bias.swing_high unit V temperatures yes
+            min {$swing_min}
+            max {$swing_max}
+            about "replica difference from a start held high"
+            cell mcml_bias_1
+        }
+        bias_current_zero {
+            figure bias.supply_ua_zero unit uA temperatures yes
+            max {$bias_current_max * 1e6}
+            about "supply current of the generator from a zero start"
+            cell mcml_bias_1
+        }
+        bias_current_high {
+            figure bias.supply_ua_high unit uA temperatures yes
+            max {$bias_current_max * 1e6}
+            about "supply current of the generator from a start held high"
+            cell mcml_bias_1
+        }
+        bias_device_voltage {
+            figure bias.vmax unit V temperatures yes
+            max {$device_vmax}
+            about "highest voltage across any device of the generator at its operating point"
+            cell mcml_bias_1
+        }
+        clamp_headroom {
+            figure bias.clamp_headroom_mv unit mV temperatures yes
+            min {$clamp_margin * 1e3}
+            about "VBN clamp above the servoed VBN"
+            cell mcml_bias_1
+        }
+        fold_margin {
+            figure bias.fold_margin_mv unit mV temperatures yes
+            min {$clamp_margin * 1e3}
+            about "fold-back of the replica difference above the VBN clamp"
+            cell mcml_bias_1
+        }
+        reference_spread {
+            figure bias.res_spread_mv unit mV temperatures yes
+            max {$res_spread_max * 1e3}
+            about "spread of the buffer's swing over the rppd corners at one VREF"
+            cell mcml_bias_1
+        }
+        swing_res_typ {
+            figure bias.swing_res_typ unit V temperatures yes
+            min {$swing_min}
+            max {$swing_max}
+            about "buffer swing with the resistors at res_typ"
+            cell mcml_bias_1
+        }
+        swing_res_wcs {
+            figure bias.swing_res_wcs unit V temperatures yes
+            min {$swing_min}
+            max {$swing_max}
+            about "buffer swing with the resistors at res_wcs"
+            cell mcml_bias_1
+        }
+        swing_res_bcs {
+            figure bias.swing_res_bcs unit V temperatures yes
+            min {$swing_min}
+            max {$swing_max}
+            about "buffer swing with the resistors at res_bcs"
+            cell mcml_bias_1
+        }
     }
 }
 
@@ -70,6 +167,8 @@ proc mcmllimits::write {spec source} {
     set lines [list [format $banner [Origin $source]] {kind = "cells"} {kit = "ihp-sg13g2"}]
 
     # corners
+    set load [expr {[dict get $spec vbn_cells_max] * [dict get $spec vbn_cell_cap]}]
+    set params "{vref = [Number [dict get $spec vref]], vbn_load = [Number $load]}"
     dict for {name corner} [dict get $spec corners] {
         lappend lines "" {[[corner]]}
         lappend lines "name = [Quote $name]"
@@ -80,11 +179,10 @@ proc mcmllimits::write {spec source} {
         if {$res ne "typ"} {
             lappend lines "res = [Quote $res]"
         }
-        lappend lines "params = {vbn = [Number [dict get $corner vbn]]}"
+        lappend lines "params = $params"
     }
 
     # rows
-    set temperatures [lmap value [dict get $spec temperatures] {Number $value}]
     dict for {name row} $rows {
         lappend lines "" {[[spec]]}
         lappend lines "name = [Quote $name]"
@@ -101,7 +199,28 @@ proc mcmllimits::write {spec source} {
             set cell [dict get $row cell]
         }
         lappend lines "cell = [Quote $cell]"
-        if {[dict get $row temperatures]} {
+        if {[dict exists $row corners]} {
+            foreach corner [dict get $row corners] {
+                if {![dict exists $spec corners $corner]} {
+                    error "limits: row $name is run at corner $corner, which the spec does not name"
+                }
+            }
+            lappend lines "corners = \[[join [lmap corner [dict get $row corners] {Quote $corner}] {, }]\]"
+            lappend lines "reason = [Quote [dict get $row reason]]"
+        }
+
+        # yes takes the spec's temperatures, a list gives the row its own
+        set temperatures [dict get $row temperatures]
+        switch -- $temperatures {
+            yes {
+                set temperatures [dict get $spec temperatures]
+            }
+            no {
+                set temperatures {}
+            }
+        }
+        if {[llength $temperatures]} {
+            set temperatures [lmap value $temperatures {Number $value}]
             lappend lines "at = {temp = \[[join $temperatures {, }]\]}"
         }
     }

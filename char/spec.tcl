@@ -11,10 +11,21 @@ namespace eval mcmlspec {
         vdd_max          number  V
         tail_current     number  A
         bleed_ratio      number  {}
-        iref             number  A
-        iref_tolerance   number  {}
         tail_ratio_min   number  {}
         tail_ratio_max   number  {}
+        vref             number  V
+        vref_tolerance   number  {}
+        replica_ratio    number  {}
+        vbn_cells_min    number  {}
+        vbn_cells_max    number  {}
+        vbn_cell_cap     number  F
+        clamp_margin     number  V
+        vbn_min          number  V
+        vbn_max          number  V
+        bias_current_max number  A
+        start_difference_max number V
+        res_spread_max   number  V
+        tail_vdsat_max   number  V
         swing            number  V
         swing_min        number  V
         swing_max        number  V
@@ -57,12 +68,25 @@ namespace eval mcmlspec {
         bleed_ratio      >  0
         bleed_ratio      <  1
         tail_current     >  0
-        iref             >  0
-        iref_tolerance   >= 0
-        iref_tolerance   <  1
         tail_ratio_min   >  0
         tail_ratio_min   <  1
         tail_ratio_max   >  1
+        vref             >  0
+        vref             <  vcc_min
+        vref_tolerance   >= 0
+        vref_tolerance   <  1
+        replica_ratio    >= 1
+        vbn_cells_min    >= 1
+        vbn_cells_max    >= vbn_cells_min
+        vbn_cell_cap     >  0
+        clamp_margin     >  0
+        vbn_min          >  0
+        vbn_max          >  vbn_min
+        vbn_max          <  vcc_min
+        bias_current_max >  0
+        start_difference_max > 0
+        res_spread_max   >  0
+        tail_vdsat_max   >  0
         load_cap         >  0
         zeta             >  0
         zeta_tolerance   >  0
@@ -89,13 +113,16 @@ namespace eval mcmlspec {
         well_inset       >= 0
     }
 
-    variable fields {process res vcc temp vbn}
+    # counts
+    variable whole {vbn_cells_min vbn_cells_max}
+
+    variable fields {process res vcc temp}
     variable processes {tt ss ff sf fs}
     variable resistances {typ wcs bcs}
     variable needed {tt ss}
 
     variable words {< below <= {at most} > above >= {at least}}
-    variable usage "expected: corner NAME process P res R vcc V temp T vbn B"
+    variable usage "expected: corner NAME process P res R vcc V temp T"
 
     variable state {}
 }
@@ -129,6 +156,7 @@ proc mcmlspec::load {path} {
 
     # check the whole
     CheckKeys $path
+    CheckWhole $path
     CheckRanges $path
     CheckRail $path
     CheckCorners $path
@@ -343,16 +371,8 @@ proc mcmlspec::DefineCorner {args} {
     if {$res ni $resistances} {
         Reject "corner $name: field res is \"$res\", expected one of [join $resistances {, }]"
     }
-    foreach field {vcc temp vbn} {
+    foreach field {vcc temp} {
         CheckType "corner $name: field $field" number [dict get $corner $field]
-    }
-    set vcc [dict get $corner vcc]
-    set vbn [dict get $corner vbn]
-    if {![Holds $vbn > 0]} {
-        Reject "corner $name: field vbn is $vbn, must be above 0"
-    }
-    if {![Holds $vbn < $vcc]} {
-        Reject "corner $name: field vbn is $vbn, must be below the corner's vcc ($vcc)"
     }
 
     set ordered {}
@@ -389,6 +409,17 @@ proc mcmlspec::CheckKeys {path} {
             set kind [dict get {number "a number" numbers "a list of numbers" name "a name"} $type]
             set in [expr {$unit eq "" ? "" : " in $unit"}]
             Fail $path {} "missing key $key ($kind$in)"
+        }
+    }
+}
+
+proc mcmlspec::CheckWhole {path} {
+    variable state
+    variable whole
+    foreach key $whole {
+        set value [dict get $state values $key]
+        if {double($value) != floor(double($value))} {
+            Fail $path [Line $key] "key $key is $value, must be a whole number"
         }
     }
 }

@@ -45,49 +45,127 @@ between any two of drain, gate and source. With VBN at zero an output floats
 to within 0.2 V to 0.3 V of VCC, so VCC above 1.5 V with the bias off is
 outside the operating conditions.
 
-The table below is the budget of the drawn buffer at the tail current that
-holds the swing at 0.30 V, which is what the replica servo will set. VBN is
-found for each point by a DC search on the extracted buffer between a like
-driver and a like load, and the dcop bench then reports the node voltages
-and margins. The table is written by `tclsh bench/sweep.tcl budget`.
+Every bench and the logic check run the cells on the VBN of the generator
+mcml_bias_1, so the stack is budgeted at the current that the servo really
+sets. The table below holds the figures of the signoff run of the generator
+step at the twelve corner points. It is written by `make servo-table` from the
+values of the last signoff run.
 
-.. include:: budget_table.rst
+.. include:: servo_table.rst
 
-The servo sets between 65 uA and 146 uA, the most at -40 C. The high level
-reaches 1.41 V at ff, 150 C, under the 1.45 V that the sizing keeps. The pair
-margin falls to 39 mV at ff, 125 C and 16 mV at ff, 150 C, because a pair
-driven by a like cell keeps about its threshold less the swing across it, and
-the threshold is least there. The tail at ss, -40 C, 1.71 V carries 131 uA
-with a VDSAT of about 0.14 V against the 0.10 V budget, with a margin of
-157 mV. Both are open items of the generator step, where these rows are
-measured with the real servo.
+The servo sets the buffer's tail between 62 uA (ss, 150 C) and 144 uA (ff,
+-40 C), and the swing stays between 0.288 V and 0.310 V. The tail keeps at
+least 172 mV of margin, but its VDSAT at ss, -40 C, 1.71 V is 138 mV against
+the 0.10 V budget. The pair margin falls to 37 mV at ff, 125 C and 11 mV at
+ff, 150 C, because a pair driven by a like cell keeps about its threshold less
+the swing across it, and the threshold is least there. Both misses are listed
+in signoff/pending.
 
 Replica-bias generator
 ----------------------
 
-The generator mcml_bias_1 is not drawn yet. It servoes the tail current so
-that the swing holds over process and temperature. It compares the difference
-of two replica outputs, a high replica at bleed current and a low replica that
-is a half circuit of the buffer, with a reference drop across an rppd
-resistor, without loading either replica node, and drives VBN until the two
-agree. The cells mirror VBN.
+The generator mcml_bias_1 sets VBN for every cell on its net. It holds the
+difference between two replica outputs equal to a drop made from a reference
+voltage, so the swing follows neither VCC nor the rppd sheet resistance. The
+replicas are half the size of the buffer (replica_ratio 2 in the spec), so a
+cell's tail and bleeds carry twice the replica's current.
 
-The generator must follow these rules, which come from the design review:
+=================== ===========================================================
+block               devices and function
+=================== ===========================================================
+high replica        load 0.56/0.26 um with its RBIAS, bleed 1/0.5 um on VBN;
+                    its output (high) follows an off load at bleed current
+low replica         load, RBIAS, bleed, pair 4/0.13 um with its gate on high,
+                    tail 10/0.5 um on VBN; its output (low) follows a
+                    conducting output of the buffer
+reference           Xvi holds VREF on source across R1 (22 rppd segments of
+                    0.5 by 5.75 um, 64 kOhm), about 10 uA; a PMOS mirror
+                    passes the same current from shift through RREF
+                    (11 segments) down to low, and Xreturn takes it back below
+                    low, so that shift sits VREF x RREF / R1 above low and
+                    the low load carries none of it
+reference amplifier PMOS-input amplifier that holds source at VREF
+error amplifier     NMOS pair comparing shift with high; the shift side is
+                    mirrored through a cascode onto VBN
+hold                Xhold sinks about half the amplifier tail from VBN, which
+                    the pull-up returns at balance
+clamp               Xclamp in the pull-up path, gated by the reference
+                    amplifier output, stops the pull-up under the fold-back of
+                    the replica difference
+compensation        Xcomp, about 0.5 pF of gate capacitance on VBN
+bias                131 kOhm of rhigh from VCC sets the amplifier currents
+=================== ===========================================================
 
-- The reference drop must not carry the rppd process spread. The rppd sheet
-  resistance moves by about 10 % between res_typ and res_wcs or res_bcs, which
-  alone uses up the 0.27 V to 0.33 V band, so the reference current must be
-  made as a reference voltage across an rppd matched to RREF.
-- VBN must be clamped below the point where the replica difference folds back,
-  at every corner, so that the loop cannot latch with VBN high. The ramp rows
-  run with 1 us and 1 ms ramps, a brownout and VBN starting high, and require
-  the final swing in band.
-- The start-up path must hold a minimum VBN whenever the reference is absent,
-  so that a late reference cannot turn the tails off and overstress the bleeds
-  and tails. The ramp bench also runs with the reference arriving after VCC
-  has settled.
-- The loop must keep 60 degrees of phase margin with the largest and the
-  least VBN load.
+R1 and RREF are drawn as one array of equal segments with a dummy at each end,
+so RREF / R1 is 0.5 at every resistor corner and the drop is VREF / 2, 0.305 V
+at the specified VREF of 0.61 V.
+
+The loop reads the replicas with amplifier gates only, so neither replica
+output is loaded. Its output, VBN, carries the gates of every tail and bleed on
+the net, between 91 fF for one buffer and 5.8 pF for the largest net of the
+spec (64 buffers).
+
+========= ========= ==========================================================
+pin       direction description
+========= ========= ==========================================================
+VBN       output    tail and bleed bias of every cell on the net, Metal3 track
+VREF      input     reference voltage from the chip's bandgap, referenced to
+                    VSS, 0.61 V within 2 %, gate input only
+VCC       supply    CML supply, top rail
+VSS       ground    bottom rail and ptap1 strip
+========= ========= ==========================================================
+
+The buffer's swing lands 10 mV to 20 mV below the replica difference, because
+the off device of a cell's pair leaks into its off load and the replica has no
+off device. An off device in the high replica, gated by the low replica, would
+close a positive loop across the two replicas and give the generator a second,
+inverted state, so the leakage is left out and VREF is chosen to keep both the
+buffer's swing and the replica difference in the band. The hold current is
+drawn as one finger of the amplifier tail's device, exactly half the tail. At
+ff, 150 C its drain sits at VBN (0.24 V) against about 1.2 V on the tail, the
+lower drain voltage costs it about 15 % of its current, and the amplifier
+makes up the difference with an offset of about 20 mV, so the replica
+difference runs highest there.
+
+The clamp acts on the pull-up current, not on VBN itself. Xclamp sits between
+the pull-up cascode and VBN with its gate on the reference amplifier's output,
+one VGS of Xvi above VREF. While VBN is low, Xclamp is a closed switch that
+carries the hold current. When VBN approaches that gate less the VGS of
+Xclamp at the hold current, Xclamp saturates and the amplifier can pull no
+further. The replica difference peaks at VBN between 0.58 V and 0.63 V at
+every corner and falls beyond it, and in that folded state the loop would
+drive VBN further up. The clamp keeps VBN below the peak, so a start with VBN
+held high returns to the same operating point as a start from zero. The bias
+bench finds the clamp by holding the high replica at 0.6 V, which drives the
+amplifier to its limit, and the fold-back by sweeping a forced VBN.
+
+The reference current is about 10 uA, and the PMOS mirror is 16/4 um, so
+Xinject stays in saturation even when the tails are off and the replica
+outputs rise to within a threshold of VCC. With a 20 uA reference and a
+narrower mirror, the generator had a second stable state with VBN near 20 mV
+at ss, -40 C, which the design review found.
+
+The generator has no start-up path yet. With VREF absent the reference
+amplifier turns Xclamp off and VBN falls to zero, which is outside the
+operating conditions until the start-up path lands.
+
+In the same signoff run the generator holds its replica difference between
+0.299 V and 0.327 V and VBN between 0.237 V (ff, 150 C) and 0.494 V (ss,
+-40 C), and draws 101 uA to 170 uA from VCC. A start from zero and a start
+with VBN at VCC give the same VBN at every point. The clamp lies at least
+56 mV above the servoed VBN and at least 68 mV below the fold-back, both at
+ss, -40 C. With the same VREF and the resistors at res_typ, res_wcs and
+res_bcs, the buffer's swing moves by at most 5.9 mV (ff, 150 C). No device of
+the generator sees more than 1.47 V (Xreturn_p at ff, -40 C, 1.89 V).
+
+The cell is 185.28 um by 7.56 um (1400.7 um2). The resistor array, the 16/4 um
+PMOS mirror and the long-channel amplifier devices set its width. One
+generator serves a whole VBN net of up to 64 buffers.
+
+The benches of the buffer include the generator's netlist from
+build/extracted, which `make` writes with `signoff extract`, because signoff
+hands a bench the netlist of its own cell only. The planted fault that halves
+the replica mirror therefore builds with `make gds extract`.
 
 Load families
 -------------
@@ -128,11 +206,13 @@ the row edge).
 Cells
 -----
 
-========== ===================== ================== ==================================
-cell       function              size               status
-========== ===================== ================== ==================================
-mcml_buf_1 Y = A, Y_N = !A       16.32 um x 7.56 um drawn, DRC and LVS clean, extracted
-========== ===================== ================== ==================================
+=========== ===================== =================== ==================================
+cell        function              size                status
+=========== ===================== =================== ==================================
+mcml_bias_1 drives VBN from VREF  185.28 um x 7.56 um drawn, DRC and LVS clean, extracted,
+                                                      no start-up path yet
+mcml_buf_1  Y = A, Y_N = !A       16.32 um x 7.56 um  drawn, DRC and LVS clean, extracted
+=========== ===================== =================== ==================================
 
 Each load and its RBIAS segment sit in a section beside the core, the Y_N side
 on the left and the Y side mirrored on the right. The sizing, the damping

@@ -6,8 +6,8 @@ They worked concrete cases through it at the worst corner, with real loads, and
 reported only faults that they could show with a failing case.
 
 A test that does not exist yet is named with the step of the order of work
-that brings it. Step 1 laid the first buffer and step 2 sized it for shunt
-peaking.
+that brings it. Step 1 laid the first buffer, step 2 sized it for shunt
+peaking and step 3 added the replica-bias generator.
 
 First review
 ------------
@@ -29,10 +29,17 @@ First review
        left to break. A divider on VCC would also have tied the swing to VCC.
      - high
      - The generator servos the difference between a high replica at bleed
-       current and a low replica at tail current to IREF times RREF (rppd),
-       and reads both replicas without loading them.
-     - Generator bench printing VBN, tail current and swing at three corners
-       and four temperatures, judged by the swing rows. Step 3.
+       current and a low replica at tail current to a drop across rppd, and
+       reads both replicas without loading them. The drop was first IREF
+       times RREF and is now VREF times RREF / R1 (case S3).
+     - Step 3. The generator holds the replica difference to VREF times
+       RREF / R1 (0.305 V at 0.61 V), a floating drop across rppd, and reads
+       both replicas with amplifier gates only. In the signoff run of this
+       step the buffer on the generator's VBN swings 0.288 V to 0.310 V at
+       three corners and four temperatures, inside the band at all twelve
+       points (the first buffer at a fixed VBN was inside at 2 of 12), and
+       the bias rows vbn_zero, replica_swing_zero and bias_current_zero
+       pass.
    * - 2
      - During a 1 us ramp to 1.89 V with VBN still at zero, the outputs float
        to 1.55 V to 1.67 V and the bleeds and tails see more than 1.5 V at
@@ -51,9 +58,10 @@ First review
      - The stack is budgeted at the servoed current of that corner and the
        tail is sized for a VDSAT of 0.10 V or less there. The VCC floor in
        the spec rises if the margin is still under 50 mV.
-     - Headroom bench with the generator in the fixture at ss, -40 C,
-       1.71 V, step 3. The present bench fixes VBN and cannot see the servoed
-       current.
+     - Step 3. The dcop bench runs on the generator's VBN. At ss, -40 C,
+       1.71 V the servo sets 121 uA, the tail keeps 172 mV of margin and its
+       VDSAT is 138 mV against the 0.10 V budget. The tail_vdsat row
+       therefore stays open in signoff/pending (see case 18).
    * - 4
      - Equation (6) of the shunt-peaked MCML paper takes VDD - VT as the load
        overdrive, which holds only for a source near ground. Here the source
@@ -144,11 +152,13 @@ Second review
        amplifier reads too little swing and the loop stays latched with VBN
        high.
      - high
-     - not built yet
+     - clamp landed in step 3, ramps in step 4
      - mcml_bias_1 must clamp VBN below the fold-back point at every corner.
        The ramp bench must have rows for a 1 us ramp, a 1 ms ramp, a brownout
        and VBN starting high, and each row requires the final swing in band.
-     - The VBN clamp with the generator, step 3. Ramp bench rows, step 4.
+     - The VBN clamp landed in step 3 and is covered by the bias rows
+       vbn_high, start_difference, clamp_headroom and fold_margin. The ramp
+       rows with VBN held high and released come with step 4.
    * - S2
      - With the gate on VSS and the source on VCC, the thin gate oxide of
        every PMOS load sees up to 1.89 V against the 1.5 V limit. No sizing
@@ -168,23 +178,26 @@ Second review
        0.27 V to 0.33 V band. The probe gives 0.3385 V at ss, 150 C and
        0.2676 V at ff, -40 C.
      - high
-     - still open (listed)
-     - IREF is to be made from a reference voltage across an rppd resistor
-       that matches RREF, which cancels the sheet resistance and its
-       temperature coefficient. The IREF pin definition must say so and the
-       signoff fixture must model it. The case stays open while the spec
-       still defines IREF as a fixed current.
-     - tests/cases/probe_rppd_spread.sp now. Swing rows at ss, 150 C and
-       ff, -40 C with the matched reference in the fixture, step 3.
+     - closed in step 3
+     - The generator takes VREF, turns it into a current through an rppd R1
+       and passes a copy through an rppd RREF drawn in the same array, so the
+       drop is VREF times RREF / R1. The spec defines VREF (0.61 V within
+       2 %) in place of IREF, and the signoff fixture supplies it as an
+       ideal source.
+     - tests/cases/probe_rppd_spread.sp records the old scheme. The bias
+       bench runs the buffer on the generator at res_typ, res_wcs and
+       res_bcs with one VREF at every MOS corner and temperature; the swing
+       spread is at most 5.9 mV (ff, 150 C) against the 71 mV of the old
+       scheme (reference_spread and swing_res rows).
    * - S4
-     - Until IREF arrives the reference drop is zero and the amplifier drives
+     - Until the reference arrives the drop is zero and the amplifier drives
        VBN to zero. The outputs float to within 0.2 V to 0.3 V of VCC and
        1.6 V to 1.7 V lands across every bleed and tail.
      - high
      - not built yet
-     - The start-up path must hold a minimum VBN whenever IREF is absent. The
-       ramp bench must also run with IREF arriving after VCC has settled.
-     - Ramp bench row with a late IREF and the device-voltage row, step 4.
+     - The start-up path must hold a minimum VBN whenever VREF is absent. The
+       ramp bench must also run with VREF arriving after VCC has settled.
+     - Ramp bench row with a late VREF and the device-voltage row, step 4.
    * - S5
      - In the routed block the three families would share one abutted VBN
        track, although each needs its own bias voltage.
@@ -362,6 +375,19 @@ points in ngspice. Case 10 is the measurement that started the change.
      - The damping sweep (overshoot at ss, res_wcs, -40 C with the swing
        servoed for every point) and the overshoot row at every corner and
        temperature.
+   * - 15
+     - From step 3 every fixture contains the generator, whose loop has a
+       folded state at full VCC with VBN high. ngspice's gmin or source
+       stepping could reach it at the operating point.
+     - medium
+     - The VBN clamp lands with the generator in step 3. Start-up, ramps and
+       phase margin stay in step 4.
+     - Step 3. The bias bench solves the generator from a zero start and
+       with VBN held at VCC as a start, and both give the same VBN at all
+       twelve points (start_difference 0 mV). The clamp sits 56 mV to 201 mV
+       above the servoed VBN and 68 mV to 144 mV below the fold-back
+       (clamp_headroom and fold_margin rows). The design review of the
+       generator below found no folded operating point from 17 starts.
 
 The two length rules of cases 10 and 11 cannot both be met with
 sg13_lv_nmos. The sizing script finds that the quarter rule needs a load of at
@@ -422,7 +448,8 @@ place of the servo, and did not see the layout.
      - Open. The tail keeps 157 mV of margin there, more than the 50 mV row
        asks. Whether the 0.10 V rule gives way to the margin is left to the
        generator step, where the two-level stack is budgeted.
-     - The budget table now, and the F3 row of signoff/pending.
+     - The tail_vdsat row with the generator in the fixture: 138 mV at ss,
+       -40 C, 1.71 V, open in signoff/pending.
 
 The reviewer found the following sound: RBIAS of 14.7 kOhm at the earlier
 choice, the delay with and without RBIAS (76 ps and 94 ps in schematic), the
@@ -430,6 +457,89 @@ high level of 1.41 V at ff, 1.89 V, 150 C (the mirrored bleeds carry more than
 the ideal sinks of the sizing script), the servoed tail current of 63 uA to
 150 uA, ss, res_wcs, -40 C as the corner of least zeta, and the zero of the
 fit at G / (Cgs + Cg0).
+
+Fifth review
+------------
+
+The generator of step 3 was reviewed against the requirements and the
+architecture by a reviewer who did not design it. The reviewer ran ngspice on
+its schematic with the extracted buffer at the twelve corner points, the three
+resistor corners and VREF at its nominal value and 2 % either side, and did not
+see the layout or run signoff. The generator was then changed and the cases
+were run again on the changed schematic, as the last column says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 27 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The generator had a second stable state with every tail off. With VBN
+       forced from 0 V upward, 12 of 108 points had two more operating points
+       below 0.1 V, all at -40 C or ss, 27 C, and source stepping reached the
+       one at about 20 mV (buffer swing 24 mV at ss, -40 C). VBN held at VSS
+       for 2 ms stayed there after release. The cause was the reference
+       mirror: with the tails off the replica outputs rise to within a
+       threshold of VCC, Xinject fell into triode and delivered 18.1 uA while
+       the return took 20.3 uA, so shift stayed under high.
+     - high
+     - The reference current was halved to about 10 uA (R1 22 and RREF 11
+       rppd segments) and the mirror widened to 16/4 um, so Xinject stays in
+       saturation with the tails off. A 16/2 um or 32/2 um mirror at 20 uA
+       did not remove the state.
+     - A forced-VBN sweep at 72 points (12 corner points, three resistor
+       corners, VREF 2 % low and high) finds exactly one operating point at
+       every point. A floor on VBN as a second guard belongs to the start-up
+       path of step 4.
+   * - 20
+     - The clamp sat 6 mV to 88 mV above the fold-back peak of the replica
+       difference when the amplifier was truly at its limit (0.597 V to
+       0.684 V), while the bias bench reported a margin, because its 20 uA
+       pull from the high replica only moved the servo.
+     - medium
+     - The error amplifier became single-ended, with the pull-down mirror
+       removed and a hold current of half its tail, so Xclamp carries the
+       same current in regulation and at the clamp. Xclamp is 1.7/3 um. The
+       bench now holds the high replica at 0.6 V, which drives the
+       amplifier to its limit.
+     - The clamp_headroom and fold_margin rows (56 mV and 68 mV at the
+       least, at ss, -40 C), a test that compares the bench's clamp with a
+       copy whose amplifier input is tied low, and the forced-VBN sweep above
+       (at least 31 mV and 55 mV at VREF 2 % either side).
+   * - 21
+     - The buffer swing sat 11 mV to 26 mV under the replica difference:
+       the return took more than Xinject gave (2 uA at ff, 150 C), Xinject
+       was near triode, the 1 um replica bleeds carry more than half of the
+       2 um bleeds of the buffer, and the buffer's off pair device leaks
+       into its off load. The least swing was 4.9 mV above the band.
+     - low
+     - The first two causes are gone with the changes of case 19. The bleed
+       width and the off-device leakage stay, and VREF is set to 0.61 V so
+       that both the buffer swing and the replica difference lie in the
+       band.
+     - The swing rows (0.288 V to 0.310 V) and the replica_swing rows
+       (0.299 V to 0.327 V) in the signoff run of this step.
+   * - 22
+     - With gmin stepping only and VBN at VCC as a start, ngspice returned a
+       false operating point at ss, 27 C, res_bcs, VREF 2 % low: one RREF
+       segment dropped 2.9 mV while the others dropped 61.6 mV, and the
+       buffer swing read 0.231 V.
+     - low
+     - The bias bench reads the voltage of every RREF segment and fails the
+       run when the drops of the equal segments differ by more than 2 %.
+     - The drop check of bench/bias.tcl and its tests.
+
+The reviewer found the following sound: the swing inside the band at all 108
+points, no folded or latched state from 17 sets of starts and options, the
+clamp at least 154 mV above the servoed VBN, no device above 1.5 V at the
+operating point at 1.89 V (1.437 V at the most), and no ringing or overshoot
+above 0.5 % after a 10 mV step of VREF with 0.1 pF and 5.8 pF on VBN. The
+reviewer ran no AC loop gain, no mismatch, no start-up or supply ramp and no
+extracted generator. The changed generator has not been reviewed again.
 
 Found sound
 -----------

@@ -9,10 +9,26 @@ spec vdd_max        1.32    V
 # bias
 spec tail_current   100e-6  A
 spec bleed_ratio    0.10    {}
-spec iref           20e-6   A
-spec iref_tolerance 0.02    {}
 spec tail_ratio_min 0.60    {}
 spec tail_ratio_max 1.80    {}
+
+# bias generator
+# from the chip's bandgap, referenced to VSS
+spec vref           0.61    V
+spec vref_tolerance 0.02    {}
+spec replica_ratio  2       {}
+spec vbn_cells_min  1       {}
+spec vbn_cells_max  64      {}
+# one mcml_buf_1, extracted: tail and bleed gates at tt, 27 C (84 fF), own wiring and Metal3 track (7 fF)
+spec vbn_cell_cap   91e-15  F
+spec clamp_margin   0.020   V
+spec vbn_min        0.15    V
+spec vbn_max        0.55    V
+spec bias_current_max 250e-6 A
+spec start_difference_max 0.001 V
+spec res_spread_max 0.010   V
+# at the servoed current of ss, -40 C, 1.71 V
+spec tail_vdsat_max 0.10    V
 
 # swing, single-ended; the differential swing is twice this, peak to peak
 spec swing          0.30    V
@@ -40,10 +56,10 @@ spec phase_margin_min 60    deg
 
 spec temperatures   {-40 27 125 150} C
 
-# corners; vbn is the fixed bias used until the replica-bias generator lands
-corner tt process tt res typ vcc 1.80 temp 27  vbn 0.394
-corner ss process ss res wcs vcc 1.71 temp 125 vbn 0.407
-corner ff process ff res bcs vcc 1.89 temp -40 vbn 0.367
+# corners
+corner tt process tt res typ vcc 1.80 temp 27
+corner ss process ss res wcs vcc 1.71 temp 125
+corner ff process ff res bcs vcc 1.89 temp -40
 
 # template
 spec site_name      axp_site {}

@@ -10,7 +10,8 @@ set extracted [file join $root build extracted mcml_buf_1.spice]
 set scratch [fileutil::maketempdir -prefix mcml-bench-]
 
 # square-law swing of the load pair at tt, 27 C
-# operating point of the extracted buffer with VBN at 0.394 V, both load fingers
+# operating point of the extracted buffer with VBN at 0.394 V, both load fingers,
+# before the generator set VBN
 # beta is the mean of gm / (VGS - VT) and 2 ID / (VGS - VT)^2 of the on load
 set hand {
     beta        1.04e-3
@@ -251,7 +252,7 @@ proc Figures {{edits {}}} {
 
 test bench-figures-hand {every figure of the hand values} -body {
     Figures
-} -result {swing 0.3 tail_current_ua 100 tail_current_max_ua 101 supply_current_ua 120 tail_node_v 0.45 pair_margin_mv 180 tail_margin_mv 300 vmax 1.1}
+} -result {swing 0.3 tail_current_ua 100 tail_current_max_ua 101 supply_current_ua 120 tail_node_v 0.45 tail_vdsat_mv 150 pair_margin_mv 180 tail_margin_mv 300 vmax 1.1}
 
 test bench-figures-swing-state1 {swing takes state 1 when it is smaller} -body {
     dict get [Figures] swing
@@ -294,6 +295,18 @@ proc Fingers {ids vds vdss} {
     Rounded [netlist::figures [Values {} $table] $devices $roles]
 }
 
+test bench-figures-tail-vdsat-first {tail VDSAT takes the first finger when it is greatest} -body {
+    dict get [Fingers -40e-6 -0.45 0.10] tail_vdsat_mv
+} -result 150
+
+test bench-figures-tail-vdsat-second {tail VDSAT takes the second finger when it is greatest} -body {
+    dict get [Fingers -40e-6 -0.45 0.20] tail_vdsat_mv
+} -result 200
+
+test bench-figures-tail-vdsat-state0 {tail VDSAT takes state 0 when it is greatest} -body {
+    dict get [Figures {0 Xtail vdss 0.17}] tail_vdsat_mv
+} -result 170
+
 test bench-figures-tail-sum {tail current sums |ids| of the fingers} -body {
     dict filter [Fingers -40e-6 -0.45 0.15] key tail_current*
 } -result {tail_current_ua 140 tail_current_max_ua 141}
@@ -333,17 +346,9 @@ proc Real {} {
     source [file join $root char spec.tcl]
     set spec [mcmlspec::load [file join $root spec mcml.tcl]]
     set corner [dict get $spec corners tt]
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     set folder [file join $scratch real]
     file mkdir $folder
-    set header [file join $folder header.spice]
-    fileutil::writeFile $header [join [list \
-        "* tt" \
-        ".lib [file join $models cornerMOSlv.lib] mos_tt" \
-        ".lib [file join $models cornerRES.lib] res_typ" \
-        ".temp [dict get $corner temp]" \
-        ".param vdd=[dict get $corner vcc]" \
-        ".param vbn=[dict get $corner vbn]"] \n]\n
+    set header [netlist::header $spec tt [file join $folder header.spice]]
 
     set saved [array get ::env]
     array set ::env [list SIGNOFF_HEADER $header SIGNOFF_NETLIST $extracted \
@@ -394,6 +399,35 @@ test bench-real-tail-margin {tail margin against the tail node voltage} -body {
     set node [expr {1e3 * [dict get $values $state v(xdut.tail)]}]
     Within [expr {[dict get $figures tail_margin_mv] + 1e3 * $vdsat}] $node 1.0
 } -result ok
+
+# the tail's drain swept at the servoed VBN, against its saturated line through
+# 0.4 V and 0.5 V, which takes out the channel-length modulation: the current
+# reaches 95 % of the line at 0.78 VDSAT in the square law and at 3 Ut in weak
+# inversion, so VDSAT must lie between that reading and the reading over 0.776
+test bench-real-tail-vdsat {tail VDSAT against a drain sweep of the tail alone} -body {
+    global root scratch
+    lassign [Real] tail values figures
+    set folder [file join $scratch real]
+    set lines [list "sweep" ".include [file join $folder header.spice]" \
+        "vg g 0 [dict get $values 1 v(vbn)]" "vd d 0 0.6" \
+        "xtail d g 0 0 sg13_lv_nmos w=20u l=0.5u ng=10" \
+        .control "set num_threads=1" "dc vd 0 0.6 0.001" "let id = -i(vd)" \
+        "meas dc high find id at=0.5" "meas dc low find id at=0.4" \
+        "let ratio = id / (high - (high - low) / 0.1 * (0.5 - v(d)))" \
+        "meas dc at95 when ratio=0.95" "echo state sweep" "print at95" .endc .end]
+    fileutil::writeFile [file join $folder sweep.sp] [join $lines \n]\n
+    set here [pwd]
+    cd $folder
+    set ::env(PDK) ihp-sg13g2
+    try {
+        exec ngspice -b sweep.sp > sweep.log 2>@1
+    } finally {
+        cd $here
+    }
+    set at95 [netlist::lookup [netlist::readop [fileutil::cat [file join $folder sweep.log]]] sweep at95]
+    set vdsat [expr {1e-3 * [dict get $figures tail_vdsat_mv]}]
+    list [expr {$vdsat > $at95}] [expr {$vdsat < $at95 / 0.776}]
+} -result {1 1}
 
 test bench-hand-swing {square-law swing of the load pair} -body {
     dict with hand {

@@ -107,10 +107,10 @@ test spec-committed-loads {spec/mcml.tcl loads} -body {
     list [dict get $spec swing] [dict get $spec temperatures] [dict keys [dict get $spec corners]]
 } -result {0.30 {-40 27 125 150} {tt ss ff}}
 
-test spec-committed-corner {a corner holds its five fields in order} -body {
+test spec-committed-corner {a corner holds its four fields in order} -body {
     set spec [mcmlspec::load $committed]
     dict get $spec corners ss
-} -result {process ss res wcs vcc 1.71 temp 125 vbn 0.407}
+} -result {process ss res wcs vcc 1.71 temp 125}
 
 test spec-committed-keys {every required key is returned} -body {
     set spec [mcmlspec::load $committed]
@@ -139,7 +139,6 @@ set ranges {
     bleed_ratio_low   {{key bleed_ratio 0}}                        bleed_ratio      {{key bleed_ratio 0.0001}}
     bleed_ratio_high  {{key bleed_ratio 1}}                        bleed_ratio      {{key bleed_ratio 0.9999}}
     tail_current      {{key tail_current 0}}                       tail_current     {{key tail_current 1e-9}}
-    iref              {{key iref 0}}                               iref             {{key iref 1e-9}}
     tail_ratio_min_low  {{key tail_ratio_min 0}}                   tail_ratio_min   {{key tail_ratio_min 0.0001}}
     tail_ratio_min_high {{key tail_ratio_min 1}}                   tail_ratio_min   {{key tail_ratio_min 0.9999}}
     tail_ratio_max    {{key tail_ratio_max 1}}                     tail_ratio_max   {{key tail_ratio_max 1.0001}}
@@ -161,8 +160,6 @@ set ranges {
     vbn_rail_short    {{key cell_height 1.51}}                     {vbn_y cell_height} {{key cell_height 1.5101}}
     pin_pitch         {{key pin_pitch 0}}                          pin_pitch        {{key pin_pitch 0.0001}}
     well_inset        {{key well_inset -0.0001}}                   well_inset       {{key well_inset 0}}
-    iref_tolerance_low  {{key iref_tolerance -0.0001}}             iref_tolerance   {{key iref_tolerance 0}}
-    iref_tolerance_high {{key iref_tolerance 1}}                   iref_tolerance   {{key iref_tolerance 0.9999}}
     rail_width        {{key rail_width 0}}                         rail_width       {{key rail_width 0.0001}}
     vbn_width         {{key vbn_width 0}}                          vbn_width        {{key vbn_width 0.0001}}
     pin_offset        {{key pin_offset -0.0001}}                   pin_offset       {{key pin_offset 0}}
@@ -173,6 +170,22 @@ set ranges {
     gate_cap_ratio_max_high {{key gate_cap_ratio_max 1}}           gate_cap_ratio_max {{key gate_cap_ratio_max 0.9999}}
     high_margin_low   {{key high_margin -0.0001}}                  high_margin      {{key high_margin 0}}
     high_margin_high  {{key high_margin 1.50}}                     {high_margin device_vmax} {{key high_margin 1.4999}}
+    vref_low          {{key vref 0}}                               vref             {{key vref 0.0001}}
+    vref_high         {{key vref 1.71}}                            {vref vcc_min}   {{key vref 1.7099}}
+    vref_tolerance_low  {{key vref_tolerance -0.0001}}             vref_tolerance   {{key vref_tolerance 0}}
+    vref_tolerance_high {{key vref_tolerance 1}}                   vref_tolerance   {{key vref_tolerance 0.9999}}
+    replica_ratio     {{key replica_ratio 0.9999}}                 replica_ratio    {{key replica_ratio 1}}
+    vbn_cells_min     {{key vbn_cells_min 0}}                      vbn_cells_min    {{key vbn_cells_min 1}}
+    vbn_cells_max     {{key vbn_cells_min 64} {key vbn_cells_max 63}} {vbn_cells_max vbn_cells_min} {{key vbn_cells_min 64} {key vbn_cells_max 64}}
+    vbn_cell_cap      {{key vbn_cell_cap 0}}                       vbn_cell_cap     {{key vbn_cell_cap 1e-18}}
+    clamp_margin      {{key clamp_margin 0}}                       clamp_margin     {{key clamp_margin 0.0001}}
+    vbn_min           {{key vbn_min 0}}                            vbn_min          {{key vbn_min 0.0001}}
+    vbn_max_low       {{key vbn_max 0.15}}                         {vbn_max vbn_min} {{key vbn_max 0.1501}}
+    vbn_max_high      {{key vbn_max 1.71}}                         {vbn_max vcc_min} {{key vbn_max 1.7099}}
+    bias_current_max  {{key bias_current_max 0}}                   bias_current_max {{key bias_current_max 1e-9}}
+    start_difference_max {{key start_difference_max 0}}            start_difference_max {{key start_difference_max 1e-6}}
+    res_spread_max    {{key res_spread_max 0}}                     res_spread_max   {{key res_spread_max 1e-6}}
+    tail_vdsat_max    {{key tail_vdsat_max 0}}                     tail_vdsat_max   {{key tail_vdsat_max 0.0001}}
 }
 foreach {label bad words fine} $ranges {
     test spec-range-$label-past "$label just past its bound fails" \
@@ -187,24 +200,55 @@ test spec-unknown-key {a key the reader does not know fails} -body {
     Check unknown-key {{line {spec swing_mx 0.33 V}}} {swing_mx}
 } -result "fails naming swing_mx"
 
+test spec-removed-key {the old reference current is refused} -body {
+    Check removed-key {{line {spec iref 20e-6 A}}} {unknown iref}
+} -result "fails naming unknown iref"
+
+# whole numbers of cells
+set counts {
+    min_fraction  {{key vbn_cells_min 1.5}}                      {vbn_cells_min whole}
+    max_fraction  {{key vbn_cells_max 64.5}}                     {vbn_cells_max whole}
+    max_exponent  {{key vbn_cells_max 6.45e1}}                   {vbn_cells_max whole}
+}
+foreach {label edits words} $counts {
+    test spec-count-$label "count case $label fails" \
+        -body [list Check count-$label $edits $words] \
+        -result "fails naming $words"
+}
+
+set whole {
+    max_point     {{key vbn_cells_max 64.0}}
+    max_exponent  {{key vbn_cells_max 6.4e1}}
+}
+foreach {label edits} $whole {
+    test spec-count-$label-loads "count case $label loads" \
+        -body [list Check count-$label-loads $edits {}] \
+        -result loads
+}
+
+test spec-count-line {a fractional count names its line} -body {
+    set path [Case count-line {{key vbn_cells_max 64.5}}]
+    set line [lsearch [split [fileutil::cat $path] \n] {spec vbn_cells_max*}]
+    catch {mcmlspec::load $path} message
+    string first "spec: $path:[incr line]: " $message
+} -result 0
+
 # corner cases
 set corners {
     vcc_low        {{corner ss vcc 1.7099}}         {ss vcc vcc_min}
     vcc_high       {{corner ff vcc 1.8901}}         {ff vcc vcc_max}
-    vbn_zero       {{corner tt vbn 0}}              {tt vbn}
-    vbn_at_vcc     {{corner tt vbn 1.80}}           {tt vbn vcc}
-    vbn_text       {{corner tt vbn low}}            {tt vbn}
+    vbn_field      {{corner tt vbn 0.394}}          {tt unknown vbn}
     vcc_text       {{corner tt vcc high}}           {tt vcc}
     temp_text      {{corner tt temp hot}}           {tt temp}
     process        {{corner tt process nokit}}      {tt process nokit}
     res            {{corner ss res nokit}}          {ss res nokit}
-    missing_field  {{dropfield tt vbn}}             {tt vbn}
+    missing_field  {{dropfield tt temp}}            {tt missing temp}
     extra_field    {{corner tt cap wcs}}            {tt cap}
     no_tt          {{dropcorner tt}}                {tt}
     no_ss          {{dropcorner ss}}                {ss}
-    duplicate      {{line {corner tt process tt res typ vcc 1.80 temp 27 vbn 0.394}}} {tt twice}
+    duplicate      {{line {corner tt process tt res typ vcc 1.80 temp 27}}} {tt twice}
     odd_fields     {{line {corner sf process sf res typ vcc 1.80 temp}}} {sf temp}
-    bad_name       {{line {corner {a b} process sf res typ vcc 1.80 temp 27 vbn 0.3}}} {corner}
+    bad_name       {{line {corner {a b} process sf res typ vcc 1.80 temp 27}}} {corner}
     no_name        {{line corner}}                  {corner}
 }
 foreach {label edits words} $corners {
@@ -216,10 +260,8 @@ foreach {label edits words} $corners {
 set allowed {
     vcc_at_min     {{corner tt vcc 1.71}}
     vcc_at_max     {{corner tt vcc 1.89}}
-    vbn_below_vcc  {{corner tt vbn 1.7999}}
-    vbn_above_zero {{corner tt vbn 0.0001}}
-    fields_reordered {{dropcorner ff} {line {corner ff vbn 0.367 temp -40 vcc 1.89 res bcs process ff}}}
-    more_corners   {{line {corner sf process sf res typ vcc 1.80 temp 27 vbn 0.34}}}
+    fields_reordered {{dropcorner ff} {line {corner ff temp -40 vcc 1.89 res bcs process ff}}}
+    more_corners   {{line {corner sf process sf res typ vcc 1.80 temp 27}}}
 }
 foreach {label edits} $allowed {
     test spec-corner-$label "corner case $label loads" \
@@ -228,7 +270,7 @@ foreach {label edits} $allowed {
 }
 
 test spec-corner-order {corners keep the file's order} -body {
-    set path [Case corner-order {{dropcorner tt} {line {corner tt process tt res typ vcc 1.80 temp 27 vbn 0.394}}}]
+    set path [Case corner-order {{dropcorner tt} {line {corner tt process tt res typ vcc 1.80 temp 27}}}]
     dict keys [dict get [mcmlspec::load $path] corners]
 } -result {ss ff tt}
 
@@ -264,6 +306,16 @@ set garbled {
     gate_cap_ratio_max_unit {{unit gate_cap_ratio_max %}}      {gate_cap_ratio_max}
     high_margin_unit  {{unit high_margin mV}}                  {high_margin mV}
     high_margin_no_unit {{unit high_margin {}}}                {high_margin}
+    vref_unit         {{unit vref mV}}                         {vref mV}
+    vref_text         {{key vref bandgap}}                     {vref bandgap}
+    vbn_cell_cap_unit {{unit vbn_cell_cap fF}}                 {vbn_cell_cap fF}
+    vbn_cells_max_unit {{unit vbn_cells_max cells}}            {vbn_cells_max cells}
+    vbn_cells_max_list {{key vbn_cells_max {64 128}}}          {vbn_cells_max}
+    bias_current_max_unit {{unit bias_current_max uA}}         {bias_current_max uA}
+    start_difference_max_unit {{unit start_difference_max mV}} {start_difference_max mV}
+    res_spread_max_unit {{unit res_spread_max mV}}             {res_spread_max mV}
+    tail_vdsat_max_unit {{unit tail_vdsat_max mV}}             {tail_vdsat_max mV}
+    clamp_margin_text {{key clamp_margin 20mV}}                {clamp_margin 20mV}
     bad_key_name      {{line {spec Vcc 1.80 V}}}               {Vcc}
     reserved_key      {{line {spec corners 1 {}}}}             {corners}
     temperatures_empty {{key temperatures {}}}                 {temperatures}

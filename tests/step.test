@@ -246,7 +246,7 @@ proc Bench {environment args} {
 
 test step-command-no-cell {the bench without a cell fails} -body {
     Bench {}
-} -result {1 {usage: tclsh bench/step.tcl CELL}}
+} -result {1 {usage: tclsh bench/step.tcl CELL ?fixed?}}
 
 test step-command-no-header {the bench outside signoff fails} -body {
     Bench {} mcml_buf_1
@@ -259,15 +259,7 @@ test step-command-no-netlist {a missing netlist fails} -body {
 # a fresh run at tt, 27 C on the netlist that make extracts
 proc Header {folder} {
     set spec [mcmlspec::load [file join $::root spec mcml.tcl]]
-    set corner [dict get $spec corners tt]
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    set header [file join $folder header.spice]
-    fileutil::writeFile $header [join [list "* tt" \
-        ".lib [file join $models cornerMOSlv.lib] mos_tt" \
-        ".lib [file join $models cornerRES.lib] res_typ" \
-        ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vcc]" \
-        ".param vbn=[dict get $corner vbn]"] \n]\n
-    return $header
+    return [netlist::header $spec tt [file join $folder header.spice]]
 }
 
 proc Real {} {
@@ -316,7 +308,8 @@ proc Frequency {} {
     set figures [Real]
     set spec [mcmlspec::load [file join $root spec mcml.tcl]]
     set elements [netlist::elements $extracted mcml_buf_1]
-    set deck [step::deck mcml_buf_1 [Header $folder] $extracted [dict get $figures vcm] $elements Y $spec]
+    set deck [step::deck mcml_buf_1 [Header $folder] [netlist::includes $extracted mcml_bias_1] \
+        [dict get $figures vcm] $elements Y $spec]
     regsub {(?n)^(va a 0 .*)$} $deck {\1 ac 0.5} deck
     regsub {(?n)^(van a_n 0 .*)$} $deck {\1 ac -0.5} deck
     regsub {(?s)\.control.*\.endc} $deck ".control\nset num_threads=1\nac dec 100 1e7 1e12\nwrdata ac.txt real(v(y)-v(y_n)) imag(v(y)-v(y_n))\n.endc" deck
@@ -365,7 +358,8 @@ test step-real-delay {the bench's delay against a second measure by ngspice of t
     set figures [Real]
     set deck [file join $folder meas.sp]
     fileutil::writeFile $deck [join [list "meas" ".include [file join $folder header.spice]" \
-        ".include $::extracted" "vcc vcc 0 {vdd}" "vbn vbn 0 {vbn}" \
+        {*}[lmap path [netlist::includes $::extracted mcml_bias_1] {format ".include %s" $path}] \
+        "vcc vcc 0 {vdd}" {*}[netlist::generator] \
         {*}[step::fullswing mcml_buf_1 [dict get $figures vcm] 20e-15] \
         ".control" "set num_threads=1" "tran 1p ${step::stop}p" \
         "let din = v(d)-v(d_n)" "let dout = v(z)-v(z_n)" \

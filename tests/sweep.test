@@ -68,24 +68,21 @@ test sweep-load-fingers {the load width of (6) in fingers of at most 1 um} -body
     list [dict get $sizes load_nf] [expr {[dict get $sizes load_w] / [dict get $sizes load_nf] <= 1.0}]
 } -result {2 1}
 
-# the servo's VBN, put back into the dcop bench, gives the swing it was set for
-test sweep-servo-swing {the searched VBN gives 0.30 V in the dcop bench} -body {
+# the servo's VBN, put back into an operating point at that VBN, gives the swing it was set for
+test sweep-servo-swing {the searched VBN gives 0.30 V at the operating point} -body {
     set folder [file join $scratch servo]
     file mkdir $folder
     set vbn [sweep::servo $folder tt $extracted 0.30]
-    set run [file join $folder dcop]
+    set run [file join $folder op]
     file mkdir $run
-    set saved [array get ::env]
-    array set ::env [list SIGNOFF_HEADER [sweep::header $run tt $vbn] SIGNOFF_NETLIST $extracted \
-        SIGNOFF_DIR $run SIGNOFF_VDD 1.80]
-    try {
-        set output [exec tclsh [file join $root bench dcop.tcl] mcml_buf_1]
-    } finally {
-        array unset ::env SIGNOFF_*
-        array set ::env $saved
-    }
-    regexp {swing = (\S+)} $output -> swing
-    expr {abs($swing - 0.30) < 0.002}
+    set lines [list "op" ".include [sweep::header $run tt $vbn]" ".include $extracted" \
+        "vcc vcc 0 {vdd}" "vbn vbn 0 {vbn}" "vb b 0 1.25" "vbn_ b_n 0 0.95" \
+        "xdrv b b_n d d_n vbn vcc 0 mcml_buf_1" "xdut d d_n y y_n vbn vcc 0 mcml_buf_1" \
+        "xload y y_n o o_n vbn vcc 0 mcml_buf_1" \
+        .control "set num_threads=1" op "echo state op" "print v(y)-v(y_n)" .endc .end]
+    fileutil::writeFile [file join $run op.sp] [join $lines \n]\n
+    set values [netlist::readop [step::spice $run op.sp op.log]]
+    expr {abs([netlist::lookup $values op v(y)-v(y_n)] - 0.30) < 0.002}
 } -result 1
 
 test sweep-servo-missing {a missing netlist fails} -body {

@@ -1,0 +1,276 @@
+set root [file normalize [file join [file dirname [info script]] ..]]
+package require fileutil
+source [file join $root bench netlist.tcl]
+
+namespace eval bias {
+    # high replica held here, far under shift, so the amplifier pulls up with all it has
+    variable held 0.6
+
+    # forced VBN sweep for the fold-back of the replica difference
+    variable sweep {0.15 1.0 0.002}
+
+    variable resistors {typ wcs bcs}
+}
+
+proc bias::need {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "bias: $name is not set"
+    }
+    return $::env($name)
+}
+
+proc bias::spice {folder deck log} {
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] \
+        [file join $folder .spiceinit]
+    set ::env(PDK) ihp-sg13g2
+    set here [pwd]
+    cd $folder
+    try {
+        if {[catch {exec ngspice -b $deck > $log 2> $log.err}]} {
+            error "bias: ngspice failed on $deck, see [file join $folder $log.err]"
+        }
+    } finally {
+        cd $here
+    }
+    return [fileutil::cat [file join $folder $log]]
+}
+
+# the corner's header with the resistor section of cornerRES replaced
+proc bias::header {text res} {
+    set count [regsub -all -line {^(\.lib\s+\S*cornerRES\.lib\s+)res_\w+\s*$} $text "\\1res_$res" result]
+    if {$count != 1} {
+        error "bias: the header has $count cornerRES lines, expected one"
+    }
+    return $result
+}
+
+# operating-point fields of every transistor: name -> model
+proc bias::transistors {elements} {
+    set result {}
+    dict for {name element} $elements {
+        lassign $element kind nodes model
+        if {$model in {sg13_lv_nmos sg13_lv_pmos}} {
+            dict set result $name $model
+        }
+    }
+    if {[dict size $result] == 0} {
+        error "bias: the generator has no transistors"
+    }
+    return $result
+}
+
+# nodes of a resistor chain of one model, from one net to another
+proc bias::chain {elements model from to} {
+    set nodes [list $from]
+    set used {}
+    while {[lindex $nodes end] ne $to} {
+        set node [lindex $nodes end]
+        set next {}
+        dict for {name element} $elements {
+            lassign $element kind ends type
+            if {$type ne $model || $name in $used} {
+                continue
+            }
+            lassign $ends a b
+            if {$a eq $node} {
+                lappend next [list $name $b]
+            } elseif {$b eq $node} {
+                lappend next [list $name $a]
+            }
+        }
+        if {[llength $next] != 1} {
+            error "bias: the $model chain from $from branches or ends at $node"
+        }
+        lassign [lindex $next 0] name node
+        lappend used $name
+        lappend nodes $node
+    }
+    return $nodes
+}
+
+# equal segments carry one current, so their drops must agree; an operating
+# point where they do not is no solution of the circuit
+proc bias::drops {values nodes} {
+    set drops {}
+    foreach a [lrange $nodes 0 end-1] b [lrange $nodes 1 end] {
+        lappend drops [expr {[netlist::lookup $values op v(xzero.[string tolower $a])] \
+            - [netlist::lookup $values op v(xzero.[string tolower $b])]}]
+    }
+    set least [tcl::mathfunc::min {*}$drops]
+    set most [tcl::mathfunc::max {*}$drops]
+    if {$least <= 0 || $most > 1.02 * $least} {
+        error "bias: the drops across rref run from [format %.2f [expr {1e3 * $least}]] mV\
+            to [format %.2f [expr {1e3 * $most}]] mV, so the operating point is false"
+    }
+    return [tcl::mathop::+ {*}$drops]
+}
+
+# generator from a zero start, from VBN held high, at its clamp, and with VBN forced
+proc bias::deck {header netlist elements} {
+    variable held
+    variable sweep
+    lappend lines "bias mcml_bias_1" ".include $header" ".include $netlist"
+    lappend lines "vref vref 0 {vref}"
+    lappend lines "vcc_zero vcc_zero 0 {vdd}" "xzero vbn_zero vref vcc_zero 0 mcml_bias_1"
+    lappend lines "vcc_high vcc_high 0 {vdd}" "xhigh vbn_high vref vcc_high 0 mcml_bias_1"
+    lappend lines ".nodeset v(vbn_high)={vdd}"
+    lappend lines "vcc vcc 0 {vdd}" "xceiling vbn_ceiling vref vcc 0 mcml_bias_1"
+    lappend lines "vheld xceiling.high 0 $held"
+    lappend lines "xfold vbn_fold vref vcc 0 mcml_bias_1" "vfold vbn_fold 0 0.3"
+    lappend lines .control "set num_threads=1" op "echo state op"
+    foreach start {zero high} {
+        lappend lines "print v(vbn_$start) v(x$start.high)-v(x$start.low) i(vcc_$start)"
+    }
+    lappend lines "print v(vbn_ceiling)"
+    foreach node [chain $elements rppd shift low] {
+        lappend lines "print v(xzero.[string tolower $node])"
+    }
+    dict for {name model} [transistors $elements] {
+        set path "@n.xzero.[string tolower $name].n$model"
+        lappend lines "print ${path}\[vds\]" "print ${path}\[vgs\]"
+    }
+    lappend lines "dc vfold $sweep" "wrdata fold.txt v(xfold.high)-v(xfold.low)"
+    lappend lines .endc .end
+    return [join $lines \n]\n
+}
+
+# the buffer driven by a like cell from ideal levels, on the generator's VBN
+proc bias::buffer {header netlists vdd} {
+    set high [expr {$vdd - 0.55}]
+    set low [expr {$vdd - 0.85}]
+    lappend lines "swing mcml_buf_1" ".include $header"
+    foreach path $netlists {
+        lappend lines ".include $path"
+    }
+    lappend lines "vcc vcc 0 {vdd}" {*}[netlist::generator]
+    lappend lines "vin in 0 $high" "vinn in_n 0 $low"
+    lappend lines "xdrv in in_n d d_n vbn vcc 0 mcml_buf_1"
+    lappend lines "xdut d d_n y y_n vbn vcc 0 mcml_buf_1"
+    lappend lines "xload y y_n o o_n vbn vcc 0 mcml_buf_1"
+    lappend lines .control "set num_threads=1"
+    foreach {state a a_n} [list 1 $high $low 0 $low $high] {
+        lappend lines "alter vin dc = $a" "alter vinn dc = $a_n" op "echo state $state" "print v(y)-v(y_n)"
+    }
+    lappend lines .endc .end
+    return [join $lines \n]\n
+}
+
+# VBN at the peak of the replica difference, from "vbn difference" rows
+proc bias::fold {text} {
+    set best {}
+    set count 0
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+        if {[llength $words] != 2 || ![regexp $number [lindex $words 0]] \
+            || ![regexp $number [lindex $words 1]]} {
+            error "bias: unparsed line of the fold sweep: $line"
+        }
+        lassign $words vbn difference
+        incr count
+        if {$best eq "" || $difference > [lindex $best 1]} {
+            set best [list $vbn $difference]
+        }
+    }
+    if {$count < 3} {
+        error "bias: the fold sweep has $count points"
+    }
+    return $best
+}
+
+# figures of the generator's own run
+proc bias::figures {values elements fold sweep} {
+    set figures {}
+    foreach start {zero high} {
+        dict set figures vbn_$start [netlist::lookup $values op v(vbn_$start)]
+        dict set figures swing_$start [netlist::lookup $values op "v(x$start.high)-v(x$start.low)"]
+        dict set figures supply_ua_$start [expr {-1e6 * [netlist::lookup $values op i(vcc_$start)]}]
+    }
+    dict set figures start_difference_mv \
+        [expr {1e3 * abs([dict get $figures vbn_high] - [dict get $figures vbn_zero])}]
+
+    set ceiling [netlist::lookup $values op v(vbn_ceiling)]
+    lassign $fold peak
+    lassign $sweep first last
+    if {$peak <= $first || $peak >= $last} {
+        error "bias: the replica difference peaks at the end of the sweep ($peak V)"
+    }
+    dict set figures ceiling_v $ceiling
+    dict set figures fold_v $peak
+    dict set figures clamp_headroom_mv [expr {1e3 * ($ceiling - [dict get $figures vbn_zero])}]
+    dict set figures fold_margin_mv [expr {1e3 * ($peak - $ceiling)}]
+
+    set vmax 0.0
+    dict for {name model} [transistors $elements] {
+        set path "@n.xzero.[string tolower $name].n$model"
+        set vds [netlist::lookup $values op "${path}\[vds\]"]
+        set vgs [netlist::lookup $values op "${path}\[vgs\]"]
+        set vmax [expr {max($vmax, abs($vds), abs($vgs), abs($vgs - $vds))}]
+    }
+    dict set figures vmax $vmax
+    return $figures
+}
+
+# least swing of the two input states
+proc bias::swing {values} {
+    set states [lsort [dict keys $values]]
+    if {$states ne {0 1}} {
+        error "bias: states [join $states ,] in the swing log, expected 0 and 1"
+    }
+    set one [netlist::lookup $values 1 v(y)-v(y_n)]
+    set zero [netlist::lookup $values 0 v(y)-v(y_n)]
+    return [expr {min($one, -$zero)}]
+}
+
+proc bias::main {argv} {
+    variable resistors
+    variable sweep
+    variable figures
+    if {$argv ne "mcml_bias_1"} {
+        error "usage: tclsh bench/bias.tcl mcml_bias_1"
+    }
+    set header [need SIGNOFF_HEADER]
+    set netlist [need SIGNOFF_NETLIST]
+    set folder [need SIGNOFF_DIR]
+    set vdd [need SIGNOFF_VDD]
+    set elements [netlist::elements $netlist mcml_bias_1]
+
+    # generator alone
+    fileutil::writeFile [file join $folder bias.sp] [deck $header $netlist $elements]
+    set values [netlist::readop [spice $folder bias.sp bias.log]]
+    set fold [fold [fileutil::cat [file join $folder fold.txt]]]
+    set figures [figures $values $elements $fold [lrange $sweep 0 1]]
+    dict set figures drop [drops $values [chain $elements rppd shift low]]
+
+    # buffer swing at each resistor corner with the same VREF
+    set text [fileutil::cat $header]
+    set included [netlist::includes $netlist {mcml_bias_1 mcml_buf_1}]
+    set swings {}
+    foreach res $resistors {
+        set path [file join $folder header_$res.spice]
+        fileutil::writeFile $path [header $text $res]
+        fileutil::writeFile [file join $folder swing_$res.sp] [buffer $path $included $vdd]
+        set swing [swing [netlist::readop [spice $folder swing_$res.sp swing_$res.log]]]
+        dict set figures swing_res_$res $swing
+        lappend swings $swing
+    }
+    dict set figures res_spread_mv \
+        [expr {1e3 * ([tcl::mathfunc::max {*}$swings] - [tcl::mathfunc::min {*}$swings])}]
+    return $figures
+}
+
+# what was measured before a failure is printed, and the run still fails
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set bias::figures {}
+    set failed [catch {bias::main $argv} message]
+    dict for {name value} $bias::figures {
+        puts "$name = [format %.6g $value]"
+    }
+    if {$failed} {
+        puts stderr $message
+        exit 1
+    }
+}
