@@ -13,26 +13,11 @@ namespace eval bias {
 }
 
 proc bias::need {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "bias: $name is not set"
-    }
-    return $::env($name)
+    return [netlist::need bias $name]
 }
 
 proc bias::spice {folder deck log} {
-    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] \
-        [file join $folder .spiceinit]
-    set ::env(PDK) ihp-sg13g2
-    set here [pwd]
-    cd $folder
-    try {
-        if {[catch {exec ngspice -b $deck > $log 2> $log.err}]} {
-            error "bias: ngspice failed on $deck, see [file join $folder $log.err]"
-        }
-    } finally {
-        cd $here
-    }
-    return [fileutil::cat [file join $folder $log]]
+    return [netlist::spice bias $folder $deck $log]
 }
 
 # the corner's header with the resistor section of cornerRES replaced
@@ -57,35 +42,6 @@ proc bias::transistors {elements} {
         error "bias: the generator has no transistors"
     }
     return $result
-}
-
-# nodes of a resistor chain of one model, from one net to another
-proc bias::chain {elements model from to} {
-    set nodes [list $from]
-    set used {}
-    while {[lindex $nodes end] ne $to} {
-        set node [lindex $nodes end]
-        set next {}
-        dict for {name element} $elements {
-            lassign $element kind ends type
-            if {$type ne $model || $name in $used} {
-                continue
-            }
-            lassign $ends a b
-            if {$a eq $node} {
-                lappend next [list $name $b]
-            } elseif {$b eq $node} {
-                lappend next [list $name $a]
-            }
-        }
-        if {[llength $next] != 1} {
-            error "bias: the $model chain from $from branches or ends at $node"
-        }
-        lassign [lindex $next 0] name node
-        lappend used $name
-        lappend nodes $node
-    }
-    return $nodes
 }
 
 # equal segments carry one current, so their drops must agree; an operating
@@ -122,7 +78,7 @@ proc bias::deck {header netlist elements} {
         lappend lines "print v(vbn_$start) v(x$start.high)-v(x$start.low) i(vcc_$start)"
     }
     lappend lines "print v(vbn_ceiling)"
-    foreach node [chain $elements rppd shift low] {
+    foreach node [dict get [netlist::chain $elements shift low rppd] nodes] {
         lappend lines "print v(xzero.[string tolower $node])"
     }
     dict for {name model} [transistors $elements] {
@@ -243,7 +199,7 @@ proc bias::main {argv} {
     set values [netlist::readop [spice $folder bias.sp bias.log]]
     set fold [fold [fileutil::cat [file join $folder fold.txt]]]
     set figures [figures $values $elements $fold [lrange $sweep 0 1]]
-    dict set figures drop [drops $values [chain $elements rppd shift low]]
+    dict set figures drop [drops $values [dict get [netlist::chain $elements shift low rppd] nodes]]
 
     # buffer swing at each resistor corner with the same VREF
     set text [fileutil::cat $header]
@@ -262,15 +218,6 @@ proc bias::main {argv} {
     return $figures
 }
 
-# what was measured before a failure is printed, and the run still fails
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set bias::figures {}
-    set failed [catch {bias::main $argv} message]
-    dict for {name value} $bias::figures {
-        puts "$name = [format %.6g $value]"
-    }
-    if {$failed} {
-        puts stderr $message
-        exit 1
-    }
+    exit [netlist::command ::bias::main ::bias::figures $argv]
 }

@@ -2,11 +2,11 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root bench netlist.tcl]
 
 proc need {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        puts stderr "dcop: $name is not set"
+    if {[catch {netlist::need dcop $name} value]} {
+        puts stderr $value
         exit 1
     }
-    return $::env($name)
+    return $value
 }
 
 if {[llength $argv] != 1} {
@@ -70,16 +70,10 @@ puts $out ".endc"
 puts $out ".end"
 close $out
 
-file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $rundir .spiceinit]
-set ::env(PDK) ihp-sg13g2
-cd $rundir
-if {[catch {exec ngspice -b $deck > dcop.log 2> dcop.err}]} {
-    puts stderr "dcop: ngspice failed, see [file join $rundir dcop.err]"
+if {[catch {netlist::spice dcop $rundir $deck dcop.log} log]} {
+    puts stderr $log
     exit 1
 }
-set f [open dcop.log]
-set log [read $f]
-close $f
 
 if {[catch {netlist::figures [netlist::readop $log] $devices $roles} figures]} {
     puts stderr "dcop: $figures"

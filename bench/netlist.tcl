@@ -134,12 +134,7 @@ proc netlist::figures {values devices roles} {
 # every element of one subcircuit: name -> {kind nodes model params}
 # where kind is mos, res, cap or other
 proc netlist::elements {path cell} {
-    if {![file readable $path]} {
-        error "netlist: cannot read $path"
-    }
-    set f [open $path]
-    set text [read $f]
-    close $f
+    set text [Text $path]
     regsub -all {\n\+} $text " " text
 
     set inside 0
@@ -243,31 +238,7 @@ proc netlist::load {elements output} {
     }
     set gate [lindex $gates 0]
 
-    # walk the resistors from the gate to VCC
-    set chain {}
-    set node $gate
-    set used {}
-    while {$node ne "VCC"} {
-        set next {}
-        dict for {name element} $elements {
-            lassign $element kind nodes
-            if {$kind ne "res" || $name in $used} {
-                continue
-            }
-            lassign $nodes a b
-            if {$a eq $node} {
-                lappend next [list $name $b]
-            } elseif {$b eq $node} {
-                lappend next [list $name $a]
-            }
-        }
-        if {[llength $next] != 1} {
-            error "netlist: rbias of $output branches or ends at $node ([llength $next] resistors)"
-        }
-        lassign [lindex $next 0] name node
-        lappend used $name
-        lappend chain $name
-    }
+    set chain [dict get [chain $elements $gate VCC] names]
     return [dict create devices $loads gate $gate chain $chain]
 }
 
@@ -293,12 +264,7 @@ proc netlist::coupling {elements node} {
 
 # the netlist of the run and, for a cell it lacks, the extraction that make writes
 proc netlist::includes {netlist cells} {
-    if {![file readable $netlist]} {
-        error "netlist: cannot read $netlist"
-    }
-    set f [open $netlist]
-    set text [read $f]
-    close $f
+    set text [Text $netlist]
     set result [list $netlist]
     foreach cell $cells {
         if {[regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s" $text]} {
@@ -332,4 +298,86 @@ proc netlist::header {spec name path} {
         ".param vref=[dict get $spec vref]" ".param vbn_load=$load"] \n]
     close $f
     return $path
+}
+
+proc netlist::Text {path} {
+    if {![file readable $path]} {
+        error "netlist: cannot read $path"
+    }
+    set f [open $path]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# resistors in series from one net to another, of one model or of any:
+# their names and the nets along the way
+proc netlist::chain {elements from to {model {}}} {
+    set names {}
+    set nodes [list $from]
+    set node $from
+    while {$node ne $to} {
+        set next {}
+        dict for {name element} $elements {
+            lassign $element kind ends type
+            if {$kind ne "res" || ($model ne "" && $type ne $model) || $name in $names} {
+                continue
+            }
+            lassign $ends a b
+            if {$a eq $node} {
+                lappend next [list $name $b]
+            } elseif {$b eq $node} {
+                lappend next [list $name $a]
+            }
+        }
+        if {[llength $next] != 1} {
+            error "netlist: the resistors from $from branch or end at $node ([llength $next] resistors)"
+        }
+        lassign [lindex $next 0] name node
+        lappend names $name
+        lappend nodes $node
+    }
+    return [dict create names $names nodes $nodes]
+}
+
+# environment of a signoff command, and one ngspice run in a folder
+proc netlist::need {who name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$who: $name is not set"
+    }
+    return $::env($name)
+}
+
+proc netlist::spice {who folder deck log} {
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] \
+        [file join $folder .spiceinit]
+    set ::env(PDK) ihp-sg13g2
+    set here [pwd]
+    cd $folder
+    try {
+        if {[catch {exec ngspice -b $deck > $log 2> $log.err}]} {
+            error "$who: ngspice failed on $deck, see [file join $folder $log.err]"
+        }
+    } finally {
+        cd $here
+    }
+    set f [open [file join $folder $log]]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# a bench run as a signoff command: what was measured before a failure is
+# printed, and the run still fails
+proc netlist::command {main figures argv} {
+    set $figures {}
+    set failed [catch {$main $argv} message]
+    dict for {name value} [set $figures] {
+        puts "$name = [format %.6g $value]"
+    }
+    if {$failed} {
+        puts stderr $message
+        return 1
+    }
+    return 0
 }

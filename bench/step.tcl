@@ -18,26 +18,11 @@ namespace eval step {
 }
 
 proc step::need {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "step: $name is not set"
-    }
-    return $::env($name)
+    return [netlist::need step $name]
 }
 
 proc step::spice {folder deck log} {
-    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] \
-        [file join $folder .spiceinit]
-    set ::env(PDK) ihp-sg13g2
-    set here [pwd]
-    cd $folder
-    try {
-        if {[catch {exec ngspice -b $deck > $log 2> $log.err}]} {
-            error "step: ngspice failed on $deck, see [file join $folder $log.err]"
-        }
-    } finally {
-        cd $here
-    }
-    return [fileutil::cat [file join $folder $log]]
+    return [netlist::spice step $folder $deck $log]
 }
 
 # device paths and the printed fields of one device
@@ -408,15 +393,6 @@ proc step::main {argv} {
     return $figures
 }
 
-# what was measured before a failure is printed, and the run still fails
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set step::figures {}
-    set failed [catch {step::main $argv} message]
-    dict for {name value} $step::figures {
-        puts "$name = [format %.6g $value]"
-    }
-    if {$failed} {
-        puts stderr $message
-        exit 1
-    }
+    exit [netlist::command ::step::main ::step::figures $argv]
 }

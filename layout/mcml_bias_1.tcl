@@ -9,13 +9,7 @@ if {$bleed_w < 0.3 || $bleed_w > 2.0} {
     error "mcml_bias_1: bleed_w of $bleed_w um is outside 0.3 to 2.0"
 }
 
-set outdir [file join $root build]
-if {[info exists env(MCML_OUT)]} {
-    if {[string trim $env(MCML_OUT)] eq ""} {
-        error "mcml_bias_1: MCML_OUT is set but empty"
-    }
-    set outdir [file normalize $env(MCML_OUT)]
-}
+set outdir [template::outdir mcml_bias_1]
 
 # rows, by the lower edge of their diffusion
 set row_l 0.55

@@ -9,13 +9,7 @@ if {[info exists env(MCML_SIZES)]} {
 set sizes [mcml_buf_1::merge $overrides]
 dict with sizes {}
 
-set outdir [file join $root build]
-if {[info exists env(MCML_OUT)]} {
-    if {[string trim $env(MCML_OUT)] eq ""} {
-        error "mcml_buf_1: MCML_OUT is set but empty"
-    }
-    set outdir [file normalize $env(MCML_OUT)]
-}
+set outdir [template::outdir mcml_buf_1]
 
 # each load and its rbias chain sit in a section beside the core, Y_N to the left and Y
 # mirrored to the right, placed by u, the distance outward from the core

@@ -139,6 +139,18 @@ proc template::finish {name order outdir {outputs {Y Y_N Q Q_N}}} {
     lef write [file join $outdir lef $name.lef] -hide
 }
 
+# build/, or the folder that MCML_OUT names for a variant
+proc template::outdir {name} {
+    global env root
+    if {![info exists env(MCML_OUT)]} {
+        return [file join $root build]
+    }
+    if {[string trim $env(MCML_OUT)] eq ""} {
+        error "$name: MCML_OUT is set but empty"
+    }
+    return [file normalize $env(MCML_OUT)]
+}
+
 # least number of whole sites that covers a length
 proc template::sites {length} {
     set site [value site_width]

@@ -156,16 +156,20 @@ set chained {
 }
 
 test bias-chain-order {the chain in order, whichever way each segment is written} -body {
-    bias::chain $chained rppd shift low
-} -result {shift n1 n2 low}
+    netlist::chain $chained shift low rppd
+} -result {names {Xa Xb Xc} nodes {shift n1 n2 low}}
 
 test bias-chain-branch {a chain that branches fails} -body {
-    bias::chain [dict replace $chained Xd {res {n1 n9 VSS} rppd {}}] rppd shift low
-} -returnCodes error -result {bias: the rppd chain from shift branches or ends at n1}
+    netlist::chain [dict replace $chained Xd {res {n1 n9 VSS} rppd {}}] shift low rppd
+} -returnCodes error -result {netlist: the resistors from shift branch or end at n1 (2 resistors)}
 
 test bias-chain-open {a chain that ends short fails} -body {
-    bias::chain [dict remove $chained Xc] rppd shift low
-} -returnCodes error -result {bias: the rppd chain from shift branches or ends at n2}
+    netlist::chain [dict remove $chained Xc] shift low rppd
+} -returnCodes error -result {netlist: the resistors from shift branch or end at n2 (0 resistors)}
+
+test bias-chain-model {a resistor of another model is not part of the chain} -body {
+    netlist::chain [dict replace $chained Xc {res {n2 low VSS} rhigh {}}] shift low rppd
+} -returnCodes error -result {netlist: the resistors from shift branch or end at n2 (0 resistors)}
 
 proc Drops {a b c} {
     set values [dict create op [dict create v(xzero.shift) [expr {$a + $b + $c}] \
@@ -287,31 +291,10 @@ proc Real {} {
 # the drop is VREF times RREF / R1, counted in the extracted segments
 proc Ratio {} {
     set elements [netlist::elements $::generator mcml_bias_1]
-    set r1 0.0
-    set rref 0.0
     foreach {from to name} {source VSS r1 shift low rref} {
-        set node $from
-        set used {}
-        while {$node ne $to} {
-            set next {}
-            dict for {id element} $elements {
-                lassign $element kind nodes model params
-                if {$model ne "rppd" || $id in $used} {
-                    continue
-                }
-                lassign $nodes a b
-                if {$a eq $node} {
-                    lappend next [list $id $b [netlist::Value [dict get $params l]]]
-                } elseif {$b eq $node} {
-                    lappend next [list $id $a [netlist::Value [dict get $params l]]]
-                }
-            }
-            if {[llength $next] != 1} {
-                error "bias: the $name chain branches or ends at $node"
-            }
-            lassign [lindex $next 0] id node length
-            lappend used $id
-            set $name [expr {[set $name] + $length}]
+        set $name 0.0
+        foreach id [dict get [netlist::chain $elements $from $to rppd] names] {
+            set $name [expr {[set $name] + [netlist::Value [dict get [lindex [dict get $elements $id] 3] l]]}]
         }
     }
     return [expr {$rref / $r1}]

@@ -81,12 +81,12 @@ test step-load-other-side {the other output has its own load and chain} -body {
 test step-load-open-chain {a chain that ends short of VCC fails} -body {
     set open [string map {"X4 VCC r1" "X4 r2 r1"} $cell]
     netlist::load [netlist::elements [Netlist open $open] mcml_buf_1] Y
-} -returnCodes error -result {netlist: rbias of Y branches or ends at r2 (0 resistors)}
+} -returnCodes error -result {netlist: the resistors from gate_y branch or end at r2 (0 resistors)}
 
 test step-load-branch {a chain that branches fails} -body {
     set branch [string map {".ends" "X8 gate_y r3 VSS rhigh l=2u w=0.5u\n.ends"} $cell]
     netlist::load [netlist::elements [Netlist branch $branch] mcml_buf_1] Y
-} -returnCodes error -result {netlist: rbias of Y branches or ends at gate_y (2 resistors)}
+} -returnCodes error -result {netlist: the resistors from gate_y branch or end at gate_y (2 resistors)}
 
 test step-load-two-gates {loads of one output on two gate nets fail} -body {
     set split [string map {"X2 VCC gate_y Y" "X2 VCC gate_z Y"} $cell]
