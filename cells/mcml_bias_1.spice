@@ -89,5 +89,5 @@ Xhold VBN bias VSS VSS sg13_lv_nmos w=2u l=8u ng=1
 Xclamp pull gate_vi VBN VSS sg13_lv_nmos w=1.7u l=3u ng=1
 
 * loop compensation
-Xcomp VSS VBN VSS VSS sg13_lv_nmos w=4u l=11u ng=1
+Xcomp VSS VBN VSS VSS sg13_lv_nmos w=4u l=16u ng=1
 .ends mcml_bias_1

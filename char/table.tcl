@@ -32,7 +32,7 @@ proc mcmltable::read {path} {
         if {$where eq "" && $value eq ""} {
             continue
         }
-        if {![regexp {^(\w+) temp=(-?[0-9]+)$} $where -> corner temp]} {
+        if {![regexp {^(\w+)(?: temp=(-?[0-9]+))?$} $where -> corner temp]} {
             error "table: line $number of $path has no corner and temperature: $where"
         }
         if {$value eq ""} {
@@ -41,7 +41,7 @@ proc mcmltable::read {path} {
         if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
             error "table: line $number of $path has a value that is no number: $value"
         }
-        dict set values $row "$corner $temp" $value
+        dict set values $row [list $corner $temp] $value
     }
     return $values
 }

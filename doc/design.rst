@@ -92,7 +92,7 @@ hold                Xhold sinks about half the amplifier tail from VBN, which
 clamp               Xclamp in the pull-up path, gated by the reference
                     amplifier output, stops the pull-up under the fold-back of
                     the replica difference
-compensation        Xcomp, about 0.5 pF of gate capacitance on VBN
+compensation        Xcomp, 4/16 um of gate, about 0.7 pF on VBN
 bias                131 kOhm of rhigh from VCC sets the amplifier currents
 =================== ===========================================================
 
@@ -145,6 +145,27 @@ outputs rise to within a threshold of VCC. With a 20 uA reference and a
 narrower mirror, the generator had a second stable state with VBN near 20 mV
 at ss, -40 C, which the design review found.
 
+The loop is broken at the gates of the replica tails and bleeds, which take
+VBN through a port of their own in a copy of the extracted generator, and
+its return ratio is found by Middlebrook's two injections there (bench/loop.tcl).
+
+====== ================ ================ ============== ==============
+corner margin, 91 fF    margin, 5.8 pF   crossing 91 fF DC loop gain
+====== ================ ================ ============== ==============
+tt     70.2 deg         87.3 deg         5.4 MHz        39.8 dB
+ss     74.4 deg         88.4 deg         3.4 MHz        36.5 dB
+ff     65.3 deg         86.0 deg         8.3 MHz        41.8 dB
+====== ================ ================ ============== ==============
+
+The corners run at their own temperatures (tt 27 C, ss 125 C, ff -40 C).
+The least load, one buffer on the net, sets the margin, and Xcomp was drawn
+at 16 um length to keep it above 60 degrees at ff. A test compares the margin
+with the ringing after a 5 mV step of VREF: with a pole added before the
+replica gates both read about 34 degrees, and the generator as drawn does not
+ring at the largest load, where the injections give 87 degrees. The first
+peak after a VREF step carries the slower response of the reference
+amplifier, so the decay from the second peak to the third is what is read.
+
 The generator has no start-up path yet. With VREF absent the reference
 amplifier turns Xclamp off and VBN falls to zero, which is outside the
 operating conditions until the start-up path lands.
@@ -158,7 +179,7 @@ ss, -40 C. With the same VREF and the resistors at res_typ, res_wcs and
 res_bcs, the buffer's swing moves by at most 5.9 mV (ff, 150 C). No device of
 the generator sees more than 1.47 V (Xreturn_p at ff, -40 C, 1.89 V).
 
-The cell is 185.28 um by 7.56 um (1400.7 um2). The resistor array, the 16/4 um
+The cell is 190.08 um by 7.56 um (1437.0 um2). The resistor array, the 16/4 um
 PMOS mirror and the long-channel amplifier devices set its width. One
 generator serves a whole VBN net of up to 64 buffers.
 
@@ -209,7 +230,7 @@ Cells
 =========== ===================== =================== ==================================
 cell        function              size                status
 =========== ===================== =================== ==================================
-mcml_bias_1 drives VBN from VREF  185.28 um x 7.56 um drawn, DRC and LVS clean, extracted,
+mcml_bias_1 drives VBN from VREF  190.08 um x 7.56 um drawn, DRC and LVS clean, extracted,
                                                       no start-up path yet
 mcml_buf_1  Y = A, Y_N = !A       16.32 um x 7.56 um  drawn, DRC and LVS clean, extracted
 =========== ===================== =================== ==================================

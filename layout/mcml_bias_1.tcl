@@ -248,7 +248,7 @@ proc hop {layer a b y track} {
 set rb_x 0.7
 set bias_x [expr {$rb_x + 6 * $pitch + 0.95}]
 set comp_x [expr {$bias_x + 0.5}]
-set vi_x [expr {$comp_x + [span 1 11] + 0.4}]
+set vi_x [expr {$comp_x + [span 1 16] + 0.4}]
 set riser_x [expr {$vi_x + [span 5 1] + 0.37}]
 set amp_x [expr {$vi_x + [span 5 1] + 0.7}]
 
@@ -294,7 +294,7 @@ rect metal1 [expr {$rb_x + 6 * $pitch + 0.02}] [expr {$y - 0.1}] [expr {$bias_x 
 rect metal1 [expr {$bias_x - 0.13}] [expr {$y - 0.1}] [expr {$bias_x + 0.13}] 5.33
 
 # compensation capacitor
-mos sg13_lv_nmos comp $comp_x $row_l 4 11 1 top
+mos sg13_lv_nmos comp $comp_x $row_l 4 16 1 top
 to_vss comp {0 1}
 set x [expr {$comp_x + 2.0}]
 stack $x [gate comp]

@@ -35,7 +35,7 @@ Sign-off is the command `signoff run signoff/mcml.toml`. Only a run whose last l
 
 | cell | function | status |
 |---|---|---|
-| mcml_bias_1 | replica-bias generator, drives VBN from VREF | drawn, DRC, abutment, LVS, extraction and LEF clean; 185.28 um x 7.56 um; judged by its own bench at three corners and four temperatures; no start-up path yet |
+| mcml_bias_1 | replica-bias generator, drives VBN from VREF | drawn, DRC, abutment, LVS, extraction and LEF clean; 190.08 um x 7.56 um; judged by its own bench at three corners and four temperatures; no start-up path yet |
 | mcml_buf_1 | Y = A, Y_N = !A | sized for shunt peaking, drawn, DRC, abutment, LVS, extraction and LEF clean; 16.32 um x 7.56 um; every bench and the logic check run on the generator's VBN |
 
 The inverter is the buffer with its outputs read the other way round. The other cells of the library are listed in `signoff/pending`.
