@@ -42,9 +42,22 @@ namespace eval mcmllimits {
             about "highest voltage across any device at the operating point"
         }
         ramp_voltage {
-            figure ramp.vmax unit V temperatures no
+            figure ramp.vmax unit V temperatures {-40 150}
             max {$device_vmax}
             about "highest voltage across any device while the supply ramps up"
+            cell mcml_bias_1
+        }
+        ramp_swing_min {
+            figure ramp.swing_min unit V temperatures {-40 150}
+            min {$swing_min}
+            about "least final swing of the supply and reference cases"
+            cell mcml_bias_1
+        }
+        ramp_swing_max {
+            figure ramp.swing_max unit V temperatures {-40 150}
+            max {$swing_max}
+            about "greatest final swing of the supply and reference cases"
+            cell mcml_bias_1
         }
         zeta_error {
             figure step.zeta_error_pct unit % temperatures yes

@@ -166,6 +166,29 @@ ring at the largest load, where the injections give 87 degrees. The first
 peak after a VREF step carries the slower response of the reference
 amplifier, so the decay from the second peak to the third is what is read.
 
+The ramp bench (bench/ramp.tcl) runs the generator with three buffers on its
+VBN and the rest of the largest load as a capacitor, from one ramped VCC, in
+five cases, at every corner at -40 C and 150 C. It reads the largest voltage
+between any two terminals of every transistor from the node voltages, and the
+final swing of the buffer and its settling time.
+
+========= ================================= =============== ==================
+case      condition                         largest voltage swing settles in
+========= ================================= =============== ==================
+fast      VCC from 0 V in 1 us              1.30 V - 1.47 V 0.4 us - 1.8 us
+slow      VCC from 0 V in 1 ms              1.23 V - 1.47 V at the ramp's end
+brownout  VCC to 1.0 V for 5 us and back    1.23 V - 1.47 V 0.1 us - 1.2 us
+held      VBN held at 1.0 V, released       1.55 V - 1.72 V 2.1 us - 3.2 us
+late      VREF 10 us after VCC              1.59 V - 1.88 V 0.7 us - 3.2 us
+========= ================================= =============== ==================
+
+The final swing is the steady one in every case. The ramps and the brownout
+stay inside 1.5 V, with Xreturn_p at 1.47 V at ff the largest. While VBN is
+held at 1.0 V the tails pull the outputs to about 0.2 V and the loads carry
+more than 1.5 V, so the held case passes only for a hold under the fold-back,
+which the clamp already keeps. While VREF is absent VBN sits at zero and
+Xclamp, between the pulled-up amplifier output and VBN, carries up to 1.88 V.
+
 The generator has no start-up path yet. With VREF absent the reference
 amplifier turns Xclamp off and VBN falls to zero, which is outside the
 operating conditions until the start-up path lands.

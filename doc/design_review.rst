@@ -48,8 +48,12 @@ First review
      - The start-up path lifts VBN before VCC reaches 1.4 V. VCC above 1.5 V
        with the bias off is outside the operating conditions, and the
        datasheet says so.
-     - Ramp bench with mcml_bias_1 connected and the device-voltage row at
-       three corners, step 4. The datasheet statement comes with step 5.
+     - The ramp bench with mcml_bias_1 connected (ramp_voltage,
+       ramp_swing_min and ramp_swing_max at three corners, -40 C and 150 C).
+       The 1 us ramp stays at or below 1.473 V and the swing settles in at
+       most 1.8 us. The late-reference case still reaches 1.88 V because the
+       start-up path is not built, and the row stays open in
+       signoff/pending. The datasheet statement comes with step 5.
    * - 3
      - The headroom budget was worked at 100 uA, but the servo sets about
        173 uA at ss, -40 C, 1.71 V to hold the swing. The tail drain falls
@@ -157,8 +161,11 @@ Second review
        The ramp bench must have rows for a 1 us ramp, a 1 ms ramp, a brownout
        and VBN starting high, and each row requires the final swing in band.
      - The VBN clamp landed in step 3 and is covered by the bias rows
-       vbn_high, start_difference, clamp_headroom and fold_margin. The ramp
-       rows with VBN held high and released come with step 4.
+       vbn_high, start_difference, clamp_headroom and fold_margin. In the
+       ramp bench VBN held at 1.0 V, deep in the folded region, returns the
+       swing to its band within 3.2 us of release at every corner, -40 C and
+       150 C, but the loads carry up to 1.72 V while VBN is held (the
+       ramp_voltage row, open).
    * - S2
      - With the gate on VSS and the source on VCC, the thin gate oxide of
        every PMOS load sees up to 1.89 V against the 1.5 V limit. No sizing
@@ -194,10 +201,13 @@ Second review
        VBN to zero. The outputs float to within 0.2 V to 0.3 V of VCC and
        1.6 V to 1.7 V lands across every bleed and tail.
      - high
-     - not built yet
+     - measured, start-up path not built
      - The start-up path must hold a minimum VBN whenever VREF is absent. The
        ramp bench must also run with VREF arriving after VCC has settled.
-     - Ramp bench row with a late VREF and the device-voltage row, step 4.
+     - The late case of the ramp bench: the swing returns to its band
+       within 3.2 us of VREF arriving, but with VBN at zero until then up to
+       1.88 V lands across Xclamp (ramp_voltage, open until the start-up
+       path is built).
    * - S5
      - In the routed block the three families would share one abutted VBN
        track, although each needs its own bias voltage.
