@@ -11,7 +11,7 @@ namespace eval ramp {
             vcc "pwl(0 0 1u {vdd})" end 1e-6 stop 21e-6 step 5e-9
         }
         slow {
-            vcc "pwl(0 0 1m {vdd})" end 1e-3 stop 1.02e-3 step 1e-6
+            vcc "pwl(0 0 1m {vdd})" end 1e-3 stop 1.02e-3 step 0.25e-6
         }
         brownout {
             vcc "pwl(0 {vdd} 1u 1.0 6u 1.0 7u {vdd})" end 7e-6 stop 27e-6 step 5e-9
@@ -156,7 +156,9 @@ proc ramp::vectors {devices} {
 
 proc ramp::deck {label case lines vectors} {
     set step [dict get $case step]
-    set deck [list "ramp $label" {*}$lines .control "set num_threads=1" \
+    # gear integration, because the trapezoidal rule stalls where the loop leaves
+    # the clamp during the slow ramp
+    set deck [list "ramp $label" {*}$lines ".options method=gear" .control "set num_threads=1" \
         "set wr_singlescale" "set wr_vecnames" "tran $step [dict get $case stop] 0 $step" \
         "wrdata wave.txt [join $vectors]" .endc .end]
     return [join $deck \n]\n

@@ -51,8 +51,8 @@ Xrref_8 rref_8 rref_9 VSS rppd w=0.5u l=5.75u b=0
 Xrref_9 rref_9 rref_10 VSS rppd w=0.5u l=5.75u b=0
 Xrref_10 rref_10 low VSS rppd w=0.5u l=5.75u b=0
 Xreturn_p return mirror VCC VCC sg13_lv_pmos w=16u l=4u ng=4
-Xreturn_d return return VSS VSS sg13_lv_nmos w=4u l=4u ng=2
-Xreturn low return VSS VSS sg13_lv_nmos w=4u l=4u ng=2
+Xreturn_d return return VSS VSS sg13_lv_nmos w=2u l=4u ng=1
+Xreturn low return VSS VSS sg13_lv_nmos w=2u l=4u ng=1
 
 * reference amplifier, holds source at VREF
 Xref_p ref_d VREF ref_tail VCC sg13_lv_pmos w=8u l=1u ng=4
@@ -87,6 +87,12 @@ Xhold VBN bias VSS VSS sg13_lv_nmos w=2u l=8u ng=1
 
 * clamp, VBN stays below gate_vi less one threshold, under the fold-back of the replica difference
 Xclamp pull gate_vi VBN VSS sg13_lv_nmos w=1.7u l=3u ng=1
+
+* start-up: with VREF absent, bias stands in for it at source and at the clamp
+Xsub_p sub pbias VCC VCC sg13_lv_pmos w=0.5u l=4u ng=1
+Xsub_d sub sub bias VSS sg13_lv_nmos w=2u l=1u ng=1
+Xsub mirror sub source VSS sg13_lv_nmos w=2u l=1u ng=1
+Xclamp_sub pull sub VBN VSS sg13_lv_nmos w=1.7u l=3u ng=1
 
 * loop compensation
 Xcomp VSS VBN VSS VSS sg13_lv_nmos w=4u l=16u ng=1

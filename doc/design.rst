@@ -53,10 +53,10 @@ values of the last signoff run.
 
 .. include:: servo_table.rst
 
-The servo sets the buffer's tail between 62 uA (ss, 150 C) and 144 uA (ff,
--40 C), and the swing stays between 0.288 V and 0.310 V. The tail keeps at
-least 172 mV of margin, but its VDSAT at ss, -40 C, 1.71 V is 138 mV against
-the 0.10 V budget. The pair margin falls to 37 mV at ff, 125 C and 11 mV at
+The servo sets the buffer's tail between 60 uA (ss, 150 C) and 140 uA (ff,
+-40 C), and the swing stays between 0.284 V and 0.309 V. The tail keeps at
+least 178 mV of margin, but its VDSAT at ss, -40 C, 1.71 V is 137 mV against
+the 0.10 V budget. The pair margin falls to 38 mV at ff, 125 C and 11 mV at
 ff, 150 C, because a pair driven by a like cell keeps about its threshold less
 the swing across it, and the threshold is least there. Both misses are listed
 in signoff/pending.
@@ -93,12 +93,15 @@ clamp               Xclamp in the pull-up path, gated by the reference
                     amplifier output, stops the pull-up under the fold-back of
                     the replica difference
 compensation        Xcomp, 4/16 um of gate, about 0.7 pF on VBN
+start-up            Xsub_d on bias makes a stand-in reference sub; Xsub holds
+                    source near bias and Xclamp_sub opens the pull-up while
+                    VREF is absent
 bias                131 kOhm of rhigh from VCC sets the amplifier currents
 =================== ===========================================================
 
 R1 and RREF are drawn as one array of equal segments with a dummy at each end,
-so RREF / R1 is 0.5 at every resistor corner and the drop is VREF / 2, 0.305 V
-at the specified VREF of 0.61 V.
+so RREF / R1 is 0.5 at every resistor corner and the drop is VREF / 2, 0.30 V
+at the specified VREF of 0.60 V.
 
 The loop reads the replicas with amplifier gates only, so neither replica
 output is loaded. Its output, VBN, carries the gates of every tail and bleed on
@@ -110,7 +113,7 @@ pin       direction description
 ========= ========= ==========================================================
 VBN       output    tail and bleed bias of every cell on the net, Metal3 track
 VREF      input     reference voltage from the chip's bandgap, referenced to
-                    VSS, 0.61 V within 2 %, gate input only
+                    VSS, 0.60 V within 2 %, gate input only
 VCC       supply    CML supply, top rail
 VSS       ground    bottom rail and ptap1 strip
 ========= ========= ==========================================================
@@ -152,9 +155,9 @@ its return ratio is found by Middlebrook's two injections there (bench/loop.tcl)
 ====== ================ ================ ============== ==============
 corner margin, 91 fF    margin, 5.8 pF   crossing 91 fF DC loop gain
 ====== ================ ================ ============== ==============
-tt     70.2 deg         87.3 deg         5.4 MHz        39.8 dB
-ss     74.4 deg         88.4 deg         3.4 MHz        36.5 dB
-ff     65.3 deg         86.0 deg         8.3 MHz        41.8 dB
+tt     70.2 deg         87.0 deg         5.3 MHz        39.8 dB
+ss     75.0 deg         88.3 deg         3.4 MHz        36.4 dB
+ff     65.1 deg         85.6 deg         8.2 MHz        41.8 dB
 ====== ================ ================ ============== ==============
 
 The corners run at their own temperatures (tt 27 C, ss 125 C, ff -40 C).
@@ -175,34 +178,46 @@ final swing of the buffer and its settling time.
 ========= ================================= =============== ==================
 case      condition                         largest voltage swing settles in
 ========= ================================= =============== ==================
-fast      VCC from 0 V in 1 us              1.30 V - 1.47 V 0.4 us - 1.8 us
-slow      VCC from 0 V in 1 ms              1.23 V - 1.47 V at the ramp's end
-brownout  VCC to 1.0 V for 5 us and back    1.23 V - 1.47 V 0.1 us - 1.2 us
-held      VBN held at 1.0 V, released       1.55 V - 1.72 V 2.1 us - 3.2 us
-late      VREF 10 us after VCC              1.59 V - 1.88 V 0.7 us - 3.2 us
+fast      VCC from 0 V in 1 us              1.29 V - 1.46 V 0.3 us - 1.6 us
+slow      VCC from 0 V in 1 ms              1.16 V - 1.42 V at the ramp's end
+brownout  VCC to 1.0 V for 5 us and back    1.18 V - 1.42 V 0.1 us - 1.1 us
+held      VBN held at 1.0 V, released       1.55 V - 1.72 V 1.9 us - 3.1 us
+late      VREF 10 us after VCC              1.34 V - 1.64 V 0.4 us - 1.2 us
 ========= ================================= =============== ==================
 
 The final swing is the steady one in every case. The ramps and the brownout
-stay inside 1.5 V, with Xreturn_p at 1.47 V at ff the largest. While VBN is
-held at 1.0 V the tails pull the outputs to about 0.2 V and the loads carry
-more than 1.5 V, so the held case passes only for a hold under the fold-back,
-which the clamp already keeps. While VREF is absent VBN sits at zero and
-Xclamp, between the pulled-up amplifier output and VBN, carries up to 1.88 V.
+stay inside 1.5 V. While VBN is held at 1.0 V the tails pull the outputs to
+about 0.2 V and the loads carry more than 1.5 V, so the held case passes only
+for a hold under the fold-back, which the clamp already keeps. In the late
+case the start-up path keeps every device under 1.5 V at four of the six
+points, but at ss, -40 C Xclamp_sub limits the pull-up, the pull node rises
+and Xclamp sees 1.64 V from its low gate, and at ff, 150 C the high-replica
+bleed reaches 1.51 V for a moment at the end of the ramp. A 1 ms ramp is run
+with gear integration and steps of at most 0.25 us, because the trapezoidal
+rule stalls where the loop leaves the clamp at about 1.42 V.
 
-The generator has no start-up path yet. With VREF absent the reference
-amplifier turns Xclamp off and VBN falls to zero, which is outside the
-operating conditions until the start-up path lands.
+The start-up path stands in for a missing VREF. Xsub_p feeds about 1 uA
+into the diode Xsub_d, which sits on the bias node of the amplifiers, so net
+sub lies one VGS above bias. Xsub, with its drain on the mirror like Xvi,
+holds source at least near bias, and Xclamp_sub, beside Xclamp, lets the
+pull-up through up to the same level less its VGS. With VREF at 0.60 V source
+lies far above bias, Xsub carries 4 nA at tt, 27 C and 0.1 uA at ff, 150 C, and
+because that current passes the mirror like the current of Xvi, the drop does
+not change. The path draws the current of Xsub_p, about 1 uA at tt, in steady
+state. While VREF is absent the generator regulates the replica difference
+to about half of bias, 0.13 V to 0.21 V over the corners on the schematic,
+which keeps VBN between 0.16 V and 0.39 V and every output under 1.47 V.
 
 In the same signoff run the generator holds its replica difference between
-0.299 V and 0.327 V and VBN between 0.237 V (ff, 150 C) and 0.494 V (ss,
--40 C), and draws 101 uA to 170 uA from VCC. A start from zero and a start
+0.294 V and 0.324 V and VBN between 0.236 V (ff, 150 C) and 0.492 V (ss,
+-40 C), and draws 102 uA to 171 uA from VCC. A start from zero and a start
 with VBN at VCC give the same VBN at every point. The clamp lies at least
-56 mV above the servoed VBN and at least 68 mV below the fold-back, both at
+45 mV above the servoed VBN and at least 81 mV below the fold-back, both at
 ss, -40 C. With the same VREF and the resistors at res_typ, res_wcs and
-res_bcs, the buffer's swing moves by at most 5.9 mV (ff, 150 C). No device of
-the generator sees more than 1.47 V (Xreturn_p at ff, -40 C, 1.89 V).
+res_bcs, the buffer's swing moves by at most 7.0 mV (ff, 150 C). No device of
+the generator sees more than 1.42 V at its operating point (ff, 150 C).
 
-The cell is 190.08 um by 7.56 um (1437.0 um2). The resistor array, the 16/4 um
+The cell is 194.40 um by 7.56 um (1469.7 um2). The resistor array, the 16/4 um
 PMOS mirror and the long-channel amplifier devices set its width. One
 generator serves a whole VBN net of up to 64 buffers.
 
@@ -253,8 +268,8 @@ Cells
 =========== ===================== =================== ==================================
 cell        function              size                status
 =========== ===================== =================== ==================================
-mcml_bias_1 drives VBN from VREF  190.08 um x 7.56 um drawn, DRC and LVS clean, extracted,
-                                                      no start-up path yet
+mcml_bias_1 drives VBN from VREF  194.40 um x 7.56 um drawn, DRC and LVS clean, extracted,
+                                                      start-up path for a missing VREF
 mcml_buf_1  Y = A, Y_N = !A       16.32 um x 7.56 um  drawn, DRC and LVS clean, extracted
 =========== ===================== =================== ==================================
 

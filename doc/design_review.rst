@@ -50,10 +50,10 @@ First review
        datasheet says so.
      - The ramp bench with mcml_bias_1 connected (ramp_voltage,
        ramp_swing_min and ramp_swing_max at three corners, -40 C and 150 C).
-       The 1 us ramp stays at or below 1.473 V and the swing settles in at
-       most 1.8 us. The late-reference case still reaches 1.88 V because the
-       start-up path is not built, and the row stays open in
-       signoff/pending. The datasheet statement comes with step 5.
+       The 1 us ramp stays at or below 1.458 V and the swing settles in at
+       most 1.6 us. The late-reference case reaches 1.64 V at ss, -40 C and
+       1.51 V at ff, 150 C even with the start-up path, and the row stays
+       open in signoff/pending. The datasheet statement comes with step 5.
    * - 3
      - The headroom budget was worked at 100 uA, but the servo sets about
        173 uA at ss, -40 C, 1.71 V to hold the swing. The tail drain falls
@@ -163,7 +163,7 @@ Second review
      - The VBN clamp landed in step 3 and is covered by the bias rows
        vbn_high, start_difference, clamp_headroom and fold_margin. In the
        ramp bench VBN held at 1.0 V, deep in the folded region, returns the
-       swing to its band within 3.2 us of release at every corner, -40 C and
+       swing to its band within 3.1 us of release at every corner, -40 C and
        150 C, but the loads carry up to 1.72 V while VBN is held (the
        ramp_voltage row, open).
    * - S2
@@ -201,13 +201,13 @@ Second review
        VBN to zero. The outputs float to within 0.2 V to 0.3 V of VCC and
        1.6 V to 1.7 V lands across every bleed and tail.
      - high
-     - measured, start-up path not built
+     - start-up path built, 2 of 6 points over
      - The start-up path must hold a minimum VBN whenever VREF is absent. The
        ramp bench must also run with VREF arriving after VCC has settled.
-     - The late case of the ramp bench: the swing returns to its band
-       within 3.2 us of VREF arriving, but with VBN at zero until then up to
-       1.88 V lands across Xclamp (ramp_voltage, open until the start-up
-       path is built).
+     - The late case of the ramp bench with the start-up path of step 4:
+       VBN is held while VREF is absent and the swing returns to its band
+       within 1.2 us of VREF arriving, but Xclamp sees 1.64 V at ss, -40 C
+       and a bleed 1.51 V at ff, 150 C (ramp_voltage, open).
    * - S5
      - In the routed block the three families would share one abutted VBN
        track, although each needs its own bias voltage.
@@ -503,8 +503,8 @@ were run again on the changed schematic, as the last column says.
        did not remove the state.
      - A forced-VBN sweep at 72 points (12 corner points, three resistor
        corners, VREF 2 % low and high) finds exactly one operating point at
-       every point. A floor on VBN as a second guard belongs to the start-up
-       path of step 4.
+       every point. The start-up path of step 4 holds VBN while VREF is
+       absent as well.
    * - 20
      - The clamp sat 6 mV to 88 mV above the fold-back peak of the replica
        difference when the amplifier was truly at its limit (0.597 V to

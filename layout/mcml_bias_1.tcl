@@ -210,13 +210,6 @@ proc vss_drop {x y} {
     bar_via $x 0.26
 }
 
-proc tie {x} {
-    global height
-    rect ntap $x 4.4 [expr {$x + 1.0}] 6.2
-    rect ntapc [expr {$x + 0.2}] 4.6 [expr {$x + 0.8}] 6.0
-    rect metal1 [expr {$x + 0.2}] 4.6 [expr {$x + 0.8}] $height
-}
-
 # nwell tie along the top of a full-height device, met by its supply strips
 proc tie_strip {x1 x2} {
     rect ntap $x1 5.8 $x2 6.3
@@ -247,7 +240,8 @@ proc hop {layer a b y track} {
 # columns, left to right
 set rb_x 0.7
 set bias_x [expr {$rb_x + 6 * $pitch + 0.95}]
-set comp_x [expr {$bias_x + 0.5}]
+set sub_x [expr {$bias_x + 0.44}]
+set comp_x [expr {$sub_x + [span 1 1] + 0.34}]
 set vi_x [expr {$comp_x + [span 1 16] + 0.4}]
 set riser_x [expr {$vi_x + [span 5 1] + 0.37}]
 set amp_x [expr {$vi_x + [span 5 1] + 0.7}]
@@ -255,6 +249,7 @@ set amp_x [expr {$vi_x + [span 5 1] + 0.7}]
 # upper row from amp_x: amplifier tail with hold, clamp, error amplifier
 # lower row from amp_x: reference load, return mirror, replicas
 set clamp_x [expr {$amp_x + [span 3 8] + 0.7}]
+set clamp_sub_x [expr {$clamp_x + [span 1 3] + 0.5}]
 set return_x [expr {$amp_x + [span 2 8] + 0.7}]
 set bleed_h_x [expr {$return_x + [span 4 4] + 0.85}]
 set tail_x [expr {$bleed_h_x + [span 1 0.5] + 0.7}]
@@ -263,8 +258,8 @@ set pair_x [expr {$bleed_l_x + [span 1 0.5] + 0.7}]
 set pair_right [expr {$pair_x + [span 2 0.13]}]
 set amp_n_x [expr {$pair_right - [span 4 1]}]
 set amp_p_x [expr {$amp_n_x - 0.7 - [span 4 1]}]
-if {$amp_p_x < $clamp_x + [span 1 3] + 0.7} {
-    error "mcml_bias_1: the error amplifier does not fit beside the clamp"
+if {$amp_p_x < $clamp_sub_x + [span 1 3] + 0.5} {
+    error "mcml_bias_1: the error amplifier does not fit beside the clamps"
 }
 set high_x [expr {$pair_right + 0.4}]
 set loads_x [expr {$high_x + 1.0}]
@@ -272,7 +267,8 @@ set low_x [expr {$loads_x + 2.65}]
 set rppd_x [expr {$loads_x + 3.4}]
 set shift_x [expr {$rppd_x + 34 * $pitch + 0.25}]
 set well_x [expr {$shift_x + 1.45}]
-set mirror_x [expr {$well_x + 2 * [span 4 1] + [span 4 2] + 3 * 0.62}]
+set sub_p_x [expr {$well_x + [span 4 1] + [span 8 1] + [span 1 0.5] + 2 * 0.62 + 0.53}]
+set mirror_x [expr {max($well_x + 2 * [span 4 1] + [span 4 2] + 3 * 0.62, $sub_p_x + [span 1 4] + 0.5)}]
 set well_right [expr {$mirror_x + [span 12 4] + 0.31}]
 set sites [template::sites [expr {$well_right + [template::value well_inset]}]]
 
@@ -292,6 +288,14 @@ rect metal1 [expr {$rb_x + 0.12}] [head $rb_l top] [expr {$rb_x + 0.38}] $height
 set y [head $rb_l bottom]
 rect metal1 [expr {$rb_x + 6 * $pitch + 0.02}] [expr {$y - 0.1}] [expr {$bias_x + 0.13}] [expr {$y + 0.1}]
 rect metal1 [expr {$bias_x - 0.13}] [expr {$y - 0.1}] [expr {$bias_x + 0.13}] 5.33
+
+# start-up pair left of the capacitor, gate bars on one line and bias from the line above
+mos sg13_lv_nmos sub $sub_x $row_l 2 1 1 top
+mos sg13_lv_nmos sub_d $sub_x [expr {[gate sub] + 0.22}] 2 1 1 bottom
+reach sub_d 0 5.33
+diode sub_d 1
+via1 [strip sub 0] 0.82
+via1 [strip sub 1] 2.1
 
 # compensation capacitor
 mos sg13_lv_nmos comp $comp_x $row_l 4 16 1 top
@@ -313,11 +317,19 @@ bus nb {3 5} 6.3
 via2 [strip nb 5] 6.3
 run metal3 [strip nb 5] 3.68 6.45
 
+# sub leaves over the bias mirror, above the pbias riser
+set x [strip sub_d 1]
+stack $x 4.4
+vwire metal3 $x 4.4 7.14
+set jog_x [strip nb 8]
+hwire metal3 7.14 $x $jog_x
+vwire metal3 $jog_x 6.3 7.14
+
 # reference current source
 mos sg13_lv_nmos vi $vi_x $row_l 4 1 5 top
-bus vi {1 3 5} 0.82
+bus vi {1 3 5} 0.82 [strip sub 0]
 rect metal2 [expr {[strip vi 1] - 0.1}] 0.45 [expr {[strip vi 5] + 0.1}] 0.95
-bus vi {0 2 4} 2.1
+bus vi {0 2 4} 2.1 [strip sub 1]
 via2 [strip vi 4] 2.1
 stack [strip vi 5] 3.36
 set gate_vi_x [expr {[strip vi 4] + 0.69}]
@@ -358,12 +370,11 @@ hwire metal2 1.9 [strip ref 2] $refd_x
 vwire metal2 $refd_x 1.9 5.04
 via2 $refd_x 5.04
 
-# return mirror: low on its end strips, return in the middle
-mos sg13_lv_nmos return $return_x $row_l 2 4 4 top
-to_vss return {1 3}
+# return mirror: low, ground, return
+mos sg13_lv_nmos return $return_x $row_l 2 4 2 top
+to_vss return {1}
 diode return 2
 low_drop [strip return 0]
-low_drop [strip return 4]
 set x [strip return 2]
 via1 $x 2.66
 vwire metal2 $x 2.66 2.94 0.3
@@ -382,6 +393,18 @@ set x [expr {([strip clamp 0] + [strip clamp 1]) / 2.0}]
 bar_via $x [gate clamp]
 vwire metal2 $x [gate clamp] 4.62
 via2 $x 4.62
+
+# start-up clamp beside it, same orientation
+mos sg13_lv_nmos clamp_sub $clamp_sub_x $row_h 1.7 3 1 bottom
+vbn_drop [strip clamp_sub 1] 3.8
+set x [strip clamp_sub 0]
+via1 $x 4.8
+vwire metal2 $x 4.8 5.88
+via2 $x 5.88
+set x [expr {([strip clamp_sub 0] + [strip clamp_sub 1]) / 2.0}]
+bar_via $x [gate clamp_sub]
+vwire metal2 $x [gate clamp_sub] 6.3
+via2 $x 6.3
 
 # error amplifier
 mos sg13_lv_nmos amp_p $amp_p_x $row_h 2 1 4 bottom
@@ -527,11 +550,13 @@ via2 $shift_x 7.14
 vwire metal2 $shift_x 2.52 7.14
 via2 $shift_x 2.52
 
-# pmos top row: error amplifier loads and the pull-up with its cascode, nwell tie on the left
-tie $well_x
-mos sg13_lv_pmos amp_nd [expr {$well_x + 1.4}] $top_row 1 1 4 bottom
+# pmos top row: error amplifier loads, the pull-up with its cascode and the start-up source
+mos sg13_lv_pmos amp_nd $well_x $top_row 1 1 4 bottom
 mos sg13_lv_pmos up [expr {[right amp_nd] + 0.62}] $top_row 1 1 8 bottom
 mos sg13_lv_pmos up_cascode [expr {[right up] + 0.62}] $top_row 2 0.5 1 bottom
+mos sg13_lv_pmos sub_p $sub_p_x $top_row 0.5 4 1 bottom
+tie_strip $well_x [right up]
+to_vcc sub_p {1}
 to_vcc amp_nd {0 2 4}
 to_vcc up {0 2 4 6 8}
 diode amp_nd 1
@@ -549,6 +574,10 @@ set x [strip up 1]
 via1 $x 4.8
 vwire metal2 $x 4.8 5.46
 via2 $x 5.46
+set x [strip sub_p 0]
+via1 $x 4.5
+vwire metal2 $x 4.5 6.3
+via2 $x 6.3
 
 # pmos bottom row: reference pair and its tail, then the three mirrors
 mos sg13_lv_pmos ref_n $well_x $bottom_row 2 1 4 bottom
@@ -579,6 +608,8 @@ hwire metal2 3.0 [strip ref_tail 3] $pbias_x
 run metal2 $pbias_x 3.0 [gate up_cascode]
 via2 $pbias_x 3.78
 bar_via $pbias_x [gate up_cascode]
+set x [expr {([strip sub_p 0] + [strip sub_p 1]) / 2.0}]
+rect metal1 [expr {$pbias_x - 0.15}] [expr {[gate sub_p] - 0.08}] [expr {$x + 0.15}] [expr {[gate sub_p] + 0.08}]
 
 # source to the gate of ref_n, from the left
 set x [expr {$well_x - 0.45}]
@@ -614,6 +645,7 @@ hwire metal3 4.62 $gate_vi_x [expr {$well_x + 0.5}]
 hwire metal3 5.04 $refd_x [expr {[right amp_nd] + 0.31}]
 hwire metal3 5.46 [strip amp_p 3] [strip up 1]
 hwire metal3 5.88 [strip clamp 0] [strip up_cascode 1]
+hwire metal3 6.3 $jog_x [strip sub_p 0]
 hwire metal3 6.72 [strip amp_n 3] [strip amp_nd 1]
 
 # reference input

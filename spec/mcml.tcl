@@ -14,7 +14,7 @@ spec tail_ratio_max 1.80    {}
 
 # bias generator
 # from the chip's bandgap, referenced to VSS
-spec vref           0.61    V
+spec vref           0.60    V
 spec vref_tolerance 0.02    {}
 spec replica_ratio  2       {}
 spec vbn_cells_min  1       {}

@@ -35,7 +35,7 @@ Sign-off is the command `signoff run signoff/mcml.toml`. Only a run whose last l
 
 | cell | function | status |
 |---|---|---|
-| mcml_bias_1 | replica-bias generator, drives VBN from VREF | drawn, DRC, abutment, LVS, extraction and LEF clean; 190.08 um x 7.56 um; judged by its own bench at three corners and four temperatures; no start-up path yet |
+| mcml_bias_1 | replica-bias generator, drives VBN from VREF | drawn, DRC, abutment, LVS, extraction and LEF clean; 194.40 um x 7.56 um; judged by its own benches at three corners and four temperatures, with a start-up path for a missing VREF |
 | mcml_buf_1 | Y = A, Y_N = !A | sized for shunt peaking, drawn, DRC, abutment, LVS, extraction and LEF clean; 16.32 um x 7.56 um; every bench and the logic check run on the generator's VBN |
 
 The inverter is the buffer with its outputs read the other way round. The other cells of the library are listed in `signoff/pending`.
@@ -43,7 +43,7 @@ The inverter is the buffer with its outputs read the other way round. The other 
 | pin of mcml_bias_1 | layer | direction | description |
 |---|---|---|---|
 | VBN | Metal3 | output | tail and bleed bias of every cell on the net, on the bias track |
-| VREF | Metal2 | input | reference voltage from the chip's bandgap, 0.61 V within 2 %, referenced to VSS |
+| VREF | Metal2 | input | reference voltage from the chip's bandgap, 0.60 V within 2 %, referenced to VSS |
 | VCC | Metal1 | supply | CML supply, top rail |
 | VSS | Metal1 | ground | bottom rail and ptap1 strip |
 
