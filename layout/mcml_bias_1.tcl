@@ -382,29 +382,24 @@ via2 $x 2.94
 hwire metal2 2.0 [strip return 1] [strip amp_tail 3]
 via1 [strip return 1] 2.0
 
-# clamp
-mos sg13_lv_nmos clamp $clamp_x $row_h 1.7 3 1 bottom
-vbn_drop [strip clamp 1] 3.8
-set x [strip clamp 0]
-via1 $x 4.8
-vwire metal2 $x 4.8 5.88
-via2 $x 5.88
-set x [expr {([strip clamp 0] + [strip clamp 1]) / 2.0}]
-bar_via $x [gate clamp]
-vwire metal2 $x [gate clamp] 4.62
-via2 $x 4.62
+# a clamp: source to VBN, drain to the pull track at 5.88, gate up to its metal3 track
+proc clamp {name x track} {
+    global row_h
+    mos sg13_lv_nmos $name $x $row_h 1.7 3 1 bottom
+    vbn_drop [strip $name 1] 3.8
+    set x [strip $name 0]
+    via1 $x 4.8
+    vwire metal2 $x 4.8 5.88
+    via2 $x 5.88
+    set x [expr {([strip $name 0] + [strip $name 1]) / 2.0}]
+    bar_via $x [gate $name]
+    vwire metal2 $x [gate $name] $track
+    via2 $x $track
+}
 
-# start-up clamp beside it, same orientation
-mos sg13_lv_nmos clamp_sub $clamp_sub_x $row_h 1.7 3 1 bottom
-vbn_drop [strip clamp_sub 1] 3.8
-set x [strip clamp_sub 0]
-via1 $x 4.8
-vwire metal2 $x 4.8 5.88
-via2 $x 5.88
-set x [expr {([strip clamp_sub 0] + [strip clamp_sub 1]) / 2.0}]
-bar_via $x [gate clamp_sub]
-vwire metal2 $x [gate clamp_sub] 6.3
-via2 $x 6.3
+# clamp on gate_vi, and the start-up clamp on sub beside it
+clamp clamp $clamp_x 4.62
+clamp clamp_sub $clamp_sub_x 6.3
 
 # error amplifier
 mos sg13_lv_nmos amp_p $amp_p_x $row_h 2 1 4 bottom
