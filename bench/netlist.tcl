@@ -381,3 +381,63 @@ proc netlist::command {main figures argv} {
     }
     return 0
 }
+
+# ports of a subcircuit line, continuation lines joined
+proc netlist::ports {path cell} {
+    set text [Text $path]
+    regsub -all {\n\+} $text " " text
+    set lines [regexp -all -inline -nocase -line "^\\s*\\.subckt\\s+$cell\\s.*$" $text]
+    if {[llength $lines] != 1} {
+        error "netlist: $path holds [llength $lines] subcircuits named $cell"
+    }
+    set ports {}
+    foreach word [lrange [regexp -all -inline {\S+} [lindex $lines 0]] 2 end] {
+        if {![string match *=* $word]} {
+            lappend ports $word
+        }
+    }
+    if {[llength $ports] == 0} {
+        error "netlist: $cell in $path has no ports"
+    }
+    return $ports
+}
+
+# wrdata with one time column and a line of names: names and rows
+proc netlist::wavefile {who path} {
+    if {![file readable $path]} {
+        error "$who: cannot read $path"
+    }
+    set names {}
+    set rows {}
+    set number 0
+    foreach line [split [Text $path] \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} {
+            continue
+        }
+        if {$names eq ""} {
+            if {[string tolower [lindex $words 0]] ne "time" || [llength $words] < 2} {
+                error "$who: $path line $number is no line of names: $line"
+            }
+            set names [string tolower $words]
+            continue
+        }
+        if {[llength $words] != [llength $names]} {
+            error "$who: $path line $number has [llength $words] numbers, expected [llength $names]"
+        }
+        foreach word $words {
+            if {![string is double -strict $word] || [regexp -nocase {nan|inf} $word]} {
+                error "$who: $path line $number: $word is not a number"
+            }
+        }
+        if {[llength $rows] && [lindex $words 0] <= [lindex $rows end 0]} {
+            error "$who: $path line $number: time [lindex $words 0] does not increase"
+        }
+        lappend rows $words
+    }
+    if {[llength $rows] < 2} {
+        error "$who: $path holds [llength $rows] rows"
+    }
+    return [dict create names $names rows $rows]
+}
