@@ -17,7 +17,6 @@ set inset 0.28
 set gap 0.6
 set margin 0.5
 set lowest 0.45
-set pin [expr {-[template::value pin_pitch]}]
 
 # the rail via sits low so that a mirrored row's via and metal2 keep their space,
 # and its pad then bounds the top of the rhigh poly
@@ -75,6 +74,32 @@ if {$under} {
             [expr {$bank + 0.41}] [expr {max($gate_y, $top) + 0.08}]]]
 }
 
+# core, symmetric about its centre, with the tail row on VBN and the pair above it
+set site [template::value site_width]
+set tail_pitch 0.88
+set bleed_finger [format %g [template::snap [expr {double($bleed_w) / $bleed_nf}]]]
+set pair_finger [format %g [template::snap [expr {double($pair_w) / $pair_nf}]]]
+set shared [expr {$bleed_finger == 2.0}]
+
+# a bleed as wide as a tail finger shares the tail's device, and a narrower one is a
+# device of its own one activ space further out, level with the tail's top so that
+# the gate contacts line up
+set inner [expr {5 * $tail_pitch + ($shared ? 0 : 0.51)}]
+set outer [expr {$inner + $bleed_nf * $tail_pitch + 0.15}]
+set bottom [expr {2.55 - $bleed_finger}]
+
+# output vias land at 1.55 um, or higher on a bleed too narrow to hold them there
+set landing [template::snap [expr {max(1.55, $bottom + 0.22)}]]
+
+# the core widens by pairs of sites until the tail row keeps 0.33 um from the sections,
+# and the even count keeps the centre, the shared row's output strips and the middles
+# of the pair on tracks
+set core_sites [expr {2 * max(12, int(ceil(($outer + 0.33) / $site - 1e-6)))}]
+set core_width [expr {$core_sites * $site}]
+set axis [expr {$core_width / 2.0}]
+set track [expr {round(($axis - $inner - $tail_pitch) / $site)}]
+set pin [expr {-$track * $site}]
+
 # cell width
 if {$under} {
     set extent [expr {max($inset + $load_width, $bank + $bank_width, $column + 0.15)}]
@@ -82,10 +107,8 @@ if {$under} {
     set extent [expr {$bank + $bank_width}]
 }
 set side_sites [template::sites [expr {$extent + $margin}]]
-set core_sites 24
 template::start mcml_buf_1 [expr {2 * $side_sites + $core_sites}]
-set core [expr {$side_sites * [template::value site_width]}]
-set core_width [expr {$core_sites * [template::value site_width]}]
+set core [expr {$side_sites * $site}]
 template::rails
 
 proc shift {x} {
@@ -114,55 +137,107 @@ proc segment {j} {
     return [expr {$bank + $j * $rbias_pitch}]
 }
 
-# tail and bleeds share one row of fingers on VBN: Y_N bleed, ten tail fingers, Y bleed
-set pitch 0.88
-template::device sg13_lv_nmos tail [shift 0.33] 0.37 w 2 l 0.5 nf 12 topc 1 botc 0 \
-    viasrc 0 viadrn 0 viagate 0 conn_gates 1
-for {set k 1} {$k <= 11} {incr k 2} {
-    set x [expr {0.48 + $k * $pitch}]
-    template::rect metal1 [shift [expr {$x - 0.13}]] 0 [shift [expr {$x + 0.13}]] 0.62
+# tail row on VBN, Y_N bleed, ten tail fingers and Y bleed, as strips with their x,
+# net and the bottom of their activ
+set strips {}
+for {set k 0} {$k <= 10} {incr k} {
+    lappend strips [expr {$axis + ($k - 5) * $tail_pitch}] [expr {$k % 2 ? "tail" : "VSS"}] 0.55
 }
-for {set k 2} {$k <= 10} {incr k 2} {
-    template::via1 [shift [expr {0.48 + $k * $pitch}]] 1.9 0
+for {set m [expr {$shared ? 1 : 0}]} {$m <= $bleed_nf} {incr m} {
+    set offset [expr {$inner + $m * $tail_pitch}]
+    lassign [expr {$m % 2 ? {Y_N Y} : {VSS VSS}}] net_yn net_y
+    lappend strips [expr {$axis - $offset}] $net_yn $bottom [expr {$axis + $offset}] $net_y $bottom
 }
-template::rect metal2 [shift 2.09] 1.75 [shift 9.43] 2.05
+
+set options [list topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1]
+if {$shared} {
+    template::device sg13_lv_nmos tail [shift [expr {$axis - $outer}]] 0.37 \
+        w 2 l 0.5 nf [expr {10 + 2 * $bleed_nf}] {*}$options
+} else {
+    set raised [template::snap [expr {$bottom - 0.18}]]
+    template::device sg13_lv_nmos bleed_yn [shift [expr {$axis - $outer}]] $raised \
+        w $bleed_finger l 0.5 nf $bleed_nf {*}$options
+    template::device sg13_lv_nmos tail [shift [expr {$axis - 4.55}]] 0.37 w 2 l 0.5 nf 10 {*}$options
+    template::device sg13_lv_nmos bleed_y [shift [expr {$axis + $inner - 0.15}]] $raised \
+        w $bleed_finger l 0.5 nf $bleed_nf {*}$options
+
+    # bleed gate bars joined to the tail's
+    foreach {from to} [list [expr {$axis - $inner}] [expr {$axis - 4.4}] \
+            [expr {$axis + 4.4}] [expr {$axis + $inner}]] {
+        template::rect metal1 [shift $from] 2.69 [shift $to] 2.85
+    }
+}
+foreach {x net base} $strips {
+    switch $net {
+        VSS {
+            template::rect metal1 [shift [expr {$x - 0.13}]] 0 [shift [expr {$x + 0.13}]] \
+                [template::snap [expr {$base + 0.07}]]
+        }
+        tail {
+            template::via1 [shift $x] 1.9 0
+        }
+        default {
+            template::via1 [shift $x] $landing 0
+        }
+    }
+}
+template::rect metal2 [shift [expr {$axis - 3.67}]] 1.75 [shift [expr {$axis + 3.67}]] 2.05
 
 # vbn jog from the track up to the gate bar
-template::stack [shift 5.32] 2.77
-template::rect metal3 [shift 5.17] 1.01 [shift 5.47] 2.92
+template::stack [shift [expr {$axis - 0.44}]] 2.77
+template::rect metal3 [shift [expr {$axis - 0.59}]] 1.01 [shift [expr {$axis - 0.29}]] 2.92
 
-# differential pair, four fingers with the sources outside and in the middle
-foreach {name left} {pair_a 1.71 pair_an 7.47} {
-    template::device sg13_lv_nmos $name [shift $left] 3.37 w 2 l 0.13 nf 4 topc 1 botc 0 \
-        viasrc 0 viadrn 0 viagate 0 conn_gates 1
+# outputs on the track nearest the inner bleed strip, with the other bleed strips
+# joined to it on metal2
+set output_x [expr {$track * $site}]
+set farthest [expr {$axis - $inner - ($bleed_nf - 1 + $bleed_nf % 2) * $tail_pitch}]
+if {$farthest < $output_x - 1e-6 || $farthest > $output_x + 1e-6} {
+    set low [expr {min($farthest, $output_x) - 0.1}]
+    set high [expr {max($axis - $inner - $tail_pitch, $output_x) + 0.1}]
+    set y1 [template::snap [expr {$landing - 0.15}]]
+    set y2 [template::snap [expr {$landing + 0.15}]]
+    template::rect metal2 [shift $low] $y1 [shift $high] $y2
+    template::rect metal2 [shift [expr {$core_width - $high}]] $y1 [shift [expr {$core_width - $low}]] $y2
+}
+template::pin Y_N [expr {$side_sites + $track}] 1.3 6.9
+template::pin Y [expr {$side_sites + $core_sites - $track}] 1.3 6.9
+
+# differential pair, sources on the even strips and a bar below them
+# wider fingers grow upward from the source bar, and the gate bar and inputs rise with them
+set raise [expr {$pair_finger - 2.0}]
+set span [expr {$pair_nf * 0.51 + 0.3}]
+foreach {name middle} [list pair_a [expr {$axis - 2.88}] pair_an [expr {$axis + 2.88}]] {
+    set left [expr {$middle - $span / 2.0}]
+    template::device sg13_lv_nmos $name [shift $left] 3.37 w $pair_finger l 0.13 nf $pair_nf {*}$options
     set first [expr {$left + 0.15}]
-    set middle [expr {$first + 1.02}]
-    template::rect metal1 [shift [expr {$first - 0.13}]] 3.06 [shift [expr {$first + 2.17}]] 3.36
-    foreach k {0 2 4} {
+    set end [expr {$first + $pair_nf * 0.51}]
+    template::rect metal1 [shift [expr {$first - 0.13}]] 3.06 [shift [expr {$end + 0.13}]] 3.36
+    for {set k 0} {$k <= $pair_nf} {incr k 2} {
         set x [expr {$first + $k * 0.51}]
         template::rect metal1 [shift [expr {$x - 0.13}]] 3.06 [shift [expr {$x + 0.13}]] 3.7
     }
     template::via1 [shift $middle] 3.21
     template::rect metal2 [shift [expr {$middle - 0.1}]] 1.75 [shift [expr {$middle + 0.1}]] 3.36
-    foreach k {1 3} {
+    for {set k 1} {$k < $pair_nf} {incr k 2} {
         template::via1 [shift [expr {$first + $k * 0.51}]] 4.35
     }
-    template::rect metal1 [shift [expr {$first + 0.12}]] 5.67 [shift [expr {$first + 1.92}]] 5.87
+    template::rect metal1 [shift [expr {$first + 0.12}]] [template::snap [expr {5.67 + $raise}]] \
+        [shift [expr {$end - 0.12}]] [template::snap [expr {5.87 + $raise}]]
 }
-template::rect metal2 [shift 0.38] 4.25 [shift 3.49] 4.45
-template::rect metal2 [shift 8.03] 4.25 [shift 11.14] 4.45
 
-# outputs, each joining bleed, pair drain and the load's metal2 from the side
-template::via1 [shift 0.48] 1.55 0
-template::via1 [shift 11.04] 1.55 0
-template::pin Y_N [expr {$side_sites + 1}] 1.3 6.9
-template::pin Y [expr {$side_sites + 23}] 1.3 6.9
+# drain bars from the output pins to the innermost drains
+set drain [expr {$axis - 2.88 + $span / 2.0 - 0.66}]
+template::rect metal2 [shift [expr {$output_x - 0.1}]] 4.25 [shift [expr {$drain + 0.1}]] 4.45
+template::rect metal2 [shift [expr {$core_width - $drain - 0.1}]] 4.25 \
+    [shift [expr {$core_width - $output_x + 0.1}]] 4.45
 
 # inputs, on the middle track of each pair
-template::pin A [expr {$side_sites + 6}] 4.8 5.92
-template::via1 [shift 2.88] 5.77
-template::pin A_N [expr {$side_sites + 18}] 4.8 5.92
-template::via1 [shift 8.64] 5.77
+set input_top [template::snap [expr {5.92 + $raise}]]
+set input_y [template::snap [expr {5.77 + $raise}]]
+template::pin A [expr {$side_sites + $core_sites / 2 - 6}] 4.8 $input_top
+template::via1 [shift [expr {$axis - 2.88}]] $input_y
+template::pin A_N [expr {$side_sites + $core_sites / 2 + 6}] 4.8 $input_top
+template::via1 [shift [expr {$axis + 2.88}]] $input_y
 
 # sections
 foreach {output edge direction} [list yn $core -1 y [expr {$core + $core_width}] 1] {

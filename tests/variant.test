@@ -77,7 +77,7 @@ test variant-schematic-checked {the writer checks the ranges too} -body {
 # overrides
 test variant-sizes-defaults {no overrides give the defaults of the sizes file} -body {
     variant::sizes {}
-} -result {load_w 1.12 load_l 0.26 load_nf 2 rbias_w 0.5 rbias_l 3.61 rbias_segments 1}
+} -result {load_w 1.12 load_l 0.26 load_nf 2 rbias_w 0.5 rbias_l 3.61 rbias_segments 1 bleed_w 2 bleed_nf 1 pair_w 8 pair_nf 4}
 
 test variant-sizes-override {an override replaces one default} -body {
     dict get [variant::sizes {rbias_segments 6}] rbias_segments
@@ -96,6 +96,13 @@ foreach value {abc -1 nan inf 1e3 0x10 {} {1 2}} {
         variant::sizes [list rbias_l $value]
     } -returnCodes error -match glob -result {mcml_buf_1: rbias_l is *, not a plain number}
 }
+foreach key {bleed_w bleed_nf pair_w pair_nf} {
+    foreach value {abc -2 nan 4e0 {}} {
+        test variant-sizes-not-number-$key-[string map {{ } _} $value] "$key of '$value' fails" -body {
+            variant::sizes [list $key $value]
+        } -returnCodes error -match glob -result "mcml_buf_1: $key is *, not a plain number"
+    }
+}
 
 # limits, each at the bound and just past it
 set limits {
@@ -111,6 +118,14 @@ set limits {
     rbias_l         {rbias_l 5.75}           {rbias_l 5.755}            {outside 0.5 to 5.75}
     rbias_segments  {rbias_segments 1}       {rbias_segments 0}         {outside 1 to 12}
     rbias_segments  {rbias_segments 12}      {rbias_segments 13}        {outside 1 to 12}
+    bleed_w         {bleed_w 1.0}            {bleed_w 0.995}            {outside 1.0 to 8.0}
+    bleed_w         {bleed_nf 4 bleed_w 8.0} {bleed_nf 4 bleed_w 8.005} {outside 1.0 to 8.0}
+    bleed_nf        {bleed_nf 1}             {bleed_nf 0}               {outside 1 to 4}
+    bleed_nf        {bleed_nf 4 bleed_w 4}   {bleed_nf 5 bleed_w 5}     {outside 1 to 4}
+    pair_w          {pair_nf 2 pair_w 4.0}   {pair_nf 2 pair_w 3.995}   {outside 4.0 to 24.0}
+    pair_w          {pair_nf 8 pair_w 24.0}  {pair_nf 8 pair_w 24.005}  {outside 4.0 to 24.0}
+    pair_nf         {pair_nf 2 pair_w 4}     {pair_nf 1 pair_w 4}       {outside 2 to 8}
+    pair_nf         {pair_nf 8 pair_w 16}    {pair_nf 9 pair_w 18}      {outside 2 to 8}
 }
 set index 0
 foreach {key inside outside message} $limits {
@@ -131,6 +146,22 @@ test variant-segments-whole {a fraction of a segment fails} -body {
     variant::sizes {rbias_segments 2.5}
 } -returnCodes error -result {mcml_buf_1: rbias_segments is 2.5, not a whole number}
 
+test variant-bleed-fingers-whole {a fraction of a bleed finger fails} -body {
+    variant::sizes {bleed_w 3 bleed_nf 1.5}
+} -returnCodes error -result {mcml_buf_1: bleed_nf is 1.5, not a whole number}
+
+test variant-pair-fingers-whole {pair fingers written as a decimal fail} -body {
+    variant::sizes {pair_nf 4.0}
+} -returnCodes error -result {mcml_buf_1: pair_nf is 4.0, not a whole number}
+
+test variant-pair-fingers-odd {an odd count of pair fingers fails} -body {
+    variant::sizes {pair_w 6 pair_nf 3}
+} -returnCodes error -result {mcml_buf_1: pair_nf is 3, not 2, 4, 6 or 8}
+
+test variant-pair-fingers-even {every even count of pair fingers is drawable} -body {
+    lmap count {2 4 6 8} {dict get [variant::sizes [list pair_nf $count pair_w [expr {2 * $count}]]] pair_nf}
+} -result {2 4 6 8}
+
 test variant-finger-least {fingers of 0.3 um are drawable} -body {
     dict get [variant::sizes {load_w 1.2 load_nf 4}] load_w
 } -result 1.2
@@ -150,6 +181,26 @@ test variant-finger-too-wide {fingers over 3 um fail} -body {
 test variant-finger-grid {fingers off the 5 nm grid fail} -body {
     variant::sizes {load_w 1.005 load_nf 2}
 } -returnCodes error -result {mcml_buf_1: load_w gives fingers of 0.5025 um, off the 0.005 um grid}
+
+# bleed and pair fingers, each at its bounds and just past them
+set fingers {
+    bleed_w {bleed_nf 2 bleed_w 2.0}  {bleed_nf 2 bleed_w 1.99}   {fingers of 0.995 um, outside 1.0 to 2.0}
+    bleed_w {bleed_nf 2 bleed_w 4.0}  {bleed_nf 1 bleed_w 2.005}  {fingers of 2.005 um, outside 1.0 to 2.0}
+    pair_w  {pair_nf 4 pair_w 8.0}    {pair_nf 4 pair_w 7.98}     {fingers of 1.995 um, outside 2.0 to 3.0}
+    pair_w  {pair_nf 4 pair_w 12.0}   {pair_nf 4 pair_w 12.02}    {fingers of 3.005 um, outside 2.0 to 3.0}
+    bleed_w {bleed_nf 2 bleed_w 3.01} {bleed_nf 2 bleed_w 3.005}  {fingers of 1.5025 um, off the 0.005 um grid}
+    pair_w  {pair_nf 6 pair_w 13.5}   {pair_nf 6 pair_w 14.0}     {fingers of 2.3333333333333335 um, off the 0.005 um grid}
+}
+set index 0
+foreach {key inside outside message} $fingers {
+    incr index
+    test variant-finger-$index-inside "$inside is drawable" -body {
+        dict get [variant::sizes $inside] $key
+    } -result [dict get $inside $key]
+    test variant-finger-$index-outside "$outside fails" -body {
+        variant::sizes $outside
+    } -returnCodes error -result "mcml_buf_1: $key gives $message"
+}
 
 test variant-length-grid {a length off the 5 nm grid fails} -body {
     variant::sizes {rbias_l 2.001}
@@ -222,6 +273,118 @@ test variant-layout-out-folder {a variant is written into MCML_OUT at its own wi
     list $code [file exists [file join $out gds mcml_buf_1.gds]] [file exists [file join $out mag mcml_buf_1.mag]] \
         $width $height [expr {round($width / 0.48) * 0.48 == $width}]
 } -result {0 1 1 16.320 7.560 1}
+
+# signal pins of a drawn variant as name, centre and top
+proc Pins {out} {
+    set result {}
+    set name {}
+    foreach line [split [fileutil::cat [file join $out lef mcml_buf_1.lef]] \n] {
+        if {[regexp {^\s*PIN (\S+)} $line -> name]} {
+            continue
+        }
+        if {$name in {A A_N Y Y_N} && [regexp {RECT (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            if {[dict exists $result $name]} {
+                error "pin $name has more than one shape"
+            }
+            dict set result $name [list [format %.3f [expr {($x1 + $x2) / 2.0}]] $y2]
+        }
+    }
+    return $result
+}
+
+proc Uses {out} {
+    set result {}
+    foreach line [split [fileutil::cat [file join $out mag mcml_buf_1.mag]] \n] {
+        if {[regexp {^use sg13_lv_nmos\S* +(\S+)} $line -> name]} {
+            lappend result $name
+        }
+    }
+    return [lsort $result]
+}
+
+proc Width {out} {
+    if {![regexp {SIZE (\S+) BY} [fileutil::cat [file join $out lef mcml_buf_1.lef]] -> width]} {
+        error "no SIZE in the LEF of $out"
+    }
+    return $width
+}
+
+# the outputs and inputs of a variant sit on tracks, each mirrored about the centre
+proc Placed {out} {
+    set width [Width $out]
+    set pins [Pins $out]
+    set result {}
+    dict for {name place} $pins {
+        set x [lindex $place 0]
+        set steps [expr {$x / 0.48}]
+        if {abs($steps - round($steps)) > 1e-6} {
+            lappend result "$name off track at $x"
+        }
+    }
+    foreach {left right} {Y_N Y A A_N} {
+        set sum [expr {[lindex [dict get $pins $left] 0] + [lindex [dict get $pins $right] 0]}]
+        if {abs($sum - $width) > 1e-6} {
+            lappend result "$left and $right not mirrored"
+        }
+    }
+    return $result
+}
+
+test variant-layout-bleed-shared {bleeds as wide as a tail finger widen the tail's device} -body {
+    set out [file join $scratch shared]
+    lassign [Draw {bleed_w 4 bleed_nf 2} $out] code output
+    list $code [Width $out] [Uses $out] [Placed $out]
+} -result {0 18.240 {load_y load_yn pair_a pair_an tail} {}}
+
+test variant-layout-bleed-own {narrower bleeds are devices of their own beside the tail} -body {
+    set out [file join $scratch own]
+    lassign [Draw {bleed_w 3 bleed_nf 2} $out] code output
+    list $code [Width $out] [Uses $out] [Placed $out] [dict get [Pins $out] Y_N]
+} -result {0 19.200 {bleed_y bleed_yn load_y load_yn pair_a pair_an tail} {} {3.840 6.900}}
+
+test variant-layout-bleed-narrowest {bleeds of 1 um fingers draw, in four fingers} -body {
+    set out [file join $scratch narrowest]
+    lassign [Draw {bleed_w 4 bleed_nf 4} $out] code output
+    list $code [Width $out] [Placed $out]
+} -result {0 23.040 {}}
+
+test variant-layout-pair-wide {a pair of 3 um fingers raises the inputs and keeps the width} -body {
+    set out [file join $scratch wide]
+    lassign [Draw {pair_w 24 pair_nf 8} $out] code output
+    set pins [Pins $out]
+    list $code [Width $out] [Placed $out] [dict get $pins A] [dict get $pins A_N]
+} -result {0 16.320 {} {5.280 6.920} {11.040 6.920}}
+
+test variant-layout-pair-odd {the layout script stops on an odd count of pair fingers} -body {
+    lassign [Draw {pair_w 6 pair_nf 3} [file join $scratch odd]] code output
+    list $code [string match "*pair_nf is 3, not 2, 4, 6 or 8*" $output] [file exists [file join $scratch odd]]
+} -result {1 1 0}
+
+test variant-layout-pins-missing {a variant folder without its LEF fails the pin reader} -body {
+    Placed [file join $scratch absent]
+} -returnCodes error -match glob -result {Cannot read file *}
+
+test variant-layout-pins-garbled {a LEF without its output pin fails the pin reader} -setup {
+    set out [file join $scratch garbled]
+    file mkdir [file join $out lef]
+    fileutil::writeFile [file join $out lef mcml_buf_1.lef] \
+        "MACRO mcml_buf_1\n  SIZE 16.320 BY 7.560 ;\n  PIN A\n        RECT 2.780 4.800 2.980 5.920 ;\nEND mcml_buf_1\n"
+} -body {
+    Placed $out
+} -returnCodes error -result {key "Y_N" not known in dictionary}
+
+test variant-layout-pins-off-track {a pin off its track and out of mirror is reported} -setup {
+    set out [file join $scratch shifted]
+    file mkdir [file join $out lef]
+    set pins {A {2.780 2.980} A_N {13.340 13.540} Y {15.260 15.460} Y_N {0.900 1.100}}
+    set text "MACRO mcml_buf_1\n  SIZE 16.320 BY 7.560 ;\n"
+    dict for {name edges} $pins {
+        append text "  PIN $name\n        RECT [lindex $edges 0] 1.300 [lindex $edges 1] 6.900 ;\n"
+    }
+    fileutil::writeFile [file join $out lef mcml_buf_1.lef] $text
+} -body {
+    Placed $out
+} -result {{Y_N off track at 1.000} {Y_N and Y not mirrored}}
 
 file delete -force $scratch
 cleanupTests
