@@ -17,6 +17,8 @@ proc variant::schematic {sizes} {
     dict with sizes {}
 
     set load "sg13_lv_nmos w=[Number $load_w]u l=[Number $load_l]u ng=$load_nf"
+    set bleed "sg13_lv_nmos w=[Number $bleed_w]u l=0.5u ng=$bleed_nf"
+    set pair "sg13_lv_nmos w=[Number $pair_w]u l=0.13u ng=$pair_nf"
     set segment "rhigh w=[Number $rbias_w]u l=[Number $rbias_l]u b=0"
     set count [lindex $counts [expr {$rbias_segments - 1}]]
     set noun [expr {$rbias_segments == 1 ? "segment" : "segments"}]
@@ -27,12 +29,12 @@ proc variant::schematic {sizes} {
     lappend lines ""
     lappend lines "* tail and bleeds"
     lappend lines "Xtail tail VBN VSS VSS sg13_lv_nmos w=20u l=0.5u ng=10"
-    lappend lines "Xbleed_y Y VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1"
-    lappend lines "Xbleed_yn Y_N VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1"
+    lappend lines "Xbleed_y Y VBN VSS VSS $bleed"
+    lappend lines "Xbleed_yn Y_N VBN VSS VSS $bleed"
     lappend lines ""
     lappend lines "* pair"
-    lappend lines "Xpair_a Y_N A tail VSS sg13_lv_nmos w=8u l=0.13u ng=4"
-    lappend lines "Xpair_an Y A_N tail VSS sg13_lv_nmos w=8u l=0.13u ng=4"
+    lappend lines "Xpair_a Y_N A tail VSS $pair"
+    lappend lines "Xpair_an Y A_N tail VSS $pair"
     lappend lines ""
     lappend lines "* active-inductor loads"
     lappend lines "Xload_y VCC gate_y Y VSS $load"

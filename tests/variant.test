@@ -29,10 +29,10 @@ proc Lines {text pattern} {
 }
 
 # schematic writer
-test variant-defaults-match-cell {the defaults give the devices of cells/mcml_buf_1.spice} -body {
-    set written [Devices [variant::schematic [variant::sizes {}]]]
-    set drawn [Devices [fileutil::cat $schematic]]
-    expr {$written eq $drawn ? "same" : "written:\n[join $written \n]\ncell:\n[join $drawn \n]"}
+test variant-defaults-match-cell {the defaults give cells/mcml_buf_1.spice exactly} -body {
+    set written [variant::schematic [variant::sizes {}]]
+    set drawn [fileutil::cat $schematic]
+    expr {$written eq $drawn ? "same" : "written:\n$written\ncell:\n$drawn"}
 } -result same
 
 test variant-defaults-counted {the cell file holds two loads and the default chains} -body {
@@ -56,11 +56,40 @@ test variant-load-fingers {the loads carry the whole width and ng} -body {
     Lines [variant::schematic [variant::sizes {load_w 2.8 load_l 0.52 load_nf 4}]] Xload_*
 } -result {{Xload_y VCC gate_y Y VSS sg13_lv_nmos w=2.8u l=0.52u ng=4} {Xload_yn VCC gate_yn Y_N VSS sg13_lv_nmos w=2.8u l=0.52u ng=4}}
 
-test variant-tail-pair-fixed {tail, bleeds and pair do not follow the sizes} -body {
+test variant-tail-fixed {the tail follows no size, and the bleeds and pair not the load's} -body {
     set small [Lines [variant::schematic [variant::sizes {load_w 0.3 load_l 0.13 load_nf 1}]] {X[tbp]*}]
     set large [Lines [variant::schematic [variant::sizes {load_w 12 load_l 1.0 load_nf 4}]] {X[tbp]*}]
-    list [llength $small] [expr {$small eq $large}]
-} -result {5 1}
+    set wide [Lines [variant::schematic [variant::sizes {bleed_w 8 bleed_nf 4 pair_w 24 pair_nf 8}]] Xtail*]
+    list [llength $small] [expr {$small eq $large}] $wide
+} -result {5 1 {{Xtail tail VBN VSS VSS sg13_lv_nmos w=20u l=0.5u ng=10}}}
+
+# each new size moves its own lines and no other
+proc Changed {overrides} {
+    set before [split [variant::schematic [variant::sizes {}]] \n]
+    set after [split [variant::schematic [variant::sizes $overrides]] \n]
+    set result {}
+    foreach old $before new $after {
+        if {$old ne $new} {
+            lappend result $new
+        }
+    }
+    return $result
+}
+
+set moves {
+    {bleed_w 3 bleed_nf 2} {{Xbleed_y Y VBN VSS VSS sg13_lv_nmos w=3u l=0.5u ng=2} {Xbleed_yn Y_N VBN VSS VSS sg13_lv_nmos w=3u l=0.5u ng=2}}
+    {bleed_w 1.5} {{Xbleed_y Y VBN VSS VSS sg13_lv_nmos w=1.5u l=0.5u ng=1} {Xbleed_yn Y_N VBN VSS VSS sg13_lv_nmos w=1.5u l=0.5u ng=1}}
+    {bleed_nf 2} {{Xbleed_y Y VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=2} {Xbleed_yn Y_N VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=2}}
+    {pair_w 12 pair_nf 6} {{Xpair_a Y_N A tail VSS sg13_lv_nmos w=12u l=0.13u ng=6} {Xpair_an Y A_N tail VSS sg13_lv_nmos w=12u l=0.13u ng=6}}
+    {pair_w 10} {{Xpair_a Y_N A tail VSS sg13_lv_nmos w=10u l=0.13u ng=4} {Xpair_an Y A_N tail VSS sg13_lv_nmos w=10u l=0.13u ng=4}}
+    {pair_w 6 pair_nf 2} {{Xpair_a Y_N A tail VSS sg13_lv_nmos w=6u l=0.13u ng=2} {Xpair_an Y A_N tail VSS sg13_lv_nmos w=6u l=0.13u ng=2}}
+    {bleed_w 6 bleed_nf 4 pair_w 16 pair_nf 8} {{Xbleed_y Y VBN VSS VSS sg13_lv_nmos w=6u l=0.5u ng=4} {Xbleed_yn Y_N VBN VSS VSS sg13_lv_nmos w=6u l=0.5u ng=4} {Xpair_a Y_N A tail VSS sg13_lv_nmos w=16u l=0.13u ng=8} {Xpair_an Y A_N tail VSS sg13_lv_nmos w=16u l=0.13u ng=8}}
+}
+foreach {overrides lines} $moves {
+    test variant-moves-[string map {{ } _} $overrides] "$overrides moves only its own lines" -body {
+        Changed $overrides
+    } -result $lines
+}
 
 test variant-schematic-missing-key {a sizes dict without every key fails} -body {
     variant::schematic [dict remove [variant::sizes {}] rbias_l]
