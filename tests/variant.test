@@ -8,16 +8,6 @@ source [file join $root char variant.tcl]
 set scratch [fileutil::maketempdir -prefix mcml-variant-]
 set schematic [file join $root cells mcml_buf_1.spice]
 
-proc Devices {text} {
-    set result {}
-    foreach line [split $text \n] {
-        if {[string match -nocase x* $line]} {
-            lappend result $line
-        }
-    }
-    return $result
-}
-
 proc Lines {text pattern} {
     set result {}
     foreach line [split $text \n] {
