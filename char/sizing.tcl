@@ -19,6 +19,9 @@ namespace eval sizing {
     variable segment {wmin 0.5 wmax 2.0 lmin 0.5 lmax 5.5 grid 0.01}
 
     variable figures {ids vgs vds vth gm gmb cgs cgsol cgd cgdol cgb cgg cjs cjd}
+
+    # pair and bleed of a candidate, {instance {w l ng}}, else the drawn ones
+    variable devices {}
 }
 
 # spec and corners
@@ -26,7 +29,42 @@ namespace eval sizing {
 proc sizing::use {path} {
     variable spec
     variable memo
+    variable devices
     set spec [mcmlspec::load $path]
+    set memo {}
+    set devices {}
+    return $spec
+}
+
+# a candidate of the design-point study: swing and bleed share in place of the
+# spec's, and the pair and bleed in place of the drawn ones
+proc sizing::vary {overrides {drawn {}}} {
+    variable spec
+    variable memo
+    variable devices
+    if {$spec eq ""} {
+        error "sizing: no spec loaded"
+    }
+    dict for {key value} $overrides {
+        if {$key ni {swing bleed_ratio}} {
+            error "sizing: $key cannot be varied, only swing and bleed_ratio"
+        }
+        if {![string is double -strict $value] || !($value > 0 && $value < 1)} {
+            error "sizing: $key of $value is not a number between 0 and 1"
+        }
+        dict set spec $key $value
+    }
+    dict for {instance size} $drawn {
+        if {$instance ni {Xpair_a Xbleed_y}} {
+            error "sizing: $instance cannot be varied, only Xpair_a and Xbleed_y"
+        }
+        foreach key {w l ng} {
+            if {![dict exists $size $key] || !([dict get $size $key] > 0)} {
+                error "sizing: $instance needs a positive $key"
+            }
+        }
+    }
+    set devices $drawn
     set memo {}
     return $spec
 }
@@ -70,6 +108,10 @@ proc sizing::Remember {kind values} {
 # drawn pair and bleed of the buffer: {w l ng} in um
 proc sizing::Drawn {instance} {
     variable root
+    variable devices
+    if {[dict exists $devices $instance]} {
+        return [dict get $devices $instance]
+    }
     set text [fileutil::cat [file join $root cells mcml_buf_1.spice]]
     set pattern "(?n)^$instance\\s.*\\ssg13_lv_nmos\\s+w=(\\S+)u\\s+l=(\\S+)u\\s+ng=(\\d+)"
     if {![regexp -nocase $pattern $text -> w l ng]} {
@@ -416,6 +458,7 @@ proc sizing::rbias {zeta length} {
     dict with point {}
     set cb 0.0
     set seen {}
+    set banks {}
     for {set pass 0} {$pass < 30} {incr pass} {
         set cg0 [expr {$cgd + $cgb + $cb}]
         set g [conductance $zeta $gm $cgs $cg0 $cl]
@@ -424,15 +467,34 @@ proc sizing::rbias {zeta length} {
         if {$shape in $seen} {
             set last [lindex $seen end]
             if {$shape ne $last && [dict get $shape rbias_segments] != [dict get $last rbias_segments]} {
-                error "sizing: RBIAS at L = $length um alternates between segment counts"
+                # the bank's own capacitance moves the target across a segment boundary and
+                # back, so take whichever of the two banks lands nearer the zeta asked for
+                return [Nearer $zeta $point [list $geometry [dict get $banks $last]]]
             }
             # a length that dithers by one grid step has settled as far as the grid allows
             return [dict merge $geometry [dict create conductance $g cb $cb cg0 $cg0]]
         }
+        dict set banks $shape $geometry
         lappend seen $shape
         set cb [dict get $geometry capacitance]
     }
     error "sizing: RBIAS at L = $length um did not settle"
+}
+
+# the bank whose full-form zeta lies nearer the target, each with its own body capacitance
+proc sizing::Nearer {zeta point geometries} {
+    set best {}
+    foreach geometry $geometries {
+        set g [expr {1.0 / [dict get $geometry resistance]}]
+        set cb [dict get $geometry capacitance]
+        set cg0 [expr {[dict get $point cgd] + [dict get $point cgb] + $cb}]
+        set reached [dict get [response $g [dict get $point gm] [dict get $point cgs] $cg0 [dict get $point cl]] zeta]
+        set miss [expr {abs($reached - $zeta)}]
+        if {$best eq "" || $miss < [lindex $best 0]} {
+            set best [list $miss [dict merge $geometry [dict create conductance $g cb $cb cg0 $cg0]]]
+        }
+    }
+    return [lindex $best 1]
 }
 
 # rhigh segments from the kit's subcircuit, AC at 1 MHz: R with one end driven, C with both ends tied
@@ -581,22 +643,36 @@ proc sizing::gate_ratio {length} {
     expr {([dict get $point cgd] + [dict get $point cgb] + [dict get $bank cb]) / [dict get $point cgs]}
 }
 
+# a like driver and the cell, with the drawn pair and ideal tail and bleed sinks, swept
+# in current; the off pair device's leakage at the hot corner lands in the off load and
+# lowers the high level, so the pair is part of the deck
 proc sizing::HighLevels {lengths} {
     set iss [Spec tail_current]
     set ratio [Spec bleed_ratio]
     set swing [Spec swing]
+    set vcc [Spec vcc_max]
+    set pair [Drawn Xpair_a]
+    set pair "w=[dict get $pair w]u l=[dict get $pair l]u ng=[dict get $pair ng]"
     set netlist [Models ff {}]
-    lappend netlist ".temp [tcl::mathfunc::max {*}[Spec temperatures]]" "vcc vcc 0 [Spec vcc_max]" "vctl ctl 0 $iss"
+    lappend netlist ".temp [tcl::mathfunc::max {*}[Spec temperatures]]" "vcc vcc 0 $vcc" "vctl ctl 0 $iss" \
+        "vin in 0 [expr {$vcc - 0.55}]" "vinn in_n 0 [expr {$vcc - 0.85}]"
     set control [list [format "dc vctl %g %g %g" [expr {0.1 * $iss}] [expr {4.0 * $iss}] [expr {0.01 * $iss}]]]
     set keys {}
     set k 0
     foreach length $lengths {
         incr k
         set size "w=[format %.6g [expr {[load_ratio $length] * $length}]]u l=${length}u ng=1"
-        lappend netlist "xon$k vcc vcc on$k 0 sg13_lv_nmos $size" "bon$k on$k 0 i = v(ctl)*[expr {1.0 + $ratio}]"
-        lappend netlist "xoff$k vcc vcc off$k 0 sg13_lv_nmos $size" "boff$k off$k 0 i = v(ctl)*$ratio"
-        lappend control "let sw$k = v(off$k) - v(on$k)" \
-            "meas dc iss$k find v(ctl) when sw$k=$swing" "meas dc high$k find v(off$k) when sw$k=$swing"
+        foreach stage {d y} input [list {in in_n} [list d${k}p d${k}n]] {
+            lassign $input plus minus
+            set p $stage${k}p
+            set n $stage${k}n
+            set t $stage${k}t
+            lappend netlist "xl$p vcc vcc $p 0 sg13_lv_nmos $size" "xl$n vcc vcc $n 0 sg13_lv_nmos $size" \
+                "xp$p $n $plus $t 0 sg13_lv_nmos $pair" "xp$n $p $minus $t 0 sg13_lv_nmos $pair" \
+                "bt$t $t 0 i = v(ctl)" "bb$p $p 0 i = v(ctl)*$ratio" "bb$n $n 0 i = v(ctl)*$ratio"
+        }
+        lappend control "let sw$k = v(y${k}p) - v(y${k}n)" \
+            "meas dc iss$k find v(ctl) when sw$k=$swing" "meas dc high$k find v(y${k}p) when sw$k=$swing"
         lappend keys iss$k high$k
     }
     set values [Spice high $netlist $control $keys]
