@@ -22,12 +22,12 @@ proc sweep::run {folder args} {
 }
 
 # draw, mark and extract one variant in its own project root
-proc sweep::build {name sizes} {
+proc sweep::build {name sizes {parent sweep}} {
     variable magicrc
-    set folder [file join $::root build sweep $name]
+    set folder [file join $::root build $parent $name]
     file delete -force $folder
     file mkdir [file join $folder cells] [file join $folder signoff]
-    fileutil::writeFile [file join $folder cells mcml_buf_1.spice] [variant::schematic $sizes]
+    fileutil::writeFile [file join $folder cells mcml_buf_1.spice] [variant::schematic [variant::sizes $sizes]]
     fileutil::writeFile [file join $folder signoff sweep.toml] [join {
         {kind = "cells"}
         {kit = "ihp-sg13g2"}
@@ -119,7 +119,7 @@ proc sweep::measure {folder corner netlist swing} {
 }
 
 # the same variant with its rbias shorted in the netlist, for delay and overshoot only
-proc sweep::twin {folder netlist} {
+proc sweep::twin {folder netlist {swing {}}} {
     set run [file join $folder twin]
     file mkdir $run
     set elements [netlist::elements $netlist mcml_buf_1]
@@ -139,7 +139,10 @@ proc sweep::twin {folder netlist} {
     set copy [file join $run twin.spice]
     fileutil::writeFile $copy [join $lines \n]
 
-    set vbn [servo $folder tt $copy [dict get [mcmlspec::load [file join $::root spec mcml.tcl]] swing]]
+    if {$swing eq ""} {
+        set swing [dict get [mcmlspec::load [file join $::root spec mcml.tcl]] swing]
+    }
+    set vbn [servo $folder tt $copy $swing]
     set header [header $run tt $vbn]
     set vcm [expr {[dict get $sweep::corners tt vcc] - 0.70}]
     set deck [list "twin" ".include $header" ".include $copy" "vcc vcc 0 {vdd}" "vbn vbn 0 {vbn}" \
@@ -189,7 +192,7 @@ proc sweep::load {length} {
             break
         }
     }
-    set finger [expr {round($width / $fingers / 0.005) * 0.005}]
+    set finger [expr {round($width / $fingers / 0.01) * 0.01}]
     return [dict create load_l $length load_w [format %.3f [expr {$finger * $fingers}]] load_nf $fingers]
 }
 
@@ -208,15 +211,18 @@ proc sweep::plan {length base zetas} {
 }
 
 # at most three variants at once, each in its own process and folder
-proc sweep::pool {variants {width 3}} {
+proc sweep::pool {variants {width 3} {command {}}} {
     variable pending $variants
     variable running 0
     variable results {}
     variable failures {}
+    if {$command eq ""} {
+        set command [list tclsh [info script] one]
+    }
     while {[llength $pending] || $running} {
         while {$running < $width && [llength $pending]} {
             set pending [lassign $pending name sizes]
-            set channel [open |[list tclsh [info script] one $name $sizes 2>@1] r]
+            set channel [open |[list {*}$command $name $sizes 2>@1] r]
             fconfigure $channel -blocking 0
             fileevent $channel readable [list sweep::Collect $channel $name]
             incr running

@@ -199,7 +199,11 @@ test variant-finger-too-wide {fingers over 3 um fail} -body {
 
 test variant-finger-grid {fingers off the 5 nm grid fail} -body {
     variant::sizes {load_w 1.005 load_nf 2}
-} -returnCodes error -result {mcml_buf_1: load_w gives fingers of 0.5025 um, off the 0.005 um grid}
+} -returnCodes error -result {mcml_buf_1: load_w gives fingers of 0.5025 um, off the 0.01 um grid}
+
+test variant-finger-generator-grid {fingers on the 5 nm grid but off the generator's 10 nm fail} -body {
+    list [dict get [variant::sizes {load_w 1.02 load_nf 2}] load_w] [catch {variant::sizes {load_w 1.01 load_nf 2}} message] $message
+} -result {1.02 1 {mcml_buf_1: load_w gives fingers of 0.505 um, off the 0.01 um grid}}
 
 # bleed and pair fingers, each at its bounds and just past them
 set fingers {
@@ -207,8 +211,8 @@ set fingers {
     bleed_w {bleed_nf 2 bleed_w 4.0}  {bleed_nf 1 bleed_w 2.005}  {fingers of 2.005 um, outside 1.0 to 2.0}
     pair_w  {pair_nf 4 pair_w 8.0}    {pair_nf 4 pair_w 7.98}     {fingers of 1.995 um, outside 2.0 to 3.0}
     pair_w  {pair_nf 4 pair_w 12.0}   {pair_nf 4 pair_w 12.02}    {fingers of 3.005 um, outside 2.0 to 3.0}
-    bleed_w {bleed_nf 2 bleed_w 3.01} {bleed_nf 2 bleed_w 3.005}  {fingers of 1.5025 um, off the 0.005 um grid}
-    pair_w  {pair_nf 6 pair_w 13.5}   {pair_nf 6 pair_w 14.0}     {fingers of 2.3333333333333335 um, off the 0.005 um grid}
+    bleed_w {bleed_nf 2 bleed_w 3.02} {bleed_nf 2 bleed_w 3.01}   {fingers of 1.505 um, off the 0.01 um grid}
+    pair_w  {pair_nf 6 pair_w 13.5}   {pair_nf 6 pair_w 14.0}     {fingers of 2.3333333333333335 um, off the 0.01 um grid}
 }
 set index 0
 foreach {key inside outside message} $fingers {
