@@ -29,6 +29,8 @@ The tables of the sizing document are generated and committed in the same way. `
 
 Magic 8.3, netgen and ngspice 45 are the versions that the library is specified for, so no substitute tool is used.
 
+The kit's KLayout DRC deck is run by signoff's drc check on the GDS of every cell, on the abutment arrays of every pair of row cells in every flip, and, once the routed block exists, on the block. The project keeps no DRC runner of its own.
+
 Sign-off is the command `signoff run signoff/mcml.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has every failing item on `signoff/pending`, which also lists every cell, specification row and planted fault of the library that is not built yet.
 
 ## Cells
