@@ -4,8 +4,9 @@ source [file join $root bench netlist.tcl]
 source [file join $root char spec.tcl]
 
 namespace eval ramp {
-    # supply and reference of each case, the end of its disturbance and the
-    # run's stop and largest step, in seconds
+    # supply and reference of each case, a node held through a switch until
+    # the hold waveform falls, the end of its disturbance and the run's stop
+    # and largest step, in seconds
     variable cases {
         fast {
             vcc "pwl(0 0 1u {vdd})" end 1e-6 stop 21e-6 step 5e-9
@@ -16,12 +17,16 @@ namespace eval ramp {
         brownout {
             vcc "pwl(0 {vdd} 1u 1.0 6u 1.0 7u {vdd})" end 7e-6 stop 27e-6 step 5e-9
         }
-        held {
-            vcc "{vdd}" hold "pwl(0 1 1u 1 1.001u 0)" level 1.0 end 1.001e-6 stop 21.001e-6 step 5e-9
+        clamped {
+            vcc "pwl(0 0 1u {vdd})" node xbias.high level 0.6 hold "pwl(0 1 11u 1 11.001u 0)"
+            end 11.001e-6 stop 31.001e-6 step 5e-9
         }
         late {
             vcc "pwl(0 0 1u {vdd})" vref "pwl(0 0 11u 0 11.001u {vref})"
             end 11.001e-6 stop 31.001e-6 step 5e-9
+        }
+        forced {
+            vcc "{vdd}" node vbn level 1.0 hold "pwl(0 1 1u 1 1.001u 0)" end 1.001e-6 stop 21.001e-6 step 5e-9
         }
     }
 
@@ -133,10 +138,16 @@ proc ramp::circuit {case header netlists subckts cellcap} {
     # inputs stop at ground, as a driving cell's would while VCC is low
     lappend lines "bin in 0 v=max(v(vcc)-0.55,0)" "binn in_n 0 v=max(v(vcc)-0.85,0)"
 
-    # VBN held deep in the folded region, at a level that stays inside the device limit
+    # a high replica held under shift drives the amplifier to its limit and VBN
+    # to the generator's own clamp, and a VBN held from outside goes past it
     if {[dict exists $case hold]} {
+        foreach key {node level} {
+            if {![dict exists $case $key]} {
+                error "ramp: a case with a hold has no $key"
+            }
+        }
         lappend lines "vhold hold 0 [dict get $case hold]" "vlevel level 0 [dict get $case level]" \
-            "shold vbn level hold 0 release" ".model release sw vt=0.5 ron=1 roff=1e12"
+            "shold [dict get $case node] level hold 0 release" ".model release sw vt=0.5 ron=1 roff=1e12"
     }
     return [list $lines $devices]
 }
@@ -343,8 +354,8 @@ proc ramp::main {argv} {
         dict set subckts $cell [subckt $netlists $cell]
     }
 
+    # every case has figures of its own, so that one case cannot hide another
     set figures {}
-    set results {}
     foreach label $labels {
         set case [dict get $cases $label]
         set circuit [circuit $case $header $netlists $subckts [dict get $spec vbn_cell_cap]]
@@ -352,13 +363,7 @@ proc ramp::main {argv} {
         dict set figures vmax_$label [dict get $result vmax]
         dict set figures swing_$label [dict get $result swing]
         dict set figures settle_${label}_us [expr {1e6 * [dict get $result settle]}]
-        lappend results $result
     }
-
-    dict set figures vmax [tcl::mathfunc::max {*}[lmap result $results {dict get $result vmax}]]
-    set swings [lmap result $results {dict get $result swing}]
-    dict set figures swing_min [tcl::mathfunc::min {*}$swings]
-    dict set figures swing_max [tcl::mathfunc::max {*}$swings]
     return $figures
 }
 

@@ -88,11 +88,14 @@ Xhold VBN bias VSS VSS sg13_lv_nmos w=2u l=8u ng=1
 * clamp, VBN stays below gate_vi less one threshold, under the fold-back of the replica difference
 Xclamp pull gate_vi VBN VSS sg13_lv_nmos w=1.7u l=3u ng=1
 
-* start-up: with VREF absent, bias stands in for it at source and at the clamp
+* start-up: with VREF absent, sub stands in for it at source and at the clamp
 Xsub_p sub pbias VCC VCC sg13_lv_pmos w=0.5u l=4u ng=1
-Xsub_d sub sub bias VSS sg13_lv_nmos w=2u l=1u ng=1
-Xsub mirror sub source VSS sg13_lv_nmos w=2u l=1u ng=1
+Xsub_d sub sub bias VSS sg13_lv_nmos w=1u l=0.5u ng=1
+Xsub mirror sub source VSS sg13_lv_nmos w=8u l=0.5u ng=4
 Xclamp_sub pull sub VBN VSS sg13_lv_nmos w=1.7u l=3u ng=1
+
+* catch, holds pull within a threshold of VBN while a clamp stops the pull-up
+Xcatch VSS VBN pull VCC sg13_lv_pmos w=0.5u l=1u ng=1
 
 * loop compensation
 Xcomp VSS VBN VSS VSS sg13_lv_nmos w=4u l=16u ng=1

@@ -41,23 +41,85 @@ namespace eval mcmllimits {
             max {$device_vmax}
             about "highest voltage across any device at the operating point"
         }
-        ramp_voltage {
-            figure ramp.vmax unit V temperatures {-40 150}
+        ramp_voltage_fast {
+            figure ramp.vmax_fast unit V temperatures {-40 150}
             max {$device_vmax}
-            about "highest voltage across any device while the supply ramps up"
+            about "highest voltage across any device during a supply ramp of 1 us"
             cell mcml_bias_1
         }
-        ramp_swing_min {
-            figure ramp.swing_min unit V temperatures {-40 150}
+        ramp_swing_fast {
+            figure ramp.swing_fast unit V temperatures {-40 150}
             min {$swing_min}
-            about "least final swing of the supply and reference cases"
+            max {$swing_max}
+            about "final swing after a supply ramp of 1 us"
             cell mcml_bias_1
         }
-        ramp_swing_max {
-            figure ramp.swing_max unit V temperatures {-40 150}
-            max {$swing_max}
-            about "greatest final swing of the supply and reference cases"
+        ramp_voltage_slow {
+            figure ramp.vmax_slow unit V temperatures {-40 150}
+            max {$device_vmax}
+            about "highest voltage across any device during a supply ramp of 1 ms"
             cell mcml_bias_1
+        }
+        ramp_swing_slow {
+            figure ramp.swing_slow unit V temperatures {-40 150}
+            min {$swing_min}
+            max {$swing_max}
+            about "final swing after a supply ramp of 1 ms"
+            cell mcml_bias_1
+        }
+        ramp_voltage_brownout {
+            figure ramp.vmax_brownout unit V temperatures {-40 150}
+            max {$device_vmax}
+            about "highest voltage across any device during a brownout to 1.0 V and back"
+            cell mcml_bias_1
+        }
+        ramp_swing_brownout {
+            figure ramp.swing_brownout unit V temperatures {-40 150}
+            min {$swing_min}
+            max {$swing_max}
+            about "final swing after a brownout to 1.0 V and back"
+            cell mcml_bias_1
+        }
+        ramp_voltage_clamped {
+            figure ramp.vmax_clamped unit V temperatures {-40 150}
+            max {$device_vmax}
+            about "highest voltage across any device during a start with VBN at the generator's clamp until VCC has settled"
+            cell mcml_bias_1
+        }
+        ramp_swing_clamped {
+            figure ramp.swing_clamped unit V temperatures {-40 150}
+            min {$swing_min}
+            max {$swing_max}
+            about "final swing after a start with VBN at the generator's clamp until VCC has settled"
+            cell mcml_bias_1
+        }
+        ramp_voltage_late {
+            figure ramp.vmax_late unit V temperatures {-40 150}
+            max {$device_vmax}
+            about "highest voltage across any device during a reference that arrives 10 us after VCC has settled"
+            cell mcml_bias_1
+        }
+        ramp_swing_late {
+            figure ramp.swing_late unit V temperatures {-40 150}
+            min {$swing_min}
+            max {$swing_max}
+            about "final swing after a reference that arrives 10 us after VCC has settled"
+            cell mcml_bias_1
+        }
+        ramp_voltage_forced {
+            figure ramp.vmax_forced unit V temperatures {-40 150}
+            max {$device_vmax}
+            about "highest voltage across any device with VBN forced to 1.0 V from outside and released, which is outside the operating conditions because a VBN forced far above the clamp pulls every output to about 0.2 V and puts 1.55 V to 1.72 V across the loads"
+            cell mcml_bias_1
+            stretch yes
+        }
+        ramp_swing_forced {
+            figure ramp.swing_forced unit V temperatures {-40 150}
+            min {$swing_min}
+            max {$swing_max}
+            about "final swing after VBN is forced to 1.0 V from outside and released, which is outside the operating conditions"
+            cell mcml_bias_1
+            stretch yes
         }
         zeta_error {
             figure step.zeta_error_pct unit % temperatures yes
@@ -212,6 +274,9 @@ proc mcmllimits::write {spec source} {
             set cell [dict get $row cell]
         }
         lappend lines "cell = [Quote $cell]"
+        if {[dict exists $row stretch] && [dict get $row stretch]} {
+            lappend lines "stretch = true"
+        }
         if {[dict exists $row corners]} {
             foreach corner [dict get $row corners] {
                 if {![dict exists $spec corners $corner]} {

@@ -241,7 +241,7 @@ proc hop {layer a b y track} {
 set rb_x 0.7
 set bias_x [expr {$rb_x + 6 * $pitch + 0.95}]
 set sub_x [expr {$bias_x + 0.44}]
-set comp_x [expr {$sub_x + [span 1 1] + 0.34}]
+set comp_x [expr {$sub_x + [span 4 0.5] + 0.34}]
 set vi_x [expr {$comp_x + [span 1 16] + 0.4}]
 set riser_x [expr {$vi_x + [span 5 1] + 0.37}]
 set amp_x [expr {$vi_x + [span 5 1] + 0.7}]
@@ -268,7 +268,8 @@ set rppd_x [expr {$loads_x + 3.4}]
 set shift_x [expr {$rppd_x + 34 * $pitch + 0.25}]
 set well_x [expr {$shift_x + 1.45}]
 set sub_p_x [expr {$well_x + [span 4 1] + [span 8 1] + [span 1 0.5] + 2 * 0.62 + 0.53}]
-set mirror_x [expr {max($well_x + 2 * [span 4 1] + [span 4 2] + 3 * 0.62, $sub_p_x + [span 1 4] + 0.5)}]
+set catch_x [expr {$sub_p_x + [span 1 4] + 0.62}]
+set mirror_x [expr {max($well_x + 2 * [span 4 1] + [span 4 2] + 3 * 0.62, $catch_x + [span 1 1] + 0.5)}]
 set well_right [expr {$mirror_x + [span 12 4] + 0.31}]
 set sites [template::sites [expr {$well_right + [template::value well_inset]}]]
 
@@ -290,12 +291,17 @@ rect metal1 [expr {$rb_x + 6 * $pitch + 0.02}] [expr {$y - 0.1}] [expr {$bias_x 
 rect metal1 [expr {$bias_x - 0.13}] [expr {$y - 0.1}] [expr {$bias_x + 0.13}] 5.33
 
 # start-up pair left of the capacitor, gate bars on one line and bias from the line above
-mos sg13_lv_nmos sub $sub_x $row_l 2 1 1 top
-mos sg13_lv_nmos sub_d $sub_x [expr {[gate sub] + 0.22}] 2 1 1 bottom
+mos sg13_lv_nmos sub $sub_x $row_l 2 0.5 4 top
+mos sg13_lv_nmos sub_d $sub_x [expr {[gate sub] + 0.22}] 1 0.5 1 bottom
 reach sub_d 0 5.33
+reach sub_d 1 4.55
 diode sub_d 1
-via1 [strip sub 0] 0.82
-via1 [strip sub 1] 2.1
+foreach k {0 2 4} {
+    via1 [strip sub $k] 0.82
+}
+foreach k {1 3} {
+    via1 [strip sub $k] 2.1
+}
 
 # compensation capacitor
 mos sg13_lv_nmos comp $comp_x $row_l 4 16 1 top
@@ -545,11 +551,12 @@ via2 $shift_x 7.14
 vwire metal2 $shift_x 2.52 7.14
 via2 $shift_x 2.52
 
-# pmos top row: error amplifier loads, the pull-up with its cascode and the start-up source
+# pmos top row: error amplifier loads, the pull-up with its cascode, the start-up source and the catch
 mos sg13_lv_pmos amp_nd $well_x $top_row 1 1 4 bottom
 mos sg13_lv_pmos up [expr {[right amp_nd] + 0.62}] $top_row 1 1 8 bottom
 mos sg13_lv_pmos up_cascode [expr {[right up] + 0.62}] $top_row 2 0.5 1 bottom
 mos sg13_lv_pmos sub_p $sub_p_x $top_row 0.5 4 1 bottom
+mos sg13_lv_pmos catch $catch_x $top_row 0.5 1 1 bottom
 tie_strip $well_x [right up]
 to_vcc sub_p {1}
 to_vcc amp_nd {0 2 4}
@@ -573,6 +580,17 @@ set x [strip sub_p 0]
 via1 $x 4.5
 vwire metal2 $x 4.5 6.3
 via2 $x 6.3
+
+# catch: pull in from its track, VBN up from the bias track, drain down to VSS
+set x [strip catch 0]
+via1 $x 4.5
+vwire metal2 $x 4.5 5.88
+via2 $x 5.88
+set x [expr {([strip catch 0] + [strip catch 1]) / 2.0}]
+bar_via $x [gate catch]
+vwire metal2 $x 1.26 [gate catch]
+via2 $x 1.26
+vss_drop [strip catch 1] 4.5
 
 # pmos bottom row: reference pair and its tail, then the three mirrors
 mos sg13_lv_pmos ref_n $well_x $bottom_row 2 1 4 bottom
@@ -639,7 +657,7 @@ hwire metal3 3.78 [strip nb 5] $pbias_x
 hwire metal3 4.62 $gate_vi_x [expr {$well_x + 0.5}]
 hwire metal3 5.04 $refd_x [expr {[right amp_nd] + 0.31}]
 hwire metal3 5.46 [strip amp_p 3] [strip up 1]
-hwire metal3 5.88 [strip clamp 0] [strip up_cascode 1]
+hwire metal3 5.88 [strip clamp 0] [strip catch 0]
 hwire metal3 6.3 $jog_x [strip sub_p 0]
 hwire metal3 6.72 [strip amp_n 3] [strip amp_nd 1]
 

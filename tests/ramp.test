@@ -212,10 +212,36 @@ test ramp-circuit-one-supply {every cell hangs on the ramped VCC} -body {
     list [lsearch -inline $lines vcc*] [llength [lsearch -all -regexp $lines {^x\S+ .* vcc 0 mcml_}]]
 } -result {{vcc vcc 0 pwl(0 0 1u {vdd})} 4}
 
-test ramp-circuit-held {the held case alone has the switch onto its 1 V level} -body {
-    list [lsearch -all -inline [lindex [Circuit held] 0] shold*] [lsearch -all -inline [lindex [Circuit held] 0] vlevel*] \
-        [lsearch -all -inline [lindex [Circuit late] 0] shold*] [lsearch -inline [lindex [Circuit late] 0] vref*]
-} -result {{{shold vbn level hold 0 release}} {{vlevel level 0 1.0}} {} {vref vref 0 pwl(0 0 11u 0 11.001u {vref})}}
+test ramp-circuit-forced {the forced case holds VBN itself at 1 V from a steady VCC} -body {
+    set lines [lindex [Circuit forced] 0]
+    list [lsearch -all -inline $lines shold*] [lsearch -all -inline $lines vlevel*] [lsearch -inline $lines vcc*]
+} -result {{{shold vbn level hold 0 release}} {{vlevel level 0 1.0}} {vcc vcc 0 {vdd}}}
+
+test ramp-circuit-clamped {the clamped case holds the high replica at 0.6 V through the ramp and 10 us past it} -body {
+    set lines [lindex [Circuit clamped] 0]
+    list [lsearch -all -inline $lines shold*] [lsearch -all -inline $lines vlevel*] [lsearch -inline $lines vhold*] \
+        [lsearch -inline $lines vcc*] [lsearch -inline $lines vref*]
+} -result {{{shold xbias.high level hold 0 release}} {{vlevel level 0 0.6}} {vhold hold 0 pwl(0 1 11u 1 11.001u 0)} {vcc vcc 0 pwl(0 0 1u {vdd})} {vref vref 0 {vref}}}
+
+test ramp-circuit-unheld {the ramps, the brownout and the late case hold nothing} -body {
+    lmap label {fast slow brownout late} {llength [lsearch -all [lindex [Circuit $label] 0] shold*]}
+} -result {0 0 0 0}
+
+test ramp-circuit-late {the late case alone brings VREF 10 us after VCC has settled} -body {
+    lmap label {late fast clamped} {lsearch -inline [lindex [Circuit $label] 0] vref*}
+} -result {{vref vref 0 pwl(0 0 11u 0 11.001u {vref})} {vref vref 0 {vref}} {vref vref 0 {vref}}}
+
+test ramp-circuit-hold-no-node {a case that holds without naming the node fails} -body {
+    ramp::circuit [dict remove [dict get $ramp::cases clamped] node] /h.spice [list [Write cells.spice $cells]] \
+        [dict create mcml_bias_1 [ramp::subckt [list [Write cells.spice $cells]] mcml_bias_1] \
+            mcml_buf_1 [ramp::subckt [list [Write cells.spice $cells]] mcml_buf_1]] 91e-15
+} -returnCodes error -result {ramp: a case with a hold has no node}
+
+test ramp-circuit-hold-no-level {a case that holds without a level fails} -body {
+    ramp::circuit [dict remove [dict get $ramp::cases forced] level] /h.spice [list [Write cells.spice $cells]] \
+        [dict create mcml_bias_1 [ramp::subckt [list [Write cells.spice $cells]] mcml_bias_1] \
+            mcml_buf_1 [ramp::subckt [list [Write cells.spice $cells]] mcml_buf_1]] 91e-15
+} -returnCodes error -result {ramp: a case with a hold has no level}
 
 test ramp-deck-control {one thread, a step of 5 ns and every node written} -body {
     lassign [Circuit fast] lines devices
@@ -237,7 +263,7 @@ proc Bench {environment args} {
     return [list $code [lindex [split $output \n] 0]]
 }
 
-set usage {usage: tclsh bench/ramp.tcl mcml_bias_1 ?CASE ...? with CASE one of fast, slow, brownout, held, late}
+set usage {usage: tclsh bench/ramp.tcl mcml_bias_1 ?CASE ...? with CASE one of fast, slow, brownout, clamped, late, forced}
 
 test ramp-command-no-cell {the bench without a cell fails} -body {
     Bench {}
@@ -252,7 +278,7 @@ test ramp-command-unknown-case {an unknown case fails} -body {
 } -result [list 1 $usage]
 
 test ramp-command-repeated-case {a case named twice fails} -body {
-    Bench {} mcml_bias_1 held held
+    Bench {} mcml_bias_1 forced forced
 } -result [list 1 $usage]
 
 test ramp-command-no-header {the bench outside signoff fails} -body {
@@ -276,7 +302,7 @@ test ramp-command-failed-case {the figures of a finished case are printed, and t
     array set ::env [list SIGNOFF_HEADER [Write header.spice "* tt\n"] \
         SIGNOFF_NETLIST [Write cells.spice $cells] SIGNOFF_DIR $scratch SIGNOFF_VDD 1.8]
 } -body {
-    netlist::command ::ramp::main ::ramp::figures {mcml_bias_1 fast slow held}
+    netlist::command ::ramp::main ::ramp::figures {mcml_bias_1 fast slow forced}
 } -cleanup {
     rename ramp::run {}
     rename ramp::Run ramp::run
@@ -284,8 +310,52 @@ test ramp-command-failed-case {the figures of a finished case are printed, and t
     array set ::env $saved
 } -result 1 -output "vmax_fast = 1.2\nswing_fast = 0.3\nsettle_fast_us = 2\n" -errorOutput "ramp: ngspice failed\n"
 
-# fresh runs of the fast and held cases at tt, 27 C on the netlists that
-# make extracts, side by side
+# each case prints its own figures and nothing is taken over cases, so that a
+# forced case far over the limit leaves the late case's figure alone
+proc Figures {order values} {
+    rename ramp::run ramp::Run
+    proc ramp::run {label case circuit folder} \
+        "return \[list vmax \[dict get [list $values] \$label\] swing 0.3 settle 1e-6\]"
+    set saved [array get ::env]
+    array set ::env [list SIGNOFF_HEADER [Write header.spice "* tt\n"] \
+        SIGNOFF_NETLIST [Write cells.spice $::cells] SIGNOFF_DIR $::scratch SIGNOFF_VDD 1.8]
+    try {
+        ramp::main [list mcml_bias_1 {*}$order]
+        set result {}
+        dict for {name value} $ramp::figures {
+            if {[string match vmax* $name]} {
+                lappend result $name $value
+            }
+        }
+        return $result
+    } finally {
+        rename ramp::run {}
+        rename ramp::Run ramp::run
+        array unset ::env SIGNOFF_*
+        array set ::env $saved
+    }
+}
+
+test ramp-figures-own-late-first {the late case keeps its own figure with a larger forced case after it} -body {
+    Figures {late forced} {late 1.3 forced 1.7}
+} -result {vmax_late 1.3 vmax_forced 1.7}
+
+test ramp-figures-own-forced-first {the late case keeps its own figure with a larger forced case before it} -body {
+    Figures {forced late} {late 1.3 forced 1.7}
+} -result {vmax_forced 1.7 vmax_late 1.3}
+
+test ramp-figures-own-larger-late {a late case larger than the forced one is its own figure too} -body {
+    Figures {forced late clamped} {late 1.6 forced 1.2 clamped 1.4}
+} -result {vmax_forced 1.2 vmax_late 1.6 vmax_clamped 1.4}
+
+test ramp-figures-all-cases {the bench with no case named runs every case, each with three figures} -body {
+    set values {fast 1.1 slow 1.2 brownout 1.3 clamped 1.4 late 1.45 forced 1.7}
+    Figures {} $values
+    list [dict keys $ramp::figures] [llength [dict keys $ramp::figures]]
+} -result {{vmax_fast swing_fast settle_fast_us vmax_slow swing_slow settle_slow_us vmax_brownout swing_brownout settle_brownout_us vmax_clamped swing_clamped settle_clamped_us vmax_late swing_late settle_late_us vmax_forced swing_forced settle_forced_us} 18}
+
+# fresh runs of the fast, forced and clamped cases at tt, 27 C on the
+# netlists that make extracts, side by side
 proc Real {} {
     global root generator scratch spec real
     if {[info exists real]} {
@@ -294,7 +364,7 @@ proc Real {} {
     set saved [array get ::env]
     set channels {}
     try {
-        foreach label {fast held} {
+        foreach label {fast forced clamped} {
             set folder [file join $scratch real $label]
             file mkdir $folder
             array set ::env [list SIGNOFF_HEADER [netlist::header $spec tt [file join $folder header.spice]] \
@@ -321,7 +391,7 @@ proc Real {} {
     return $real
 }
 
-# the held circuit at VCC with the switch open, through an operating point
+# the forced circuit at VCC with the switch open, through an operating point
 proc Operating {} {
     global generator scratch spec operating
     if {[info exists operating]} {
@@ -334,10 +404,10 @@ proc Operating {} {
     foreach cell {mcml_bias_1 mcml_buf_1} {
         dict set subckts $cell [ramp::subckt $netlists $cell]
     }
-    set case [dict replace [dict get $ramp::cases held] hold 0]
+    set case [dict replace [dict get $ramp::cases forced] hold 0]
     set header [netlist::header $spec tt [file join $folder header.spice]]
     lassign [ramp::circuit $case $header $netlists $subckts [dict get $spec vbn_cell_cap]] lines devices
-    set deck [list "op of the held case" {*}$lines .control "set num_threads=1" op "echo state op" "print v(y)-v(y_n)"]
+    set deck [list "op of the forced case" {*}$lines .control "set num_threads=1" op "echo state op" "print v(y)-v(y_n)"]
     dict for {name element} $devices {
         set path "@n.[string tolower $name].n[lindex $element 0]"
         lappend deck "print ${path}\[vds\] ${path}\[vgs\]"
@@ -355,7 +425,7 @@ test ramp-real-netlists {the extracted netlists are there} -body {
 
 test ramp-real-figures {the fast run prints its own figures and the summary} -body {
     lsort [dict keys [dict get [Real] fast]]
-} -result {settle_fast_us swing_fast swing_max swing_min vmax vmax_fast}
+} -result {settle_fast_us swing_fast vmax_fast}
 
 test ramp-real-fast {the fast ramp ends at the operating point's swing, within 20 us} -body {
     set fast [dict get [Real] fast]
@@ -364,15 +434,39 @@ test ramp-real-fast {the fast ramp ends at the operating point's swing, within 2
         [expr {[dict get $fast settle_fast_us] >= 0 && [dict get $fast settle_fast_us] < 20}]
 } -result {ok 1}
 
-test ramp-real-held-vmax {VBN held at 1 V reaches the gates of the tails, so vmax is at least that} -body {
-    expr {[dict get [Real] held vmax_held] >= 1.0}
+test ramp-real-forced-vmax {VBN forced to 1 V reaches the gates of the tails, so vmax is at least that} -body {
+    expr {[dict get [Real] forced vmax_forced] >= 1.0}
 } -result 1
 
-# terminal voltages from the held case's last point against the fields of
+# VBN of the clamped case just before the release against an operating point
+# of the generator alone with its high replica held, as the bias bench finds
+# its clamp
+test ramp-real-clamped-ceiling {the clamped case holds VBN at the generator's own clamp, then returns} -body {
+    set wave [ramp::wavefile [file join $scratch real clamped clamped wave.txt]]
+    set column [ramp::column $wave v(vbn)]
+    set held {}
+    foreach row [dict get $wave rows] {
+        if {[lindex $row 0] > 10.9e-6} {
+            break
+        }
+        set held [lindex $row $column]
+    }
+    set folder [file join $scratch ceiling]
+    file mkdir $folder
+    set header [netlist::header $spec tt [file join $folder header.spice]]
+    fileutil::writeFile [file join $folder ceiling.sp] [join [list "ceiling" ".include $header" \
+        ".include $generator" "vref vref 0 {vref}" "vcc vcc 0 {vdd}" "xb vbn vref vcc 0 mcml_bias_1" \
+        "vheld xb.high 0 0.6" .control "set num_threads=1" op "echo state op" "print v(vbn)" .endc .end] \n]\n
+    set ceiling [netlist::lookup [netlist::readop [netlist::spice ramp $folder ceiling.sp ceiling.log]] op v(vbn)]
+    list [Within $held $ceiling 0.005] [expr {$ceiling > 0.3}] \
+        [Within [dict get [Real] clamped swing_clamped] [dict get [Real] fast swing_fast] 0.001]
+} -result {ok 1 ok}
+
+# terminal voltages from the forced case's last point against the fields of
 # each transistor, whose vds and vgs can come with drain and source swapped
 test ramp-real-op {node voltages and operating-point fields agree within 10 mV} -body {
     Real
-    set wave [ramp::wavefile [file join $scratch real held held wave.txt]]
+    set wave [ramp::wavefile [file join $scratch real forced forced wave.txt]]
     set last [lindex [dict get $wave rows] end]
     lappend last 0.0
     set ground [expr {[llength $last] - 1}]
@@ -394,7 +488,7 @@ test ramp-real-op {node voltages and operating-point fields agree within 10 mV} 
     }
     set instances [lsort -unique [lmap name [dict keys $devices] {lindex [split $name .] 0}]]
     list $instances [Within $worst 0.0 0.010] \
-        [Within [dict get [Real] held swing_held] [netlist::lookup $values op v(y)-v(y_n)] 0.001]
+        [Within [dict get [Real] forced swing_forced] [netlist::lookup $values op v(y)-v(y_n)] 0.001]
 } -result {{xbias xdrv xdut xload} ok ok}
 
 file delete -force $scratch
