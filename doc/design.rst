@@ -94,8 +94,11 @@ clamp               Xclamp in the pull-up path, gated by the reference
                     the replica difference
 compensation        Xcomp, 4/16 um of gate, about 0.7 pF on VBN
 start-up            Xsub_d on bias makes a stand-in reference sub; Xsub holds
-                    source near bias and Xclamp_sub opens the pull-up while
-                    VREF is absent
+                    source one VGS below it and Xclamp_sub opens the pull-up
+                    while VREF is absent
+catch               Xcatch, a PMOS with its gate on VBN, draws the pull-up
+                    current to VSS once a clamp has stopped it and the pull
+                    node rises a threshold above VBN
 bias                131 kOhm of rhigh from VCC sets the amplifier currents
 =================== ===========================================================
 
@@ -142,6 +145,15 @@ held high returns to the same operating point as a start from zero. The bias
 bench finds the clamp by holding the high replica at 0.6 V, which drives the
 amplifier to its limit, and the fold-back by sweeping a forced VBN.
 
+A clamp that stops the pull-up leaves the current of Xup with nowhere to go,
+and without the catch the pull node would rise to VCC. Xclamp would then see
+VCC from its gate whenever gate_vi is low, which is the case while VREF is
+absent. Xcatch conducts once the pull node lies about one PMOS threshold
+above VBN and draws the surplus to VSS, so the pull node stays at or below
+1.25 V while a clamp limits (0.9 V to 1.25 V in the ramp bench). In normal operation the pull node sits a few
+tens of millivolts above VBN and Xcatch carries no current, so the loop and
+the clamp levels do not see it.
+
 The reference current is about 10 uA, and the PMOS mirror is 16/4 um, so
 Xinject stays in saturation even when the tails are off and the replica
 outputs rise to within a threshold of VCC. With a 20 uA reference and a
@@ -155,9 +167,9 @@ its return ratio is found by Middlebrook's two injections there (bench/loop.tcl)
 ====== ================ ================ ============== ==============
 corner margin, 91 fF    margin, 5.8 pF   crossing 91 fF DC loop gain
 ====== ================ ================ ============== ==============
-tt     70.2 deg         87.0 deg         5.3 MHz        39.8 dB
-ss     75.0 deg         88.3 deg         3.4 MHz        36.4 dB
-ff     65.1 deg         85.6 deg         8.2 MHz        41.8 dB
+tt     70.5 deg         87.0 deg         5.3 MHz        39.8 dB
+ss     75.2 deg         88.3 deg         3.3 MHz        36.4 dB
+ff     65.4 deg         85.6 deg         8.1 MHz        41.8 dB
 ====== ================ ================ ============== ==============
 
 The corners run at their own temperatures (tt 27 C, ss 125 C, ff -40 C).
@@ -171,60 +183,101 @@ amplifier, so the decay from the second peak to the third is what is read.
 
 The ramp bench (bench/ramp.tcl) runs the generator with three buffers on its
 VBN and the rest of the largest load as a capacitor, from one ramped VCC, in
-five cases, at every corner at -40 C and 150 C. It reads the largest voltage
+six cases, at every corner at -40 C and 150 C. It reads the largest voltage
 between any two terminals of every transistor from the node voltages, and the
-final swing of the buffer and its settling time.
+final swing of the buffer and its settling time. Each case has a voltage row
+and a final-swing row of its own (ramp_voltage_fast, ramp_swing_fast and so
+on), so that one case cannot hide another. The figures below are those of the
+signoff run of this revision on the extracted netlists.
 
 ========= ================================= =============== ==================
 case      condition                         largest voltage swing settles in
 ========= ================================= =============== ==================
 fast      VCC from 0 V in 1 us              1.29 V - 1.46 V 0.3 us - 1.6 us
 slow      VCC from 0 V in 1 ms              1.16 V - 1.42 V at the ramp's end
-brownout  VCC to 1.0 V for 5 us and back    1.18 V - 1.42 V 0.1 us - 1.1 us
-held      VBN held at 1.0 V, released       1.55 V - 1.72 V 1.9 us - 3.1 us
-late      VREF 10 us after VCC              1.34 V - 1.64 V 0.4 us - 1.2 us
+brownout  VCC to 1.0 V for 5 us and back    1.21 V - 1.42 V 0.1 us - 1.1 us
+clamped   high replica held at 0.6 V until  1.27 V - 1.47 V 0.4 us - 1.2 us
+          10 us after VCC has settled
+late      VREF 10 us after VCC              1.31 V - 1.47 V 0.4 us - 0.9 us
+forced    VBN forced to 1.0 V, released     1.61 V - 1.72 V 1.9 us - 3.1 us
 ========= ================================= =============== ==================
 
-The final swing is the steady one in every case. The ramps and the brownout
-stay inside 1.5 V. While VBN is held at 1.0 V the tails pull the outputs to
-about 0.2 V and the loads carry more than 1.5 V, so the held case passes only
-for a hold under the fold-back, which the clamp already keeps. In the late
-case the start-up path keeps every device under 1.5 V at four of the six
-points, but at ss, -40 C Xclamp_sub limits the pull-up, the pull node rises
-and Xclamp sees 1.64 V from its low gate, and at ff, 150 C the high-replica
-bleed reaches 1.51 V for a moment at the end of the ramp. A 1 ms ramp is run
-with gear integration and steps of at most 0.25 us, because the trapezoidal
-rule stalls where the loop leaves the clamp at about 1.42 V.
+The final swing is the steady one in every case, and the settling time of the
+clamped, late and forced cases is counted from the release or from the
+arrival of VREF. The clamped case holds the high replica at 0.6 V through
+the ramp, as the bias bench does, so the amplifier drives VBN to the
+generator's own clamp, the highest level that the generator can drive. It
+shows that the loop leaves the clamp for the operating point once the hold is
+released. The forced case drives VBN from outside to 1.0 V, far above the
+clamp. The tails then pull every output to about 0.2 V and the loads carry
+1.55 V to 1.72 V, which is outside the operating conditions, so its two rows
+are stretch rows that are printed but gate nothing.
+
+The largest voltages of the gating cases come at the end of the 1 us ramp,
+on the high-replica bleed and the bleed of the driving buffer at ff, and on
+the pull-up cascode Xup_cascode at -40 C. VBN is then still up to 0.2 V
+below its operating point, because the amplifier charges the 5.8 pF of the
+largest net with half its tail current, and the off outputs lie within a
+threshold of VCC. The late case reaches 1.475 V, against 1.457 V for the
+fast ramp, so its margin under 1.5 V is about 25 mV. A 1 ms ramp is run with
+gear integration and steps of at most 0.25 us, because the trapezoidal rule
+stalls where the loop leaves the clamp at about 1.42 V.
 
 The start-up path stands in for a missing VREF. Xsub_p feeds about 1 uA
 into the diode Xsub_d, which sits on the bias node of the amplifiers, so net
-sub lies one VGS above bias. Xsub, with its drain on the mirror like Xvi,
-holds source at least near bias, and Xclamp_sub, beside Xclamp, lets the
-pull-up through up to the same level less its VGS. With VREF at 0.60 V source
-lies far above bias, Xsub carries 4 nA at tt, 27 C and 0.1 uA at ff, 150 C, and
-because that current passes the mirror like the current of Xvi, the drop does
-not change. The path draws the current of Xsub_p, about 1 uA at tt, in steady
-state. While VREF is absent the generator regulates the replica difference
-to about half of bias, 0.13 V to 0.21 V over the corners on the schematic,
-which keeps VBN between 0.16 V and 0.39 V and every output under 1.47 V.
+sub lies one VGS above bias. Xsub, 8/0.5 um with its drain on the mirror like
+Xvi, holds source one VGS below sub, and Xclamp_sub, beside Xclamp, lets the
+pull-up through up to sub less its VGS. With VREF at 0.60 V source lies above
+what Xsub would hold, Xsub carries 8 nA at tt, -40 C and 0.9 uA at ff, 150 C,
+and because that current passes the mirror like the current of Xvi, the drop
+does not change. The path draws the current of Xsub_p, about 1 uA at tt, in
+steady state. While VREF is absent Xsub holds source at 0.43 V to 0.50 V over
+the corners on the extracted netlist, so the drop that the loop holds the
+replica difference to falls to 0.22 V to 0.25 V, and VBN lies between 0.20 V
+(ff, 150 C) and 0.42 V (ss, -40 C), 30 mV to 65 mV under its operating
+point. At -40 C the amplifier wants more than Xclamp_sub lets through, the pull-up
+stops at the start-up clamp and Xcatch takes the surplus (0.8 uA at ss,
+-40 C). Without Xcatch the pull node rose to VCC there and Xclamp saw 1.64 V
+from its gate, which is low while VREF is absent. Xsub_d and Xsub were 2/1 um
+before, and source then stood near 0.35 V, which left VBN so low at ff,
+150 C that the high-replica bleed reached 1.51 V.
+
+The stand-in is set apart from the replicas. Source is held at a level set
+by bias and two gate-source voltages, and the generator regulates the replica
+difference to that level times RREF / R1 with the same loop and replicas as in
+normal operation, so VBN while VREF is absent follows the replicas as the
+operating point does, at 70 % to 85 % of the regulated swing. A new design
+point (a swing of 0.24 V and a bleed of 20 % of the tail, say) therefore
+moves VBN in both states alike. The start-up clamp lies one Xclamp_sub VGS
+below sub, and sub lies 50 mV to 140 mV below gate_vi at every corner with
+VREF at its low limit, so the start-up clamp sits under the VREF clamp and
+under the fold-back whenever that clamp does. The catch acts on the pull node only, one PMOS threshold
+above VBN, whatever VBN is. What a new design point must recheck is that the
+fold-back of the new replicas stays above the VREF clamp (the rows
+clamp_headroom and fold_margin), and that the off output stays under 1.5 V at
+the end of the 1 us ramp, which the ramp rows judge.
 
 In the same signoff run the generator holds its replica difference between
 0.294 V and 0.324 V and VBN between 0.236 V (ff, 150 C) and 0.492 V (ss,
 -40 C), and draws 102 uA to 171 uA from VCC. A start from zero and a start
 with VBN at VCC give the same VBN at every point. The clamp lies at least
-45 mV above the servoed VBN and at least 81 mV below the fold-back, both at
-ss, -40 C. With the same VREF and the resistors at res_typ, res_wcs and
+42 mV above the servoed VBN and at least 85 mV below the fold-back,
+both at ss, -40 C. With the same VREF and the resistors at res_typ, res_wcs and
 res_bcs, the buffer's swing moves by at most 7.0 mV (ff, 150 C). No device of
 the generator sees more than 1.42 V at its operating point (ff, 150 C).
 
-The cell is 194.40 um by 7.56 um (1469.7 um2). The resistor array, the 16/4 um
+The cell is 198.72 um by 7.56 um (1502.3 um2). The resistor array, the 16/4 um
 PMOS mirror and the long-channel amplifier devices set its width. One
 generator serves a whole VBN net of up to 64 buffers.
 
 The benches of the buffer include the generator's netlist from
 build/extracted, which `make` writes with `signoff extract`, because signoff
-hands a bench the netlist of its own cell only. The planted fault that halves
-the replica mirror therefore builds with `make gds extract`.
+hands a bench the netlist of its own cell only. The planted faults that halve
+the replica mirror and that remove the start-up path (Xsub_p, Xsub_d, Xsub and
+Xclamp_sub, from schematic and layout) therefore build with `make gds
+extract`. Without the start-up path VBN stays near zero until VREF arrives,
+and the late case reaches 1.54 V to 1.68 V at four of the six points, so
+ramp_voltage_late fails.
 
 Load families
 -------------
@@ -268,7 +321,7 @@ Cells
 =========== ===================== =================== ==================================
 cell        function              size                status
 =========== ===================== =================== ==================================
-mcml_bias_1 drives VBN from VREF  194.40 um x 7.56 um drawn, DRC and LVS clean, extracted,
+mcml_bias_1 drives VBN from VREF  198.72 um x 7.56 um drawn, DRC and LVS clean, extracted,
                                                       start-up path for a missing VREF
 mcml_buf_1  Y = A, Y_N = !A       16.32 um x 7.56 um  drawn, DRC and LVS clean, extracted
 =========== ===================== =================== ==================================

@@ -48,12 +48,13 @@ First review
      - The start-up path lifts VBN before VCC reaches 1.4 V. VCC above 1.5 V
        with the bias off is outside the operating conditions, and the
        datasheet says so.
-     - The ramp bench with mcml_bias_1 connected (ramp_voltage,
-       ramp_swing_min and ramp_swing_max at three corners, -40 C and 150 C).
-       The 1 us ramp stays at or below 1.458 V and the swing settles in at
-       most 1.6 us. The late-reference case reaches 1.64 V at ss, -40 C and
-       1.51 V at ff, 150 C even with the start-up path, and the row stays
-       open in signoff/pending. The datasheet statement comes with step 5.
+     - The ramp bench with mcml_bias_1 connected, a voltage row and a
+       final-swing row for each case at three corners, -40 C and 150 C
+       (ramp_voltage_fast, ramp_swing_fast and so on). The 1 us ramp stays
+       at or below 1.457 V and the swing settles in at most 1.6 us. The
+       late-reference case stays at or below 1.475 V since the start-up path
+       holds source nearer VREF and the catch keeps the pull node off VCC. The
+       datasheet statement comes with step 5.
    * - 3
      - The headroom budget was worked at 100 uA, but the servo sets about
        173 uA at ss, -40 C, 1.71 V to hold the swing. The tail drain falls
@@ -156,16 +157,19 @@ Second review
        amplifier reads too little swing and the loop stays latched with VBN
        high.
      - high
-     - clamp landed in step 3, ramps in step 4
+     - closed in step 5
      - mcml_bias_1 must clamp VBN below the fold-back point at every corner.
        The ramp bench must have rows for a 1 us ramp, a 1 ms ramp, a brownout
        and VBN starting high, and each row requires the final swing in band.
      - The VBN clamp landed in step 3 and is covered by the bias rows
-       vbn_high, start_difference, clamp_headroom and fold_margin. In the
-       ramp bench VBN held at 1.0 V, deep in the folded region, returns the
-       swing to its band within 3.1 us of release at every corner, -40 C and
-       150 C, but the loads carry up to 1.72 V while VBN is held (the
-       ramp_voltage row, open).
+       vbn_high, start_difference, clamp_headroom and fold_margin. The ramp
+       bench starts with VBN at the generator's own clamp until 10 us after
+       VCC has settled (ramp_voltage_clamped and ramp_swing_clamped, at most
+       1.466 V, swing back in its band within 1.2 us of release). VBN
+       forced from outside to 1.0 V, deep in the folded region, also returns
+       the swing to its band, within 3.1 us, but puts up to 1.72 V
+       across the loads, which is outside the operating conditions, so those
+       two rows are stretch rows.
    * - S2
      - With the gate on VSS and the source on VCC, the thin gate oxide of
        every PMOS load sees up to 1.89 V against the 1.5 V limit. No sizing
@@ -201,13 +205,15 @@ Second review
        VBN to zero. The outputs float to within 0.2 V to 0.3 V of VCC and
        1.6 V to 1.7 V lands across every bleed and tail.
      - high
-     - start-up path built, 2 of 6 points over
+     - closed in step 5
      - The start-up path must hold a minimum VBN whenever VREF is absent. The
        ramp bench must also run with VREF arriving after VCC has settled.
-     - The late case of the ramp bench with the start-up path of step 4:
-       VBN is held while VREF is absent and the swing returns to its band
-       within 1.2 us of VREF arriving, but Xclamp sees 1.64 V at ss, -40 C
-       and a bleed 1.51 V at ff, 150 C (ramp_voltage, open).
+     - The late case of the ramp bench (ramp_voltage_late and
+       ramp_swing_late): VBN is held while VREF is absent, no device sees
+       more than 1.475 V at the six points, and the swing returns to its
+       band within 0.9 us of VREF arriving. The planted fault
+       startup_removed, which takes the start-up path out of schematic and
+       layout, must fail ramp_voltage_late.
    * - S5
      - In the routed block the three families would share one abutted VBN
        track, although each needs its own bias voltage.
