@@ -213,7 +213,8 @@ Second review
        more than 1.475 V at the six points, and the swing returns to its
        band within 0.9 us of VREF arriving. The planted fault
        startup_removed, which takes the start-up path out of schematic and
-       layout, must fail ramp_voltage_late.
+       layout, fails ramp_voltage_late at four of the six points (1.676 V at
+       ff, -40 C).
    * - S5
      - In the routed block the three families would share one abutted VBN
        track, although each needs its own bias voltage.
