@@ -379,7 +379,10 @@ proc point::rank {figures limits} {
     foreach value [dict values $misses] {
         set total [expr {$total + $value}]
     }
-    list [dict size $misses] $total [dict get $figures delay_ps]
+
+    # shortfalls count in steps of 1 % of their limits, so that a difference in the
+    # noise of the runs does not outweigh the delay
+    list [dict size $misses] [expr {round($total * 100)}] [dict get $figures delay_ps]
 }
 
 proc point::Better {a b} {
@@ -633,6 +636,24 @@ proc point::main {out width} {
     return $chosen
 }
 
+# the table again from the results that the last run left in build/point
+proc point::retable {out} {
+    set results {}
+    foreach path [lsort [glob -nocomplain -directory [file join $::root build point] */result.txt]] {
+        set result [fileutil::cat $path]
+        if {[catch {dict get $result name} name] || [catch {dict get $result figures}]} {
+            error "point: $path holds no result"
+        }
+        dict set results $name $result
+    }
+    if {![dict size $results]} {
+        error "point: no results in build/point; run tclsh bench/point.tcl all"
+    }
+    set chosen [choose $results]
+    fileutil::writeFile $out [table $results $chosen "results of tclsh bench/point.tcl all, table written by tclsh bench/point.tcl table"]
+    return $chosen
+}
+
 proc point::Cell {figures key format} {
     if {![dict exists $figures $key]} {
         return "n/a"
@@ -716,12 +737,15 @@ if {[info exists argv0] && [file normalize $argv0] eq $point::script} {
                 lassign $arguments name pair
                 set result [point::candidate {*}$pair]
             }
+            table {
+                set result [point::retable [file join $root doc point_table.rst]]
+            }
             all {
                 set width [expr {[llength $arguments] ? [lindex $arguments 0] : 4}]
                 set result [point::main [file join $root doc point_table.rst] $width]
             }
             default {
-                error "usage: tclsh bench/point.tcl all ?WIDTH? | candidate NAME {SWING BLEED}"
+                error "usage: tclsh bench/point.tcl all ?WIDTH? | table | candidate NAME {SWING BLEED ?L?}"
             }
         }
     } message]} {

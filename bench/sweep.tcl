@@ -185,8 +185,8 @@ proc sweep::one {name sizes {twin 0}} {
 }
 
 # load width of a length from equation (6), in fingers of at most 1 um
-proc sweep::load {length} {
-    set width [expr {[sizing::load_ratio $length] * $length}]
+proc sweep::load {length {scale 1.0}} {
+    set width [expr {$scale * [sizing::load_ratio $length] * $length}]
     foreach fingers {1 2 4} {
         if {$width / $fingers <= 1.0} {
             break
@@ -194,6 +194,19 @@ proc sweep::load {length} {
     }
     set finger [expr {round($width / $fingers / 0.01) * 0.01}]
     return [dict create load_l $length load_w [format %.3f [expr {$finger * $fingers}]] load_nf $fingers]
+}
+
+# the drawn load at the drawn length, whose width was set for the tail current on the
+# extracted cell; at another length the width of (6), scaled by the drawn load's ratio
+# to its own width of (6)
+proc sweep::drawn {length} {
+    set defaults [variant::sizes {}]
+    set drawn [dict get $defaults load_l]
+    if {abs($drawn - $length) < 1e-9} {
+        return [dict filter $defaults key load_*]
+    }
+    set scale [expr {[dict get $defaults load_w] / ([sizing::load_ratio $drawn] * $drawn)}]
+    load $length $scale
 }
 
 # rbias of each target zeta of (5b), scaled from the base point, where G goes as zeta squared
@@ -204,7 +217,7 @@ proc sweep::plan {length base zetas} {
     foreach zeta $zetas {
         set resistance [expr {$r0 * ($zeta0 / $zeta) ** 2}]
         set geometry [sizing::rhigh_geometry $resistance]
-        set sizes [dict merge [load $length] [dict filter $geometry key rbias_*]]
+        set sizes [dict merge [drawn $length] [dict filter $geometry key rbias_*]]
         lappend variants [format "l%03d_z%03d" [expr {round($length * 100)}] [expr {round($zeta * 100)}]] $sizes
     }
     return $variants
@@ -258,10 +271,14 @@ proc sweep::delay {figures} {
 }
 
 # least typical delay whose overshoot at the corner of least zeta is within the limit
-proc sweep::choose {results limit} {
+# at one load length where one is given: the drawn length of the design point
+proc sweep::choose {results limit {length {}}} {
     set best {}
     dict for {name result} $results {
         if {[dict exists $result tt failed] || [dict exists $result cold failed]} {
+            continue
+        }
+        if {$length ne "" && abs([dict get $result sizes load_l] - $length) > 1e-9} {
             continue
         }
         if {[dict get $result cold overshoot_pct] > $limit} {
@@ -273,7 +290,7 @@ proc sweep::choose {results limit} {
         }
     }
     if {$best eq ""} {
-        error "sweep: no variant keeps the overshoot within $limit %"
+        error "sweep: no variant[expr {$length eq "" ? "" : " at L = $length um"}] keeps the overshoot within $limit %"
     }
     return [lindex $best 0]
 }
@@ -343,7 +360,7 @@ proc sweep::main {lengths zetas out} {
     # base point of each length, then the zeta points of all lengths at once
     set bases {}
     foreach length $lengths {
-        set sizes [dict merge [load $length] [dict filter [sizing::rhigh_geometry 5000] key rbias_*]]
+        set sizes [dict merge [drawn $length] [dict filter [sizing::rhigh_geometry 5000] key rbias_*]]
         lappend bases [format "l%03d_base" [expr {round($length * 100)}]] $sizes
     }
     set base [pool $bases]
@@ -353,7 +370,7 @@ proc sweep::main {lengths zetas out} {
     }
     set results [pool $variants]
 
-    set chosen [choose $results [expr {100 * [dict get $spec overshoot_max]}]]
+    set chosen [choose $results [expr {100 * [dict get $spec overshoot_max]}] [dict get [variant::sizes {}] load_l]]
     set folder [file join $::root build sweep $chosen]
     set twin [twin $folder [file join $folder build extracted mcml_buf_1.spice]]
     set command "tclsh bench/sweep.tcl all {$lengths} {$zetas}"

@@ -100,6 +100,18 @@ test point-choose-delay {among points that hold every row the least delay wins, 
     list [point::choose [Results a $a b $b]] [point::choose [Results b $b a $a]]
 } -result {b b}
 
+test point-choose-noise {shortfalls within 1 % of their limits leave the choice to the delay, in both orders} -body {
+    set a [Figures delay_ps 89.2 mux_share_ff150 0.9552 mux_swing_ff150 0.2133]
+    set b [Figures delay_ps 88.4 mux_share_ff150 0.9549 mux_swing_ff150 0.2130]
+    list [point::choose [Results a $a b $b]] [point::choose [Results b $b a $a]]
+} -result {b b}
+
+test point-choose-step {a shortfall larger by more than 1 % of its limit loses to a slower point} -body {
+    set a [Figures delay_ps 89.2 mux_share_ff150 0.955]
+    set b [Figures delay_ps 80.0 mux_share_ff150 0.940]
+    list [point::choose [Results a $a b $b]] [point::choose [Results b $b a $a]]
+} -result {a a}
+
 test point-choose-empty {no candidate fails} -body {
     point::choose {}
 } -returnCodes error -result "point: no candidate to choose from"

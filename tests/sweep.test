@@ -34,6 +34,22 @@ test sweep-choose-limit {a point at the overshoot limit stays in} -body {
     sweep::choose [Results {80 5.0} {85 1}] 5
 } -result a
 
+proc Lengths {first second} {
+    set results [Results $first $second]
+    foreach name {a b} length {0.47 0.69} {
+        dict set results $name sizes [dict create load_l $length]
+    }
+    return $results
+}
+
+test sweep-choose-length {at the drawn length the slower point wins, in both orders} -body {
+    list [sweep::choose [Lengths {80 2} {85 1}] 5 0.69] [sweep::choose [dict create b [dict get [Lengths {80 2} {85 1}] b] a [dict get [Lengths {80 2} {85 1}] a]] 5 0.69]
+} -result {b b}
+
+test sweep-choose-length-none {no variant at the drawn length within the limit fails} -body {
+    sweep::choose [Lengths {80 2} {85 5.01}] 5 0.69
+} -returnCodes error -result "sweep: no variant at L = 0.69 um keeps the overshoot within 5 %"
+
 test sweep-choose-past-limit {a point just past the overshoot limit is left out} -body {
     sweep::choose [Results {80 5.01} {85 1}] 5
 } -result b
