@@ -8,7 +8,7 @@ spec vdd_max        1.32    V
 
 # bias
 spec tail_current   100e-6  A
-spec bleed_ratio    0.10    {}
+spec bleed_ratio    0.20    {}
 spec tail_ratio_min 0.60    {}
 spec tail_ratio_max 1.80    {}
 
@@ -19,8 +19,9 @@ spec vref_tolerance 0.02    {}
 spec replica_ratio  2       {}
 spec vbn_cells_min  1       {}
 spec vbn_cells_max  64      {}
-# one mcml_buf_1, extracted: tail and bleed gates at tt, 27 C (84 fF), own wiring and Metal3 track (7 fF)
-spec vbn_cell_cap   91e-15  F
+# one mcml_buf_1, extracted, at tt, 27 C: tail and bleed gates, own wiring and Metal3 track; an AC run
+# at VBN 0.40 V gives 1.18 times the 91 fF of the 10 % bleed buffer, whose gates were 84 fF of it
+spec vbn_cell_cap   108e-15 F
 spec clamp_margin   0.020   V
 spec vbn_min        0.15    V
 spec vbn_max        0.55    V
@@ -31,14 +32,14 @@ spec res_spread_max 0.010   V
 spec tail_vdsat_max 0.10    V
 
 # swing, single-ended; the differential swing is twice this, peak to peak
-spec swing          0.30    V
-spec swing_min      0.27    V
-spec swing_max      0.33    V
+spec swing          0.24    V
+spec swing_min      0.216   V
+spec swing_max      0.264   V
 
 # load and damping
 spec load_cap       20e-15  F
 # tt value of the full form of (3), chosen by the damping sweep; about 0.7 of it at ss, res_wcs, -40 C
-spec zeta           0.94    {}
+spec zeta           1.14    {}
 spec zeta_tolerance 0.20    {}
 spec overshoot_max  0.05    {}
 spec fit_step       0.020   V
