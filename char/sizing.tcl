@@ -105,6 +105,28 @@ proc sizing::Remember {kind values} {
     }
 }
 
+# the drawn RBIAS of the Y load: shape, resistance and body capacitance
+proc sizing::DrawnBank {} {
+    variable root
+    set text [fileutil::cat [file join $root cells mcml_buf_1.spice]]
+    set shapes [regexp -all -inline -nocase {(?n)^Xr_y\d+\s.*\srhigh\s+w=(\S+)u\s+l=(\S+)u} $text]
+    if {![llength $shapes]} {
+        error "sizing: no rhigh segment Xr_y in cells/mcml_buf_1.spice"
+    }
+    set shape {}
+    foreach {line w l} $shapes {
+        set this [list [format %.2f $w] [format %.2f $l]]
+        if {$shape ne "" && $this ne $shape} {
+            error "sizing: the rhigh segments of Xr_y differ ($shape and $this)"
+        }
+        set shape $this
+    }
+    set count [expr {[llength $shapes] / 3}]
+    set figures [dict get [Segment [list $shape]] $shape]
+    dict create rbias_w [lindex $shape 0] rbias_l [lindex $shape 1] rbias_segments $count \
+        resistance [expr {$count * [dict get $figures r]}] cb [expr {$count * [dict get $figures c]}]
+}
+
 # drawn pair and bleed of the buffer: {w l ng} in um
 proc sizing::Drawn {instance} {
     variable root
@@ -354,7 +376,7 @@ proc sizing::load_ratio {length} {
 
 # balanced point: load at ISS/2 + IB, with copies of the pair and bleed at its source voltage
 
-proc sizing::Balanced {lengths} {
+proc sizing::Balanced {lengths {widths {}}} {
     set corner [Corner tt]
     set iss [Spec tail_current]
     set ib [Bleed]
@@ -374,7 +396,11 @@ proc sizing::Balanced {lengths} {
     set k 0
     foreach length $lengths {
         incr k
-        set width [expr {[load_ratio $length] * $length}]
+        if {[dict exists $widths $length]} {
+            set width [dict get $widths $length]
+        } else {
+            set width [expr {[load_ratio $length] * $length}]
+        }
         lappend netlist "xl$k vcc vcc o$k 0 sg13_lv_nmos w=[format %.6g $width]u l=${length}u ng=1"
         lappend netlist "il$k o$k 0 [expr {$iss / 2.0 + $ib}]"
         lappend netlist "ep$k p$k 0 o$k 0 1" "xp$k p$k p$k t$k 0 sg13_lv_nmos [apply $size $pair]"
@@ -794,7 +820,15 @@ proc sizing::Damping {point logr} {
 proc sizing::report {} {
     set bounds [length_bounds]
     dict with bounds {}
-    set length $chosen
+
+    # the drawn load, which the design-point study chose between the two bounds; its
+    # balanced point replaces that of (6)'s width at its length
+    set load_drawn [Drawn Xload_y]
+    set length [format %.2f [dict get $load_drawn l]]
+    if {$length > $lmax + 1e-9} {
+        error "sizing: the drawn load of $length um is longer than L_max, $lmax um"
+    }
+    Remember point [Balanced [list $length] [dict create $length [dict get $load_drawn w]]]
     set load [Load $length]
     set point [Point $length]
     set iss [Spec tail_current]
@@ -821,6 +855,7 @@ proc sizing::report {} {
         set reached 0
         set bank [least_zeta $length]
     }
+    set bank [dict merge $bank [DrawnBank]]
     set drawn [expr {1.0 / [dict get $bank resistance]}]
     set cb [dict get $bank cb]
 
@@ -828,7 +863,7 @@ proc sizing::report {} {
     set pair_ratio [expr {[dict get $pair w] / [dict get $pair l]}]
 
     dict create bounds $bounds length $length load $load point $point \
-        width [expr {round($ratio * $length * 100) / 100.0}] \
+        width [expr {round($ratio * $length * 100) / 100.0}] width_drawn [dict get $load_drawn w] \
         own $own printed $printed linear $linear naive $naive \
         plain [expr {1.0 / [plain $zeta $gm $cgs $cgd $cl]}] \
         bank $bank reached $reached \
@@ -837,8 +872,8 @@ proc sizing::report {} {
         high_lmax [high_level $lmax] high_chosen [high_level $length] \
         approximate [approximate $drawn $gm $cgs $cgd $cl] \
         full [response $drawn $gm $cgs [expr {$cgd + $cgb + $cb}] $cl] \
-        pair_min [expr {[Spec gain_min] ** 2 * $ratio}] \
-        pair $pair pair_gain [expr {sqrt($pair_ratio / $ratio)}]
+        pair_min [expr {[Spec gain_min] ** 2 * [dict get $load_drawn w] / $length}] \
+        pair $pair pair_gain [expr {sqrt($pair_ratio * $length / [dict get $load_drawn w])}]
 }
 
 proc sizing::Unit {value scale unit {digits 3}} {
@@ -890,16 +925,19 @@ proc sizing::rows {result} {
     }
     apply $add "L_max, high level" "[dict get $bounds lmax] um" \
         "[Fixed [dict get $high_lmax high] 1 V] at $hot with ISS [Unit [dict get $high_lmax iss] 1e-6 uA], at most [Fixed $limit 1 V]"
-    if {[dict get $bounds met]} {
-        apply $add "L, chosen" "$length um" "L_min, both rules met"
+    if {[dict get $bounds met] && $length >= [dict get $bounds lmin] - 1e-9} {
+        apply $add "L, drawn" "$length um" "both rules met; the extracted gate node meets the quarter rule"
+    } elseif {[dict get $bounds met]} {
+        apply $add "L, drawn" "$length um" "shorter than L_min, the quarter rule is not met"
     } else {
-        apply $add "L, chosen" "$length um" "L_max, the quarter rule is not met"
-        apply $add "gate capacitance ratio" [format %.3f $ratio_chosen] "(Cgd + cgb + Cb) / Cgs at L, limit $quarter"
+        apply $add "L, drawn" "$length um" "no length meets both rules, the quarter rule is not met"
     }
+    apply $add "gate capacitance ratio" [format %.3f $ratio_chosen] "(Cgd + cgb + Cb) / Cgs at L, without wiring, limit $quarter"
 
     # load
     set ratio [dict get $load ratio]
-    apply $add "W/L, large-signal (6)" [format %.3f $ratio] "W [format %.2f $width] um drawn"
+    apply $add "W/L, large-signal (6)" [format %.3f $ratio] "W [format %.2f $width] um"
+    apply $add "W, drawn" "[dict get $result width_drawn] um" "set for ISS on the extracted cell at tt"
     apply $add "W/L, linear (6)" [format %.3f $linear] \
         "W [format %.2f [expr {$linear * $length}]] um, overdrive VCC - V_OL - VT = [Fixed $own 1 V]"
     apply $add "W/L, (6) as printed" [format %.3f $naive] \
@@ -928,7 +966,7 @@ proc sizing::rows {result} {
     apply $add "wn, full form" [Unit [dict get $full wn] 1e9 Grad/s] "drawn RBIAS"
 
     # pair
-    apply $add "pair W/L, (8)" "at least [format %.1f $pair_min]" "gain [Spec gain_min]"
+    apply $add "pair W/L, (8)" "at least [format %.1f $pair_min]" "gain [Spec gain_min], drawn load"
     apply $add "pair gain, drawn" [format %.2f $pair_gain] "[dict get $pair w] um / [dict get $pair l] um pair"
     return $rows
 }
@@ -995,9 +1033,9 @@ proc sizing::document {result source} {
     set text [table [rows $result] $source]
     if {![dict get $result bounds met]} {
         set lmin [dict get $result bounds lmin]
-        append text "\nNo length meets both rules. The high-level bound sets L to [dict get $result length] um,\
-            where (Cgd + cgb + Cb) / Cgs is [format %.3f [dict get $result ratio_chosen]] against\
-            [Spec gate_cap_ratio_max]. The quarter rule needs\
+        append text "\nNo length meets both rules. The high-level bound allows [dict get $result bounds lmax] um,\
+            and at the drawn [dict get $result length] um (Cgd + cgb + Cb) / Cgs is\
+            [format %.3f [dict get $result ratio_chosen]] against [Spec gate_cap_ratio_max]. The quarter rule needs\
             [expr {$lmin eq "" ? "more than $::sizing::longest um" : "$lmin um"}].\n"
     }
     if {![dict get $result reached]} {

@@ -128,20 +128,63 @@ test sizing-spec-2 {an unknown option fails} -body {
 
 # slow: ngspice, about 20 s in all, sharing one search of the length grid
 
+# the point of the first sized buffer, swing 0.30 V, bleed 10 % in one 2 um finger
+proc Earlier {} {
+    global spec
+    sizing::use $spec
+    sizing::vary {swing 0.30 bleed_ratio 0.10} {Xbleed_y {w 2 l 0.5 ng 1} Xpair_a {w 8 l 0.13 ng 4}}
+}
+
 # at 0.38 um the bank's length dithers between 2.72 um and 2.73 um as Cb follows it
 test sizing-slow-10 {a bank length that dithers by one grid step settles} -body {
-    sizing::use $spec
+    Earlier
     set bank [sizing::rbias 0.87 0.38]
     list [dict get $bank rbias_segments] [expr {[dict get $bank rbias_l] in {2.72 2.73}}]
 } -result {1 1}
+
+# at 0.15 um, swing 0.25 V and bleed 20 %, the bank's own capacitance moves the
+# target across the boundary between one and two segments and back
+test sizing-slow-11 {a bank that alternates between segment counts takes the one nearer the zeta asked for} -body {
+    sizing::use $spec
+    sizing::vary {swing 0.25 bleed_ratio 0.20} {Xbleed_y {w 4 l 0.5 ng 2} Xpair_a {w 8 l 0.13 ng 4}}
+    set bank [sizing::rbias 0.94 0.15]
+    set point [sizing::Point 0.15]
+    set misses {}
+    foreach count {1 2} {
+        set geometry [sizing::rhigh_geometry [expr {$count * [dict get $bank resistance] / [dict get $bank rbias_segments]}]]
+        set cg0 [expr {[dict get $point cgd] + [dict get $point cgb] + [dict get $geometry capacitance]}]
+        set zeta [dict get [sizing::response [expr {1.0 / [dict get $geometry resistance]}] \
+            [dict get $point gm] [dict get $point cgs] $cg0 [dict get $point cl]] zeta]
+        lappend misses [expr {abs($zeta - 0.94)}]
+    }
+    set taken [lindex $misses [expr {[dict get $bank rbias_segments] - 1}]]
+    expr {$taken <= [tcl::mathfunc::min {*}$misses]}
+} -result 1
+
+test sizing-vary-key {a key other than swing and bleed share fails} -body {
+    sizing::use $spec
+    sizing::vary {zeta 0.5}
+} -returnCodes error -result "sizing: zeta cannot be varied, only swing and bleed_ratio"
+
+test sizing-vary-garbled {a swing that is no number between 0 and 1 fails} -body {
+    sizing::use $spec
+    list [catch {sizing::vary {swing abc}}] [catch {sizing::vary {swing 1.2}}] [catch {sizing::vary {bleed_ratio 0}}]
+} -result {1 1 1}
+
+test sizing-vary-device {a device without its length fails} -body {
+    sizing::use $spec
+    sizing::vary {} {Xpair_a {w 8 ng 4}}
+} -returnCodes error -result "sizing: Xpair_a needs a positive l"
 
 test sizing-slow-1 {the length search and the report run on the committed spec} -body {
     sizing::use $spec
     set result [sizing::report]
     set bounds [dict get $result bounds]
     set limit [expr {[sizing::Spec device_vmax] - [sizing::Spec high_margin]}]
-    expr {[dict get $result length] in [list [dict get $bounds lmin] [dict get $bounds lmax]]}
-} -result 1
+    set drawn [dict get [sizing::Drawn Xload_y] l]
+    list [expr {[dict get $result length] == $drawn}] [expr {$drawn <= [dict get $bounds lmax]}] \
+        [expr {![dict get $bounds met] || $drawn >= [dict get $bounds lmin]}]
+} -result {1 1 1}
 
 test sizing-slow-2 {the committed table is the one the script writes} -body {
     expr {[sizing::document $result spec/mcml.tcl] eq [fileutil::cat [file join $root doc sizing_table.rst]]}
@@ -161,7 +204,7 @@ test sizing-slow-3 {the chosen load gives the swing within 5 % in its own operat
     set swing [sizing::Spec swing]
     list [Within [expr {[Value $log v(fulloff)] - [Value $log v(fullon)]}] $swing 0.05] \
         [Within [expr {[Value $log v(halfoff)] - [Value $log v(halfon)]}] $swing 0.05]
-} -match glob -result {ok {* is not within 5.0 % of 0.30}}
+} -match glob -result {ok {* is not within 5.0 % of 0.24}}
 
 test sizing-slow-4 {the high level is within the bound at L_max and past it 0.01 um longer} -body {
     set lmax [dict get $bounds lmax]
