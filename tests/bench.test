@@ -10,16 +10,16 @@ set extracted [file join $root build extracted mcml_buf_1.spice]
 set scratch [fileutil::maketempdir -prefix mcml-bench-]
 
 # square-law swing of the load pair at tt, 27 C
-# operating point of the extracted buffer with VBN at 0.394 V, both load fingers,
-# before the generator set VBN
+# operating point of the extracted buffer with VBN at 0.389 V, all four load fingers,
+# where the cell's own swing is the specification's
 # beta is the mean of gm / (VGS - VT) and 2 ID / (VGS - VT)^2 of the on load
 set hand {
-    beta        1.04e-3
-    vt_on       0.439
-    vt_off      0.465
-    current_on  117.0e-6
-    current_off 13.6e-6
-    swing       0.287
+    beta        1.010e-3
+    vt_on       0.3665
+    vt_off      0.3872
+    current_on  121.6e-6
+    current_off 26.09e-6
+    swing       0.2427
 }
 
 proc Netlist {label text} {
@@ -121,15 +121,17 @@ test bench-roles-unknown {a device of no known role fails} -body {
     netlist::roles {Xodd {Y gate_x tail VSS}}
 } -returnCodes error -result {netlist: Xodd (Y gate_x tail VSS) has no known role}
 
-# a load of load_nf fingers extracts as that many devices a side
+# a device of nf fingers extracts as that many devices a side
 test bench-roles-extracted {role counts of the extracted buffer} -body {
     source [file join $root char variant.tcl]
-    set fingers [dict get [variant::sizes {}] load_nf]
+    set sizes [variant::sizes {}]
     set roles [netlist::roles [netlist::mos $extracted mcml_buf_1]]
     set counts [dict map {role names} $roles {llength $names}]
-    dict set counts load [expr {[dict get $counts load] / (2.0 * $fingers)}]
+    foreach {role key} {load load_nf pair pair_nf bleed bleed_nf} {
+        dict set counts $role [expr {[dict get $counts $role] / (2.0 * [dict get $sizes $key])}]
+    }
     set counts
-} -result {tail 10 pair 8 load 1.0 bleed 2}
+} -result {tail 10 pair 1.0 load 1.0 bleed 1.0}
 
 # log parsing
 set log {Circuit: dcop mcml_buf_1
@@ -367,9 +369,10 @@ proc Real {} {
     return $real
 }
 
-test bench-real-tail-current {tail current against the supply less two bleeds of 10 %} -body {
+test bench-real-tail-current {tail current against the supply less two bleeds of the spec's share} -body {
     lassign [Real] tail values figures
-    set expected [expr {[dict get $figures supply_current_ua] / 1.2}]
+    set ratio [dict get [mcmlspec::load [file join $root spec mcml.tcl]] bleed_ratio]
+    set expected [expr {[dict get $figures supply_current_ua] / (1 + 2 * $ratio)}]
     Within [dict get $figures tail_current_ua] $expected [expr {0.1 * $expected}]
 } -result ok
 

@@ -105,7 +105,7 @@ proc Check {label edits words} {
 test spec-committed-loads {spec/mcml.tcl loads} -body {
     set spec [mcmlspec::load $committed]
     list [dict get $spec swing] [dict get $spec temperatures] [dict keys [dict get $spec corners]]
-} -result {0.30 {-40 27 125 150} {tt ss ff}}
+} -result {0.24 {-40 27 125 150} {tt ss ff}}
 
 test spec-committed-corner {a corner holds its four fields in order} -body {
     set spec [mcmlspec::load $committed]
@@ -133,9 +133,9 @@ set ranges {
     vcc_max           {{key vcc_max 1.80}}                         vcc_max          {{key vcc_max 1.8001} {corner ff vcc 1.8001}}
     vdd_min           {{key vdd_min 1.20}}                         vdd_min          {{key vdd_min 1.1999}}
     vdd_max           {{key vdd_max 1.20}}                         vdd_max          {{key vdd_max 1.2001}}
-    swing_min         {{key swing_min 0.30}}                       swing_min        {{key swing_min 0.2999}}
-    swing_max         {{key swing_max 0.3299} {key swing 0.33}}    swing_max        {{key swing_max 0.3301} {key swing 0.33}}
-    swing_high        {{key swing 0.33}}                           swing_max        {{key swing 0.3299}}
+    swing_min         {{key swing_min 0.24}}                       swing_min        {{key swing_min 0.2399}}
+    swing_max         {{key swing_max 0.2639} {key swing 0.264}}   swing_max        {{key swing_max 0.2641} {key swing 0.264}}
+    swing_high        {{key swing 0.264}}                          swing_max        {{key swing 0.2639}}
     bleed_ratio_low   {{key bleed_ratio 0}}                        bleed_ratio      {{key bleed_ratio 0.0001}}
     bleed_ratio_high  {{key bleed_ratio 1}}                        bleed_ratio      {{key bleed_ratio 0.9999}}
     tail_current      {{key tail_current 0}}                       tail_current     {{key tail_current 1e-9}}
@@ -164,7 +164,7 @@ set ranges {
     vbn_width         {{key vbn_width 0}}                          vbn_width        {{key vbn_width 0.0001}}
     pin_offset        {{key pin_offset -0.0001}}                   pin_offset       {{key pin_offset 0}}
     fit_step_low      {{key fit_step 0}}                           fit_step         {{key fit_step 0.0001}}
-    fit_step_high     {{key fit_step 0.30}}                        {fit_step swing} {{key fit_step 0.2999}}
+    fit_step_high     {{key fit_step 0.24}}                        {fit_step swing} {{key fit_step 0.2399}}
     gain_min          {{key gain_min 0.9999}}                      gain_min         {{key gain_min 1}}
     gate_cap_ratio_max_low  {{key gate_cap_ratio_max 0}}           gate_cap_ratio_max {{key gate_cap_ratio_max 0.0001}}
     gate_cap_ratio_max_high {{key gate_cap_ratio_max 1}}           gate_cap_ratio_max {{key gate_cap_ratio_max 0.9999}}

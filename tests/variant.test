@@ -53,10 +53,14 @@ test variant-tail-fixed {the tail follows no size, and the bleeds and pair not t
     list [llength $small] [expr {$small eq $large}] $wide
 } -result {5 1 {{Xtail tail VBN VSS VSS sg13_lv_nmos w=20u l=0.5u ng=10}}}
 
+# the first sized buffer, on which the hand values below were worked
+set first {load_w 1.12 load_l 0.26 load_nf 2 rbias_w 0.5 rbias_l 3.61 rbias_segments 1 bleed_w 2 bleed_nf 1 pair_w 8 pair_nf 4}
+
 # each new size moves its own lines and no other
 proc Changed {overrides} {
-    set before [split [variant::schematic [variant::sizes {}]] \n]
-    set after [split [variant::schematic [variant::sizes $overrides]] \n]
+    global first
+    set before [split [variant::schematic [variant::sizes $first]] \n]
+    set after [split [variant::schematic [variant::sizes [dict merge $first $overrides]]] \n]
     set result {}
     foreach old $before new $after {
         if {$old ne $new} {
@@ -96,7 +100,7 @@ test variant-schematic-checked {the writer checks the ranges too} -body {
 # overrides
 test variant-sizes-defaults {no overrides give the defaults of the sizes file} -body {
     variant::sizes {}
-} -result {load_w 1.12 load_l 0.26 load_nf 2 rbias_w 0.5 rbias_l 3.61 rbias_segments 1 bleed_w 2 bleed_nf 1 pair_w 8 pair_nf 4}
+} -result {load_w 2.36 load_l 0.69 load_nf 4 rbias_w 0.5 rbias_l 0.61 rbias_segments 1 bleed_w 4 bleed_nf 2 pair_w 8 pair_nf 4}
 
 test variant-sizes-override {an override replaces one default} -body {
     dict get [variant::sizes {rbias_segments 6}] rbias_segments
@@ -150,10 +154,10 @@ set index 0
 foreach {key inside outside message} $limits {
     incr index
     test variant-limit-$index-inside "$inside is drawable" -body {
-        dict get [variant::sizes $inside] $key
+        dict get [variant::sizes [dict merge $first $inside]] $key
     } -result [dict get $inside $key]
     test variant-limit-$index-outside "$outside fails" -body {
-        variant::sizes $outside
+        variant::sizes [dict merge $first $outside]
     } -returnCodes error -result "mcml_buf_1: $key is [dict get $outside $key], $message"
 }
 
@@ -290,7 +294,7 @@ test variant-layout-out-of-range {the layout script stops on a size out of range
 
 test variant-layout-out-folder {a variant is written into MCML_OUT at its own width} -body {
     set out [file join $scratch narrow]
-    lassign [Draw {rbias_segments 1 rbias_l 1.0} $out] code output
+    lassign [Draw [dict merge $first {rbias_segments 1 rbias_l 1.0}] $out] code output
     set lef [fileutil::cat [file join $out lef mcml_buf_1.lef]]
     regexp {SIZE (\S+) BY (\S+)} $lef -> width height
     list $code [file exists [file join $out gds mcml_buf_1.gds]] [file exists [file join $out mag mcml_buf_1.mag]] \
@@ -355,25 +359,25 @@ proc Placed {out} {
 
 test variant-layout-bleed-shared {bleeds as wide as a tail finger widen the tail's device} -body {
     set out [file join $scratch shared]
-    lassign [Draw {bleed_w 4 bleed_nf 2} $out] code output
+    lassign [Draw [dict merge $first {bleed_w 4 bleed_nf 2}] $out] code output
     list $code [Width $out] [Uses $out] [Placed $out]
 } -result {0 18.240 {load_y load_yn pair_a pair_an tail} {}}
 
 test variant-layout-bleed-own {narrower bleeds are devices of their own beside the tail} -body {
     set out [file join $scratch own]
-    lassign [Draw {bleed_w 3 bleed_nf 2} $out] code output
+    lassign [Draw [dict merge $first {bleed_w 3 bleed_nf 2}] $out] code output
     list $code [Width $out] [Uses $out] [Placed $out] [dict get [Pins $out] Y_N]
 } -result {0 19.200 {bleed_y bleed_yn load_y load_yn pair_a pair_an tail} {} {3.840 6.900}}
 
 test variant-layout-bleed-narrowest {bleeds of 1 um fingers draw, in four fingers} -body {
     set out [file join $scratch narrowest]
-    lassign [Draw {bleed_w 4 bleed_nf 4} $out] code output
+    lassign [Draw [dict merge $first {bleed_w 4 bleed_nf 4}] $out] code output
     list $code [Width $out] [Placed $out]
 } -result {0 23.040 {}}
 
 test variant-layout-pair-wide {a pair of 3 um fingers raises the inputs and keeps the width} -body {
     set out [file join $scratch wide]
-    lassign [Draw {pair_w 24 pair_nf 8} $out] code output
+    lassign [Draw [dict merge $first {pair_w 24 pair_nf 8}] $out] code output
     set pins [Pins $out]
     list $code [Width $out] [Placed $out] [dict get $pins A] [dict get $pins A_N]
 } -result {0 16.320 {} {5.280 6.920} {11.040 6.920}}
