@@ -1,13 +1,17 @@
 Design review
 =============
 
-The architecture was reviewed four times by reviewers who had no part in the plan.
+The architecture was reviewed seven times by reviewers who had no part in the plan.
 They worked concrete cases through it at the worst corner, with real loads, and
 reported only faults that they could show with a failing case.
 
 A test that does not exist yet is named with the step of the order of work
 that brings it. Step 1 laid the first buffer, step 2 sized it for shunt
-peaking and step 3 added the replica-bias generator.
+peaking, step 3 added the replica-bias generator, step 4 its start-up and
+loop, and step 5 chose the design point. From step 6 the order is the
+characteriser (6), the datasheets (7), the routed block with the fillers (8),
+AND2 and MUX2 (9), the D-latch (10), XOR2 and the full adder (11), the rppd
+and PMOS families (12), the termination (13) and the phase detector (14).
 
 First review
 ------------
@@ -557,6 +561,95 @@ operating point at 1.89 V (1.437 V at the most), and no ringing or overshoot
 above 0.5 % after a 10 mV step of VREF with 0.1 pF and 5.8 pF on VBN. The
 reviewer ran no AC loop gain, no mismatch, no start-up or supply ramp and no
 extracted generator. The changed generator has not been reviewed again.
+
+Sixth review
+------------
+
+The plan was changed after the generator landed: the swing, the bleed share
+and the load length became one design point, the ramp cases were defined
+against the generator's own clamp, the characteriser and the datasheet got
+their measuring rules, and the routed block moved ahead of the two-level cells
+with the fillers. One reviewer read the requirements and the changed plan and
+ran schematic and extracted decks in ngspice at the worst corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 27 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - A first design-point table credited a 20 % or 30 % bleed with pair
+       margin, but its candidates drew 82 uA to 214 uA at tt. With each load
+       resized for about 100 uA, the margin at ff, 150 C is 49.7 mV at 10 %
+       and 48.8 mV at 20 % for the same 0.251 V swing, and a 30 % bleed
+       cannot reach its swing at ss, -40 C, 1.71 V (tail margin -17 mV).
+     - high
+     - Candidates are compared at the specification's tail current. The
+       swing is the lever for the pair margin, and the bleed share buys load
+       length against cold headroom.
+     - bench/point.tcl sets every candidate's load width on the extracted
+       cell until its tail current at tt, 27 C lies within 5 % of 100 uA
+       (tests point-current-inside and point-current-past), and the study
+       table prints the pair margin at ff, 125 C and 150 C and both tail
+       margins at ss, -40 C, 1.71 V. At the chosen point the pair keeps
+       54.8 mV at ff, 150 C and the tails 171 mV (buffer) and 113 mV (MUX2).
+   * - 24
+     - The two-level cells fail at the buffer's point. At ff, 1.89 V, 150 C
+       the MUX2 with A and B apart keeps 97.5 % of the tail in its switch at
+       a 0.30 V swing and 95 % at 0.25 V, against 99 %, and its swing is
+       7 % to 13 % under the buffer's.
+     - high
+     - A MUX2 schematic is part of the design-point search, with its upper
+       pair and switch as sizing variables. Where no point holds every row,
+       each row's best figure is listed.
+     - The study's MUX2 rows at ff, 150 C and ss, -40 C, 1.71 V for 23
+       candidates and eight stacks each. No candidate reaches 99 % (98.0 % at
+       best, at a 0.30 V swing that fails the pair margin); the chosen point
+       keeps 95.5 % and swings 0.213 V against 0.216 V. Both misses are in
+       signoff/pending until the MUX2 is drawn in step 9.
+   * - 25
+     - Delays taken where the pair crosses, with a like-cell driver, cannot
+       re-simulate in signoff's arcs check, which drives both wires with one
+       declared waveform and reads each wire at the library's thresholds. On
+       the extracted buffer at tt, 27 C with a 100 ps ramp and 20 fF the
+       crossing delay is 71.7 ps, Y rising at mid-level 97.4 ps and Y_N
+       falling 63.0 ps.
+     - high
+     - The characteriser drives both wires with the declared waveform and
+       gives Y and Y_N their own rise and fall tables at the library's
+       thresholds. The crossing delay from a like-cell driver goes to the
+       datasheet and is compared with Liberty at one point.
+     - `signoff run --only arcs` on mcml_buf_1 at tt and ss, step 6.
+   * - 26
+     - The demonstrator's 2.5 Gb/s with a full-rate clock is out of reach of
+       the landed buffer. At 20 fF a wire the third cell of a chain keeps the
+       band's lower edge only up to about 1.0 GHz at tt, 27 C and 0.6 GHz at
+       ff, 150 C, where the servo cuts the tail to 0.67 times.
+     - high
+     - The toggle rate is measured at all twelve points and printed at ff,
+       150 C in the design-point table, and the demonstrator's data rate is
+       set from the least measured rate at its extracted loads.
+     - bench/toggle.tcl, checked against the unity-gain frequency of one
+       stage in tests/toggle.test. By its half-swing measure the chosen point
+       toggles at 1.83 GHz at tt, 27 C and 0.84 GHz at ff, 150 C (study
+       table). The twelve points come with the datasheets in step 7 and the
+       check of the demonstrator's clock in step 14.
+   * - 27
+     - One ramp row took the largest voltage over all cases, so a forced
+       1.0 V VBN, outside the operating conditions, kept it open for good and
+       would hide a later regression of the late-VREF case or the clamp
+       start.
+     - medium
+     - A spec row per ramp case, and the forced case a stretch row with its
+       reason.
+     - The ramp rows ramp_voltage_fast to ramp_voltage_late and
+       ramp_swing_fast to ramp_swing_late, the stretch rows of the forced
+       case, and the planted fault startup_removed, which must fail
+       ramp_voltage_late.
 
 Found sound
 -----------

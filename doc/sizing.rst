@@ -1,30 +1,34 @@
 Sizing of mcml_buf_1
 ====================
 
-The buffer is a single level of current steering. A tail of ten 2 um by
-0.5 um fingers sets the tail current from VBN, a pair of 8 um by 0.13 um
-steers it, and two active-inductor loads of 1.12 um by 0.26 um in two fingers
-turn it into the output swing. Each load gate returns to VCC through one rhigh
-segment of 0.5 um by 3.61 um (12.0 kOhm at tt, 27 C). Each output also
-carries a 2 um by 0.5 um bleed, one tenth of the tail. The cell is 16.32 um
-wide and 123.38 um2 in area.
+The buffer is a single level of current steering at the library's design
+point: a single-ended swing of 0.24 V and a bleed of 20 % of the tail current
+on each output. A tail of ten 2 um by 0.5 um fingers sets the tail current
+from VBN, a pair of 8 um by 0.13 um steers it, and two active-inductor loads of
+2.36 um by 0.69 um in four fingers turn it into the output swing. Each load
+gate returns to VCC through one rhigh segment of 0.5 um by 0.61 um
+(2.30 kOhm at tt, 27 C). Each output also carries a 4 um by 0.5 um bleed in
+two fingers, which share the tail's row. The cell is 24.96 um wide and
+188.70 um2 in area.
 
 ============ ============================= ==================================
 device       size                          role
 ============ ============================= ==================================
 tail         20 um / 0.5 um, 10 x 2 um     sets the tail current from VBN
-bleed        2 um / 0.5 um, one a side     keeps the off load on
+bleed        4 um / 0.5 um, 2 x 2 um       keeps the off load on
 pair         8 um / 0.13 um, 4 x 2 um      steers the tail current
-load         1.12 um / 0.26 um, 2 fingers  active inductor, 1/gm static
-RBIAS        rhigh 0.5 um x 3.61 um        gate resistor of each load
+load         2.36 um / 0.69 um, 4 fingers  active inductor, 1/gm static
+RBIAS        rhigh 0.5 um x 0.61 um        gate resistor of each load
 ============ ============================= ==================================
 
-The load, its length and RBIAS come from char/sizing.tcl, which reads
-spec/mcml.tcl and takes mu Cox, thresholds and capacitances from ngspice
-operating points of sg13_lv_nmos. `make sizing` rewrites the table below,
-and a test requires the committed table to equal the one the script writes.
-The layout takes its sizes from layout/mcml_buf_1.sizes, and LVS holds the
-hand-written schematic to the same values.
+The swing, the bleed share and the load length were chosen together by the
+design-point study below. The load's W/L, its length bounds and RBIAS come from
+char/sizing.tcl, which reads spec/mcml.tcl and takes mu Cox, thresholds and
+capacitances from ngspice operating points of sg13_lv_nmos. `make sizing`
+rewrites the table below, and a test requires the committed table to equal
+the one the script writes. The layout takes its sizes from
+layout/mcml_buf_1.sizes, and LVS holds the hand-written schematic to the same
+values.
 
 Equations
 ---------
@@ -39,7 +43,7 @@ carrying ISS + IB and the off load IB:
    V_{SW} = V_{T,on} - V_{T,off} + \sqrt{\frac{2 (I_{SS} + I_B)}{\beta}} - \sqrt{\frac{2 I_B}{\beta}}
 
 The printed (6) takes VDD - VT as the load overdrive, which holds only for a
-source near ground, and gives a load 4.1 times too narrow here. The linear
+source near ground, and gives a load 4.3 times too narrow here. The linear
 form with the load's own overdrive VCC - V_OL - VT and the differential swing
 is printed beside it.
 
@@ -57,7 +61,12 @@ and the zero of the load sits at G / (Cgs + Cg0). As Cg0 and Cgs/CL vanish
 this reduces to (5b), (5c) and (7). Cgs and Cgd include the overlap
 capacitances (cgsol and cgdol), which the PSP operating point reports apart
 and which for a short load exceed the intrinsic part. The pair follows
-equation (8) with a gain of at least 3.
+equation (8) with a gain of at least 3, that is a W/L of at least nine times
+the load's. That gain is the square-law ratio of (8). The small-signal gain
+of the extracted buffer at its balanced point is 1.42 at tt, 27 C, because the
+pair works in moderate inversion (gm / ID of about 14 per volt against about
+4 per volt for the load) and the load's gmb and the pair's output conductance
+add to the load's gm. The design-point table prints both.
 
 Load length
 -----------
@@ -68,26 +77,112 @@ Cgd + cgb + Cb at most a quarter of Cgs. The threshold of sg13_lv_nmos falls
 with length, the servo passes the shift to the high level, and the bleed
 carries the whole high level. The length is therefore bound from above so
 that the high level at ff, 1.89 V, 150 C, at the tail current that holds the
-swing, stays at least 50 mV under the 1.5 V device limit.
+swing, stays at least 50 mV under the 1.5 V device limit. The bound is worked
+on a like driver and the cell with ideal tail and bleed sinks, because the off
+pair device leaks into the off load at 150 C and lowers the high level by
+some tens of millivolts against a load pair alone.
 
-No length meets both rules. The overlap capacitance to the drain alone is
-about a third of Cgs at 0.26 um, so the quarter rule needs 0.49 um, while the
-high-level bound allows 0.26 um. The device limit binds, the load is 0.26 um
-long, and the quarter rule is listed as unmet in signoff/pending.
+A larger bleed share raises the off load's gate-source voltage, which lowers
+the high level and so lengthens the upper bound. At a 10 % bleed no length
+meets both rules. At 20 % the quarter rule holds from 0.45 um in the sizing
+script's model and the bound allows 0.78 um. On the drawn cell the gate node
+also carries its wiring, so the study measures the ratio on the extracted
+netlist, where it is 0.34 at 0.47 um and 0.21 at 0.78 um. The drawn load is
+0.69 um long, the shortest that meets the rule on the extracted cell (0.23).
 
-.. include:: sizing_table.rst
+The load's width comes from the large-signal (6) and is then set on the
+extracted cell so that the tail current that gives the swing at tt, 27 C lies
+within 5 % of the specification's 100 uA. The extracted cell needs 2.36 um
+against the 2.80 um of (6), because the off pair device and the mirrored
+bleeds carry more than the ideal currents of the derivation.
+
+Design point
+------------
+
+A pair driven by a like cell keeps about its own threshold less the swing as
+VDS - VDSAT, and the threshold is least at ff, 150 C. At the first sized
+buffer's 0.30 V swing the conducting pair kept 11 mV there against the 50 mV
+of the specification. A two-level cell has its lower pair as a current switch,
+whose partner sits one swing below the conducting device, so its share of the
+tail falls as the swing falls, and its leakage lands in the off load of the
+cell. The swing, the bleed share, the load length and the two-level stack were
+therefore chosen together by bench/point.tcl.
+
+Every candidate is a swing of 0.24, 0.25, 0.275 or 0.30 V and a bleed of 10,
+15 or 20 % of the tail, sized by char/sizing.tcl for that swing and bleed, with
+the longest load that the high-level bound allows and the pair of (8). Where
+the quarter rule holds short of the bound, the shortest such load of the
+sizing model is a candidate too, and where that load misses the rule on the
+extracted cell, so is the length at which the line between the two measured
+ratios crosses it. Each candidate is drawn, extracted and checked for its tail
+current as above, then drawn at three RBIAS values (full-form zeta 0.80, 0.94
+and 1.10), of which the fastest one whose overshoot at ss, res_wcs, -40 C is
+within 5 % is kept. VBN is set at each corner point to the value at which the
+cell's own swing is the candidate's, as the replica servo sets it. The MUX2
+(Y = S ? B : A) is a schematic with the candidate's tail, bleeds, loads and
+RBIAS, its upper pairs of 8, 10, 12 or 16 um and its switches of 8 or 16 um,
+all at 0.13 um, driven by three drawn buffers and loaded by a fourth, and the
+stack that misses least is kept.
+
+================================ ========== ======================================
+row                              limit      where
+================================ ========== ======================================
+pair margin                      50 mV      buffer, ff, 1.89 V, 125 C and 150 C
+high level                       1.45 V     buffer, ff, 1.89 V, 150 C
+quarter rule                     0.25       extracted gate node, tt, 27 C
+gain of (8)                      3          drawn W/L of pair and load
+tail margin                      50 mV      buffer and MUX2, ss, 1.71 V, -40 C
+switch share                     99 %       MUX2, ff, 1.89 V, 150 C, A and B apart
+MUX2 swing                       0.9 swing  MUX2, ff, 1.89 V, 150 C, A and B apart
+upper pair margin                50 mV      MUX2, ff, 1.89 V, 150 C
+overshoot                        5 %        buffer, ss, res_wcs, 1.71 V, -40 C
+================================ ========== ======================================
+
+Among the candidates that hold every row the least delay at tt, 27 C wins.
+No candidate holds every row, so the one that misses least wins: the fewest
+rows missed, then the least sum of shortfalls as shares of their limits,
+counted in steps of 1 %, then the least delay. The figures below are those of
+`tclsh bench/point.tcl all` on this revision (23 minutes on four workers). The
+delay is the mean of the rising and falling 50 % delays at tt, 27 C with
+20 fF a wire and a like driver and load, beside that of the same variant with
+its RBIAS shorted in the netlist. The toggle rate is that of bench/toggle.tcl,
+the highest rate of a square wave into a chain of three cells at 20 fF a wire
+at which the third cell's differential output still passes half of its DC
+value in both directions in every cycle. The supply current is that of one
+cell at tt, 27 C.
+
+.. include:: point_table.rst
+
+The chosen point is a swing of 0.24 V and a bleed of 20 % with a 0.69 um load.
+It misses two rows, both of the MUX2 at ff, 150 C with A and B apart: the
+conducting switch keeps 95.5 % of the tail against 99 %, and the MUX2 swings
+0.213 V against the band's 0.216 V. No candidate reaches 99 %, the best being
+98.0 % at a 0.30 V swing and a 20 % bleed, where the buffer's pair keeps 3.0 mV. Every candidate
+at 0.25 V or more misses the pair margin of the buffer or of the MUX2's upper
+pair, and every candidate at a 10 % bleed misses the quarter rule. The 15 %
+bleed at 0.24 V is the fastest candidate (80.7 ps) but misses the quarter
+rule too (0.38). The chosen buffer is 16 % faster than its twin with RBIAS
+shorted. Both misses stand in signoff/pending and come back as rows of the
+MUX2 when it is drawn.
+
+The cost of the point is area and current. The load's gate area is 5.6 times
+that of the first sized buffer, the cell grows from 123.38 um2 to 188.70 um2, and the
+bleeds raise the cell's supply current from about 123 uA to about 147 uA at
+tt, 27 C.
 
 Damping sweep
 -------------
 
 The damping factor was chosen from drawn and extracted variants of the
-buffer at two load lengths. bench/sweep.tcl draws each variant with the
-layout script, extracts it with `signoff extract` in its own folder, and runs
-the step bench on it at tt, 27 C and at ss with res_wcs, -40 C, the corner
-where zeta is least. At both corners VBN is set, by a DC search, to the value
-at which the cell's own swing is 0.30 V, as the replica servo will set it.
-Each load length has its width from (6). RBIAS is scaled from a base point of
-that length so that (5b) gives the target zeta at tt.
+buffer at two load lengths, the drawn 0.69 um and the 0.47 um at which the
+sizing model first meets the quarter rule. bench/sweep.tcl draws each variant
+with the layout script, extracts it with `signoff extract` in its own folder,
+and runs the step bench on it at tt, 27 C and at ss with res_wcs, -40 C, the
+corner where zeta is least. At both corners VBN is set, by a DC search, to the
+value at which the cell's own swing is 0.24 V, as the replica servo sets it.
+The drawn length keeps its drawn width, and the other length has the width of
+(6) scaled by the same ratio. RBIAS is scaled from a base point of each length
+so that (5b) gives the target zeta at tt.
 
 Overshoot is taken on the full-swing edges, on the differential output and
 on each single output, and the worst of the three counts. The single outputs
@@ -95,14 +190,14 @@ are the harder limit. At ss, -40 C the falling output, which settles at tail
 current, undershoots by about three times the differential overshoot, while
 the rising one still settles at bleed current.
 
-The point with the least tt delay whose overshoot at ss, -40 C is within the
-specification's 5 % is 0.26 um with (5b) zeta 0.90 (full form 0.94, fit
-0.96). Its twin with RBIAS shorted in the netlist is 16 % slower, so the
-peaking works at this length. The 0.52 um load, which meets the quarter rule,
-is not faster at equal overshoot and breaks the high-level bound. At
-(5b) zeta 0.30 the rhigh body capacitance of six segments lifts the full-form
-zeta to 1.1, and the fit is undecided because a lumped gate node no longer
-describes the bank.
+At the drawn length the least tt delay whose overshoot at ss, -40 C is within
+the specification's 5 % is (5b) zeta 0.90 (full form 1.14, fit 1.07), at
+87.7 ps. Its twin with RBIAS shorted in the netlist takes 105.6 ps, so the
+peaking gives 17 %. The 0.47 um load is faster at equal overshoot (79.5 ps)
+but misses the quarter rule on the extracted cell, so the sweep chooses at
+the drawn length only. At (5b) zeta 0.30 the body capacitance of two or three
+rhigh segments lifts the full-form zeta well above 0.30, and the fit is
+undecided because a lumped gate node no longer describes the bank.
 
 The table is the output of `make sweep` on this revision, with the drawn
 variants' areas. Delay is the mean of the rising and falling 50 % delays at
@@ -111,8 +206,9 @@ tt, 27 C with 20 fF a wire and a like driver and load.
 .. include:: sweep_table.rst
 
 The specification's zeta is the tt value of the full form at the chosen
-point, 0.94. The sizing script computes RBIAS from it, 12.0 kOhm against the
-11.8 kOhm of the sweep point, because its CL leaves out the 2.7 fF of wiring.
+point, 1.14. The sizing script computes RBIAS from it, 2.37 kOhm against the
+2.30 kOhm of the sweep point, because its CL leaves out the wiring of the
+output node.
 
 Step response
 -------------
