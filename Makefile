@@ -10,7 +10,7 @@ CELLS := mcml_buf_1 mcml_bias_1
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/axp_site.lef
 
-.PHONY: all gds views limits sizing sweep servo-table extract test clean
+.PHONY: all gds views limits sizing sweep point point-table servo-table extract test clean
 
 all: gds extract
 
@@ -43,6 +43,13 @@ sizing:
 
 sweep:
 	tclsh bench/sweep.tcl all "0.47 0.69" "0.3 0.5 0.7 0.8 0.9 1.0 1.1 1.2 1.4 2.0"
+
+# design-point study, and its table again from the results it left in build/point
+point:
+	tclsh bench/point.tcl all 4
+
+point-table:
+	tclsh bench/point.tcl table
 
 # servoed figures of the last signoff run, for the design document
 servo-table:
