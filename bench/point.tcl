@@ -49,7 +49,7 @@ proc point::Spec {key} {
 }
 
 # tt at 27 C, ff at the top VCC and the two hottest temperatures, ss at the
-# bottom VCC and the coldest
+# bottom VCC and the coldest and the hottest
 proc point::points {} {
     set corners [Spec corners]
     set temperatures [lsort -real [Spec temperatures]]
@@ -61,7 +61,8 @@ proc point::points {} {
         tt27 tt [Spec vcc] [dict get $corners tt temp] \
         ff$warm ff [Spec vcc_max] $warm \
         ff$hot ff [Spec vcc_max] $hot \
-        ss$cold ss [Spec vcc_min] $cold] {
+        ss$cold ss [Spec vcc_min] $cold \
+        ss$hot ss [Spec vcc_min] $hot] {
         set res {}
         dict for {key corner} $corners {
             if {[dict get $corner process] eq $process} {
@@ -350,7 +351,8 @@ proc point::limits {swing} {
         mux_share_ff$hot min [Spec switch_share_min] \
         mux_swing_ff$hot min [expr {$swing * [Spec swing_min] / [Spec swing]}] \
         mux_upper_margin_ff$hot min $headroom \
-        overshoot_cold max [expr {100 * [Spec overshoot_max]}]
+        overshoot_cold max [expr {100 * [Spec overshoot_max]}] \
+        tail_current_ss$hot min [expr {1e6 * [Spec tail_current] * [Spec tail_ratio_min]}]
 }
 
 # shortfall of each row as a share of its limit, zero where it holds
@@ -545,6 +547,7 @@ proc point::candidate {swing bleed {fixed {}}} {
         tail_margin_ss$cold [dict get $ops ss$cold tail_margin_mv] \
         overshoot_cold [dict get $variant cold overshoot_pct] \
         tail_current_ua [dict get $ops tt27 tail_current_ua] \
+        tail_current_ss$hot [dict get $ops ss$hot tail_current_ua] \
         supply_current_ua [dict get $ops tt27 supply_current_ua] \
         zeta_full [dict get $tt zeta_full] \
         rbias_kohm [dict get $tt rbias_kohm]]
@@ -688,7 +691,7 @@ proc point::table {results chosen command} {
     # rows, with the misses of each candidate
     set header [list point "pair ff $warm mV" "pair ff $hot mV" "high ff $hot V" quarter gain "gain measured" \
         "tail ss $cold mV" "MUX2 tail ss $cold mV" "MUX2 share ff $hot %" "MUX2 swing ff $hot V" \
-        "MUX2 upper ff $hot mV" "overshoot cold %" "delay ps" "shorted ps" "peaking %" \
+        "MUX2 upper ff $hot mV" "overshoot cold %" "tail ss $hot uA" "delay ps" "shorted ps" "peaking %" \
         "toggle tt GHz" "toggle ff $hot GHz" misses]
     set rows {}
     foreach name $names {
@@ -702,7 +705,7 @@ proc point::table {results chosen command} {
             [Cell $figures tail_margin_ss$cold %.0f] [Cell $figures mux_tail_margin_ss$cold %.0f] \
             [format %.1f [expr {100 * [dict get $figures mux_share_ff$hot]}]] \
             [Cell $figures mux_swing_ff$hot %.3f] [Cell $figures mux_upper_margin_ff$hot %.1f] \
-            [Cell $figures overshoot_cold %.1f] [Cell $figures delay_ps %.1f] \
+            [Cell $figures overshoot_cold %.1f] [Cell $figures tail_current_ss$hot %.1f] [Cell $figures delay_ps %.1f] \
             [Cell $figures twin_delay_ps %.1f] [format %.1f $peaking] \
             [Cell $figures toggle_tt27_ghz %.2f] [Cell $figures toggle_ff${hot}_ghz %.2f] \
             [expr {[llength $misses] ? [join $misses {, }] : "none"}]]

@@ -20,7 +20,7 @@ proc Within {actual expected tolerance} {
 proc Figures {args} {
     set figures [dict create pair_margin_ff125 80 pair_margin_ff150 60 high_ff150 1.40 quarter 0.20 \
         gain 3.5 tail_margin_ss-40 150 mux_tail_margin_ss-40 100 mux_share_ff150 0.995 \
-        mux_swing_ff150 0.29 mux_upper_margin_ff150 60 overshoot_cold 2.0 delay_ps 80]
+        mux_swing_ff150 0.29 mux_upper_margin_ff150 60 overshoot_cold 2.0 tail_current_ss150 70 delay_ps 80]
     dict merge $figures $args
 }
 
@@ -44,7 +44,7 @@ test point-current-garbled {a current that is no positive number fails} -body {
 
 test point-limits {bounds of the rows at a 0.30 V swing} -body {
     set limits
-} -result {pair_margin_ff125 min 50.0 pair_margin_ff150 min 50.0 high_ff150 max 1.45 quarter max 0.25 gain min 3 tail_margin_ss-40 min 50.0 mux_tail_margin_ss-40 min 50.0 mux_share_ff150 min 0.99 mux_swing_ff150 min 0.27 mux_upper_margin_ff150 min 50.0 overshoot_cold max 5.0}
+} -result {pair_margin_ff125 min 50.0 pair_margin_ff150 min 50.0 high_ff150 max 1.45 quarter max 0.25 gain min 3 tail_margin_ss-40 min 50.0 mux_tail_margin_ss-40 min 50.0 mux_share_ff150 min 0.99 mux_swing_ff150 min 0.27 mux_upper_margin_ff150 min 50.0 overshoot_cold max 5.0 tail_current_ss150 min 60.0}
 
 test point-limits-swing {the MUX2 swing row follows the candidate's swing band} -body {
     set limits [point::limits 0.24]
@@ -56,8 +56,8 @@ test point-misses-none {a candidate on every limit misses nothing} -body {
 } -result {}
 
 test point-misses-past {a row just past its lower or upper limit is a miss} -body {
-    dict keys [point::misses [Figures pair_margin_ff150 49.9 quarter 0.251] $limits]
-} -result {pair_margin_ff150 quarter}
+    dict keys [point::misses [Figures pair_margin_ff150 49.9 quarter 0.251 tail_current_ss150 59.9] $limits]
+} -result {pair_margin_ff150 quarter tail_current_ss150}
 
 test point-misses-share {the shortfall is a share of the limit} -body {
     Within [dict get [point::misses [Figures mux_share_ff150 0.94] $limits] mux_share_ff150] [expr {0.05 / 0.99}] 1e-9
