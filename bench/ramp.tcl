@@ -175,44 +175,8 @@ proc ramp::deck {label case lines vectors} {
     return [join $deck \n]\n
 }
 
-# wrdata with one time column and a line of names: names and rows
 proc ramp::wavefile {path} {
-    if {![file readable $path]} {
-        error "ramp: cannot read $path"
-    }
-    set names {}
-    set rows {}
-    set number 0
-    foreach line [split [fileutil::cat $path] \n] {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 0} {
-            continue
-        }
-        if {$names eq ""} {
-            if {[string tolower [lindex $words 0]] ne "time" || [llength $words] < 2} {
-                error "ramp: $path line $number is no line of names: $line"
-            }
-            set names [string tolower $words]
-            continue
-        }
-        if {[llength $words] != [llength $names]} {
-            error "ramp: $path line $number has [llength $words] numbers, expected [llength $names]"
-        }
-        foreach word $words {
-            if {![string is double -strict $word] || [regexp -nocase {nan|inf} $word]} {
-                error "ramp: $path line $number: $word is not a number"
-            }
-        }
-        if {[llength $rows] && [lindex $words 0] <= [lindex $rows end 0]} {
-            error "ramp: $path line $number: time [lindex $words 0] does not increase"
-        }
-        lappend rows $words
-    }
-    if {[llength $rows] < 2} {
-        error "ramp: $path holds [llength $rows] rows"
-    }
-    return [dict create names $names rows $rows]
+    netlist::wavefile ramp $path
 }
 
 proc ramp::column {wave vector} {
