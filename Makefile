@@ -42,7 +42,7 @@ sizing:
 	tclsh char/sizing.tcl spec/mcml.tcl --table doc/sizing_table.rst
 
 sweep:
-	tclsh bench/sweep.tcl all "0.47 0.69" "0.3 0.5 0.7 0.8 0.9 1.0 1.1 1.2 1.4 2.0"
+	tclsh bench/sweep.tcl all "0.45 0.66" "0.3 0.5 0.7 0.8 0.9 1.0 1.1 1.2 1.4 2.0"
 
 # design-point study, and its table again from the results it left in build/point
 point:

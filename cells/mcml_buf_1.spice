@@ -11,10 +11,10 @@ Xpair_a Y_N A tail VSS sg13_lv_nmos w=8u l=0.13u ng=4
 Xpair_an Y A_N tail VSS sg13_lv_nmos w=8u l=0.13u ng=4
 
 * active-inductor loads
-Xload_y VCC gate_y Y VSS sg13_lv_nmos w=2.36u l=0.69u ng=4
-Xload_yn VCC gate_yn Y_N VSS sg13_lv_nmos w=2.36u l=0.69u ng=4
+Xload_y VCC gate_y Y VSS sg13_lv_nmos w=2.28u l=0.66u ng=4
+Xload_yn VCC gate_yn Y_N VSS sg13_lv_nmos w=2.28u l=0.66u ng=4
 
 * rbias, one rhigh segment a side
-Xr_y1 gate_y VCC VSS rhigh w=0.5u l=0.61u b=0
-Xr_yn1 gate_yn VCC VSS rhigh w=0.5u l=0.61u b=0
+Xr_y1 gate_y VCC VSS rhigh w=0.5u l=0.67u b=0
+Xr_yn1 gate_yn VCC VSS rhigh w=0.5u l=0.67u b=0
 .ends mcml_buf_1

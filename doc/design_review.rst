@@ -596,7 +596,7 @@ ran schematic and extracted decks in ngspice at the worst corners.
        (tests point-current-inside and point-current-past), and the study
        table prints the pair margin at ff, 125 C and 150 C and both tail
        margins at ss, -40 C, 1.71 V. At the chosen point the pair keeps
-       54.8 mV at ff, 150 C and the tails 171 mV (buffer) and 113 mV (MUX2).
+       55.1 mV at ff, 150 C and the tails 169 mV (buffer) and 111 mV (MUX2).
    * - 24
      - The two-level cells fail at the buffer's point. At ff, 1.89 V, 150 C
        the MUX2 with A and B apart keeps 97.5 % of the tail in its switch at
@@ -609,7 +609,7 @@ ran schematic and extracted decks in ngspice at the worst corners.
      - The study's MUX2 rows at ff, 150 C and ss, -40 C, 1.71 V for 23
        candidates and eight stacks each. No candidate reaches 99 % (98.0 % at
        best, at a 0.30 V swing that fails the pair margin); the chosen point
-       keeps 95.5 % and swings 0.213 V against 0.216 V. Both misses are in
+       keeps 95.5 % and swings 0.212 V against 0.216 V. Both misses are in
        signoff/pending until the MUX2 is drawn in step 9.
    * - 25
      - Delays taken where the pair crosses, with a like-cell driver, cannot
@@ -635,7 +635,7 @@ ran schematic and extracted decks in ngspice at the worst corners.
        set from the least measured rate at its extracted loads.
      - bench/toggle.tcl, checked against the unity-gain frequency of one
        stage in tests/toggle.test. By its half-swing measure the chosen point
-       toggles at 1.83 GHz at tt, 27 C and 0.84 GHz at ff, 150 C (study
+       toggles at 1.84 GHz at tt, 27 C and 0.84 GHz at ff, 150 C (study
        table). The twelve points come with the datasheets in step 7 and the
        check of the demonstrator's clock in step 14.
    * - 27

@@ -5,11 +5,11 @@ The buffer is a single level of current steering at the library's design
 point: a single-ended swing of 0.24 V and a bleed of 20 % of the tail current
 on each output. A tail of ten 2 um by 0.5 um fingers sets the tail current
 from VBN, a pair of 8 um by 0.13 um steers it, and two active-inductor loads of
-2.36 um by 0.69 um in four fingers turn it into the output swing. Each load
-gate returns to VCC through one rhigh segment of 0.5 um by 0.61 um
-(2.30 kOhm at tt, 27 C). Each output also carries a 4 um by 0.5 um bleed in
-two fingers, which share the tail's row. The cell is 24.96 um wide and
-188.70 um2 in area.
+2.28 um by 0.66 um in four fingers turn it into the output swing. Each load
+gate returns to VCC through one rhigh segment of 0.5 um by 0.67 um
+(2.49 kOhm at tt, 27 C). Each output also carries a 4 um by 0.5 um bleed in
+two fingers, which share the tail's row. The cell is 24.00 um wide and
+181.44 um2 in area.
 
 ============ ============================= ==================================
 device       size                          role
@@ -17,8 +17,8 @@ device       size                          role
 tail         20 um / 0.5 um, 10 x 2 um     sets the tail current from VBN
 bleed        4 um / 0.5 um, 2 x 2 um       keeps the off load on
 pair         8 um / 0.13 um, 4 x 2 um      steers the tail current
-load         2.36 um / 0.69 um, 4 fingers  active inductor, 1/gm static
-RBIAS        rhigh 0.5 um x 0.61 um        gate resistor of each load
+load         2.28 um / 0.66 um, 4 fingers  active inductor, 1/gm static
+RBIAS        rhigh 0.5 um x 0.67 um        gate resistor of each load
 ============ ============================= ==================================
 
 The swing, the bleed share and the load length were chosen together by the
@@ -84,16 +84,17 @@ some tens of millivolts against a load pair alone.
 
 A larger bleed share raises the off load's gate-source voltage, which lowers
 the high level and so lengthens the upper bound. At a 10 % bleed no length
-meets both rules. At 20 % the quarter rule holds from 0.45 um in the sizing
+meets both rules. At 20 % the quarter rule holds from 0.46 um in the sizing
 script's model and the bound allows 0.78 um. On the drawn cell the gate node
 also carries its wiring, so the study measures the ratio on the extracted
-netlist, where it is 0.34 at 0.47 um and 0.21 at 0.78 um. The drawn load is
-0.69 um long, the shortest that meets the rule on the extracted cell (0.23).
+netlist, where it is 0.32 at 0.45 um and 0.21 at 0.78 um. The drawn load is
+0.66 um long, where the line between those two crosses the limit, and meets
+the rule on the extracted cell (0.24).
 
 The load's width comes from the large-signal (6) and is then set on the
 extracted cell so that the tail current that gives the swing at tt, 27 C lies
-within 5 % of the specification's 100 uA. The extracted cell needs 2.36 um
-against the 2.80 um of (6), because the off pair device and the mirrored
+within 5 % of the specification's 100 uA. The extracted cell needs 2.28 um
+against the 2.70 um of (6), because the off pair device and the mirrored
 bleeds carry more than the ideal currents of the derivation.
 
 Design point
@@ -136,13 +137,17 @@ switch share                     99 %       MUX2, ff, 1.89 V, 150 C, A and B apa
 MUX2 swing                       0.9 swing  MUX2, ff, 1.89 V, 150 C, A and B apart
 upper pair margin                50 mV      MUX2, ff, 1.89 V, 150 C
 overshoot                        5 %        buffer, ss, res_wcs, 1.71 V, -40 C
+tail current                     60 uA      buffer, ss, 1.71 V, 150 C
 ================================ ========== ======================================
 
 Among the candidates that hold every row the least delay at tt, 27 C wins.
 No candidate holds every row, so the one that misses least wins: the fewest
 rows missed, then the least sum of shortfalls as shares of their limits,
 counted in steps of 1 %, then the least delay. The figures below are those of
-`tclsh bench/point.tcl all` on this revision (23 minutes on four workers). The
+`tclsh bench/point.tcl all` on this revision (21 minutes on four workers), run
+while the specification's zeta was still 1.14, before the damping sweep at
+the drawn length set it to 1.12, which moves the model's L_min from 0.45 um to
+0.46 um. The
 delay is the mean of the rising and falling 50 % delays at tt, 27 C with
 20 fF a wire and a like driver and load, beside that of the same variant with
 its RBIAS shorted in the netlist. The toggle rate is that of bench/toggle.tcl,
@@ -153,10 +158,12 @@ cell at tt, 27 C.
 
 .. include:: point_table.rst
 
-The chosen point is a swing of 0.24 V and a bleed of 20 % with a 0.69 um load.
-It misses two rows, both of the MUX2 at ff, 150 C with A and B apart: the
+The chosen point is a swing of 0.24 V and a bleed of 20 % with a 0.66 um load.
+It misses three rows. Two are of the MUX2 at ff, 150 C with A and B apart: the
 conducting switch keeps 95.5 % of the tail against 99 %, and the MUX2 swings
-0.213 V against the band's 0.216 V. No candidate reaches 99 %, the best being
+0.212 V against the band's 0.216 V. The third is the tail current at ss,
+1.71 V, 150 C, where the servo sets 52.4 uA against the floor of 60 uA, and
+every candidate misses it (51.2 uA to 58.9 uA). No candidate reaches 99 %, the best being
 98.0 % at a 0.30 V swing and a 20 % bleed, where the buffer's pair keeps 3.0 mV. Every candidate
 at 0.25 V or more misses the pair margin of the buffer or of the MUX2's upper
 pair, and every candidate at a 10 % bleed misses the quarter rule. The 15 %
@@ -165,8 +172,8 @@ rule too (0.38). The chosen buffer is 16 % faster than its twin with RBIAS
 shorted. Both misses stand in signoff/pending and come back as rows of the
 MUX2 when it is drawn.
 
-The cost of the point is area and current. The load's gate area is 5.6 times
-that of the first sized buffer, the cell grows from 123.38 um2 to 188.70 um2, and the
+The cost of the point is area and current. The load's gate area is 5.2 times
+that of the first sized buffer, the cell grows from 123.38 um2 to 181.44 um2, and the
 bleeds raise the cell's supply current from about 123 uA to about 147 uA at
 tt, 27 C.
 
@@ -174,7 +181,7 @@ Damping sweep
 -------------
 
 The damping factor was chosen from drawn and extracted variants of the
-buffer at two load lengths, the drawn 0.69 um and the 0.47 um at which the
+buffer at two load lengths, the drawn 0.66 um and the 0.45 um at which the
 sizing model first meets the quarter rule. bench/sweep.tcl draws each variant
 with the layout script, extracts it with `signoff extract` in its own folder,
 and runs the step bench on it at tt, 27 C and at ss with res_wcs, -40 C, the
@@ -191,9 +198,9 @@ current, undershoots by about three times the differential overshoot, while
 the rising one still settles at bleed current.
 
 At the drawn length the least tt delay whose overshoot at ss, -40 C is within
-the specification's 5 % is (5b) zeta 0.90 (full form 1.14, fit 1.07), at
-87.7 ps. Its twin with RBIAS shorted in the netlist takes 105.6 ps, so the
-peaking gives 17 %. The 0.47 um load is faster at equal overshoot (79.5 ps)
+the specification's 5 % is (5b) zeta 0.90 (full form 1.12, fit 1.06), at
+86.3 ps. Its twin with RBIAS shorted in the netlist takes 104.2 ps, so the
+peaking gives 17 %. The 0.45 um load is faster at equal overshoot (78.5 ps)
 but misses the quarter rule on the extracted cell, so the sweep chooses at
 the drawn length only. At (5b) zeta 0.30 the body capacitance of two or three
 rhigh segments lifts the full-form zeta well above 0.30, and the fit is
@@ -206,8 +213,8 @@ tt, 27 C with 20 fF a wire and a like driver and load.
 .. include:: sweep_table.rst
 
 The specification's zeta is the tt value of the full form at the chosen
-point, 1.14. The sizing script computes RBIAS from it, 2.37 kOhm against the
-2.30 kOhm of the sweep point, because its CL leaves out the wiring of the
+point, 1.12. The sizing script computes RBIAS from it, 2.56 kOhm against the
+2.49 kOhm of the sweep point, because its CL leaves out the wiring of the
 output node.
 
 Step response

@@ -39,7 +39,7 @@ spec swing_max      0.264   V
 # load and damping
 spec load_cap       20e-15  F
 # tt value of the full form of (3), chosen by the damping sweep; about 0.7 of it at ss, res_wcs, -40 C
-spec zeta           1.14    {}
+spec zeta           1.12    {}
 spec zeta_tolerance 0.20    {}
 spec overshoot_max  0.05    {}
 spec fit_step       0.020   V

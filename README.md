@@ -11,7 +11,7 @@ The cells run from a separate CML supply VCC of 1.80 V, because a pair, a tail a
 
 `make` needs the PDK under `$PDK_ROOT` (default `/opt/pdk`). `make views` copies the rebuilt LEF into `lef/`, and `make limits` rewrites `signoff/mcml.limits.toml` from the specification. Both are run by hand after a change to a layout or to `spec/mcml.tcl`, and signoff checks that the committed files equal the rebuilt ones.
 
-The tables of the sizing document are generated and committed in the same way. `make sizing` rewrites `doc/sizing_table.rst` from the specification (a test requires the committed table to equal the rebuilt one), `make sweep` draws, extracts and simulates the damping sweep into `doc/sweep_table.rst` in about three minutes, and `make servo-table` writes the table of servoed figures `doc/servo_table.rst` from the values of the last signoff run. `make point` runs the design-point study into `doc/point_table.rst` in about 23 minutes on four workers, and `make point-table` writes the table again from the results that the study left in `build/point`.
+The tables of the sizing document are generated and committed in the same way. `make sizing` rewrites `doc/sizing_table.rst` from the specification (a test requires the committed table to equal the rebuilt one), `make sweep` draws, extracts and simulates the damping sweep into `doc/sweep_table.rst` in about three minutes, and `make servo-table` writes the table of servoed figures `doc/servo_table.rst` from the values of the last signoff run. `make point` runs the design-point study into `doc/point_table.rst` in about 21 minutes on four workers, and `make point-table` writes the table again from the results that the study left in `build/point`.
 
 `.ci/run` installs what is missing, runs `make test` and ends with a line `N passed, N failed` for the project's own tests.
 
@@ -38,7 +38,7 @@ Sign-off is the command `signoff run signoff/mcml.toml`. Only a run whose last l
 | cell | function | status |
 |---|---|---|
 | mcml_bias_1 | replica-bias generator, drives VBN from VREF | drawn, DRC, abutment, LVS, extraction and LEF clean; 198.72 um x 7.56 um; judged by its own benches at three corners and four temperatures, with a start-up path for a missing VREF and a catch on its pull-up |
-| mcml_buf_1 | Y = A, Y_N = !A | at the design point (swing 0.24 V, bleed 20 %, load 2.36/0.69 um), drawn, DRC, abutment, LVS, extraction and LEF clean; 24.96 um x 7.56 um; every bench and the logic check run on the generator's VBN |
+| mcml_buf_1 | Y = A, Y_N = !A | at the design point (swing 0.24 V, bleed 20 %, load 2.28/0.66 um), drawn, DRC, abutment, LVS, extraction and LEF clean; 24.00 um x 7.56 um; every bench and the logic check run on the generator's VBN |
 
 The inverter is the buffer with its outputs read the other way round. The other cells of the library are listed in `signoff/pending`.
 
