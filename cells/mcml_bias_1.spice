@@ -2,14 +2,14 @@
 .subckt mcml_bias_1 VBN VREF VCC VSS
 
 * high replica, an off load at bleed current, half size
-Xload_h VCC gate_h high VSS sg13_lv_nmos w=0.56u l=0.26u ng=1
-Xr_h gate_h VCC VSS rhigh w=0.5u l=3.61u b=0
-Xbleed_h high VBN VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
+Xload_h VCC gate_h high VSS sg13_lv_nmos w=1.18u l=0.69u ng=2
+Xr_h gate_h VCC VSS rhigh w=0.5u l=0.61u b=0
+Xbleed_h high VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
 
 * low replica, the conducting half of the buffer at half size
-Xload_l VCC gate_l low VSS sg13_lv_nmos w=0.56u l=0.26u ng=1
-Xr_l gate_l VCC VSS rhigh w=0.5u l=3.61u b=0
-Xbleed_l low VBN VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
+Xload_l VCC gate_l low VSS sg13_lv_nmos w=1.18u l=0.69u ng=2
+Xr_l gate_l VCC VSS rhigh w=0.5u l=0.61u b=0
+Xbleed_l low VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
 Xpair low high tail VSS sg13_lv_nmos w=4u l=0.13u ng=2
 Xtail tail VBN VSS VSS sg13_lv_nmos w=10u l=0.5u ng=5
 
@@ -35,8 +35,7 @@ Xr1_16 r1_16 r1_17 VSS rppd w=0.5u l=5.75u b=0
 Xr1_17 r1_17 r1_18 VSS rppd w=0.5u l=5.75u b=0
 Xr1_18 r1_18 r1_19 VSS rppd w=0.5u l=5.75u b=0
 Xr1_19 r1_19 r1_20 VSS rppd w=0.5u l=5.75u b=0
-Xr1_20 r1_20 r1_21 VSS rppd w=0.5u l=5.75u b=0
-Xr1_21 r1_21 VSS VSS rppd w=0.5u l=5.75u b=0
+Xr1_20 r1_20 VSS VSS rppd w=0.5u l=5.75u b=0
 Xmirror mirror mirror VCC VCC sg13_lv_pmos w=16u l=4u ng=4
 Xinject shift mirror VCC VCC sg13_lv_pmos w=16u l=4u ng=4
 Xrref_0 shift rref_1 VSS rppd w=0.5u l=5.75u b=0
@@ -46,13 +45,11 @@ Xrref_3 rref_3 rref_4 VSS rppd w=0.5u l=5.75u b=0
 Xrref_4 rref_4 rref_5 VSS rppd w=0.5u l=5.75u b=0
 Xrref_5 rref_5 rref_6 VSS rppd w=0.5u l=5.75u b=0
 Xrref_6 rref_6 rref_7 VSS rppd w=0.5u l=5.75u b=0
-Xrref_7 rref_7 rref_8 VSS rppd w=0.5u l=5.75u b=0
-Xrref_8 rref_8 rref_9 VSS rppd w=0.5u l=5.75u b=0
-Xrref_9 rref_9 rref_10 VSS rppd w=0.5u l=5.75u b=0
-Xrref_10 rref_10 low VSS rppd w=0.5u l=5.75u b=0
+Xrref_7 rref_7 low VSS rppd w=0.5u l=5.75u b=0
 Xreturn_p return mirror VCC VCC sg13_lv_pmos w=16u l=4u ng=4
+* the return output is narrower than its diode, so that with the tails off it takes less than Xinject gives
 Xreturn_d return return VSS VSS sg13_lv_nmos w=2u l=4u ng=1
-Xreturn low return VSS VSS sg13_lv_nmos w=2u l=4u ng=1
+Xreturn low return VSS VSS sg13_lv_nmos w=1.85u l=4u ng=1
 
 * reference amplifier, holds source at VREF
 Xref_p ref_d VREF ref_tail VCC sg13_lv_pmos w=8u l=1u ng=4

@@ -1,13 +1,24 @@
 source [file join [file dirname [info script]] template.tcl]
 
-# tail fingers and bleed width of the replicas
+# replicas: tail fingers, bleed width and fingers, load finger width and length, return width
 set tail_fingers 5
-set bleed_w 1
+set bleed_w 2
+set bleed_nf 1
+set load_w 0.59
+set load_l 0.69
+set return_w 1.85
 
-# a bleed wider than 2 um meets the gates of the upper row
-if {$bleed_w < 0.3 || $bleed_w > 2.0} {
-    error "mcml_bias_1: bleed_w of $bleed_w um is outside 0.3 to 2.0"
+# a bleed finger wider than 2 um meets the gates of the upper row
+set bleed_finger [expr {double($bleed_w) / $bleed_nf}]
+if {$bleed_finger < 0.3 || $bleed_finger > 2.0} {
+    error "mcml_bias_1: bleed fingers of $bleed_finger um are outside 0.3 to 2.0"
 }
+if {$return_w < 0.3 || $return_w > 2.0} {
+    error "mcml_bias_1: return_w of $return_w um is outside 0.3 to 2.0"
+}
+
+# rppd array from the left: d dummy, r r1, f rref
+set array {d r r r f r r f r r f r r f r r f r r f r r r r f r r f r r d}
 
 set outdir [template::outdir mcml_bias_1]
 
@@ -217,6 +228,15 @@ proc tie_strip {x1 x2} {
     rect metal1 [expr {$x1 + 0.2}] 5.95 [expr {$x2 - 0.2}] 6.15
 }
 
+# strips of one device that are even (sources) or odd (drains)
+proc strips {name parity} {
+    set result {}
+    for {set k $parity} {$k <= [param $name nf]} {incr k 2} {
+        lappend result $k
+    }
+    return $result
+}
+
 proc px {p} {
     global rppd_x pitch
     return [expr {$rppd_x + $p * $pitch}]
@@ -252,9 +272,9 @@ set clamp_x [expr {$amp_x + [span 3 8] + 0.7}]
 set clamp_sub_x [expr {$clamp_x + [span 1 3] + 0.5}]
 set return_x [expr {$amp_x + [span 2 8] + 0.7}]
 set bleed_h_x [expr {$return_x + [span 4 4] + 0.85}]
-set tail_x [expr {$bleed_h_x + [span 1 0.5] + 0.7}]
+set tail_x [expr {$bleed_h_x + [span $bleed_nf 0.5] + 0.7}]
 set bleed_l_x [expr {$tail_x + [span $tail_fingers 0.5] + 0.7}]
-set pair_x [expr {$bleed_l_x + [span 1 0.5] + 0.7}]
+set pair_x [expr {$bleed_l_x + [span $bleed_nf 0.5] + 0.7}]
 set pair_right [expr {$pair_x + [span 2 0.13]}]
 set amp_n_x [expr {$pair_right - [span 4 1]}]
 set amp_p_x [expr {$amp_n_x - 0.7 - [span 4 1]}]
@@ -263,9 +283,11 @@ if {$amp_p_x < $clamp_sub_x + [span 1 3] + 0.5} {
 }
 set high_x [expr {$pair_right + 0.4}]
 set loads_x [expr {$high_x + 1.0}]
-set low_x [expr {$loads_x + 2.65}]
-set rppd_x [expr {$loads_x + 3.4}]
-set shift_x [expr {$rppd_x + 34 * $pitch + 0.25}]
+set load_l_x [expr {$loads_x + [span 2 $load_l] + 0.7}]
+set low_x [expr {$load_l_x + [span 2 $load_l] + 0.3}]
+set rppd_x [expr {$low_x + 0.75}]
+set last [expr {[llength $array] - 1}]
+set shift_x [expr {$rppd_x + $last * $pitch + 0.25}]
 set well_x [expr {$shift_x + 1.45}]
 set sub_p_x [expr {$well_x + [span 4 1] + [span 8 1] + [span 1 0.5] + 2 * 0.62 + 0.53}]
 set catch_x [expr {$sub_p_x + [span 1 4] + 0.62}]
@@ -376,17 +398,24 @@ hwire metal2 1.9 [strip ref 2] $refd_x
 vwire metal2 $refd_x 1.9 5.04
 via2 $refd_x 5.04
 
-# return mirror: low, ground, return
-mos sg13_lv_nmos return $return_x $row_l 2 4 2 top
-to_vss return {1}
-diode return 2
-low_drop [strip return 0]
-set x [strip return 2]
+# return mirror: the diode (return, ground) beside the narrower output (ground, low),
+# bottoms level and the gate bars joined through the gap
+mos sg13_lv_nmos return_d $return_x $row_l 2 4 1 top
+mos sg13_lv_nmos return [expr {[right return_d] + 0.7}] $row_l $return_w 4 1 top
+to_vss return_d {1}
+to_vss return {0}
+diode return_d 0
+set x [expr {[right return_d] + 0.35}]
+rect metal1 [expr {[strip return_d 1] - 0.1}] [expr {[gate return_d] - 0.08}] [expr {$x + 0.1}] [expr {[gate return_d] + 0.08}]
+rect metal1 [expr {$x - 0.1}] [expr {[gate return] - 0.08}] [expr {$x + 0.1}] [expr {[gate return_d] + 0.08}]
+rect metal1 [expr {$x - 0.1}] [expr {[gate return] - 0.08}] [expr {[strip return 0] + 0.1}] [expr {[gate return] + 0.08}]
+low_drop [strip return 1]
+set x [strip return_d 0]
 via1 $x 2.66
 vwire metal2 $x 2.66 2.94 0.3
 via2 $x 2.94
-hwire metal2 2.0 [strip return 1] [strip amp_tail 3]
-via1 [strip return 1] 2.0
+hwire metal2 2.0 [strip return 0] [strip amp_tail 3]
+via1 [strip return 0] 2.0
 
 # a clamp: source to VBN, drain to the pull track at 5.88, gate up to its metal3 track
 proc clamp {name x track} {
@@ -428,13 +457,13 @@ vwire metal2 $shift_gate_x 2.52 [gate amp_p]
 bar_via $shift_gate_x [gate amp_p]
 
 # replicas in the lower row, under the error amplifier
-mos sg13_lv_nmos bleed_h $bleed_h_x $row_l $bleed_w 0.5 1 top
+mos sg13_lv_nmos bleed_h $bleed_h_x $row_l $bleed_finger 0.5 $bleed_nf top
 mos sg13_lv_nmos tail $tail_x $row_l 2 0.5 $tail_fingers top
-mos sg13_lv_nmos bleed_l $bleed_l_x $row_l $bleed_w 0.5 1 top
+mos sg13_lv_nmos bleed_l $bleed_l_x $row_l $bleed_finger 0.5 $bleed_nf top
 mos sg13_lv_nmos pair $pair_x $row_l 2 0.13 2 top
 
-to_vss bleed_h {0}
-to_vss bleed_l {0}
+to_vss bleed_h [strips bleed_h 0]
+to_vss bleed_l [strips bleed_l 0]
 set vss {}
 set drains {}
 for {set k 0} {$k <= $tail_fingers} {incr k} {
@@ -447,8 +476,10 @@ for {set k 0} {$k <= $tail_fingers} {incr k} {
 to_vss tail $vss
 bus tail $drains 1.72 [strip pair 1]
 via1 [strip pair 1] 1.72
-bus bleed_h {1} 1.3 $high_x
-low_drop [strip bleed_l 1]
+bus bleed_h [strips bleed_h 1] 1.3 $high_x
+foreach k [strips bleed_l 1] {
+    low_drop [strip bleed_l $k]
+}
 low_drop [strip pair 0]
 low_drop [strip pair 2]
 
@@ -471,16 +502,18 @@ rect metal1 [strip pair 2] [expr {[gate pair] - 0.08}] [expr {$high_x + 0.15}] [
 bar_via $high_x [gate pair]
 rect metal2 [expr {$high_x - 0.1}] 1.15 [expr {$high_x + 0.1}] 6.72
 
-# replica loads above their gate resistors
-set load_l 3.61
-foreach name {h l} x [list $loads_x [expr {$loads_x + 1.44}]] {
-    segment rhigh r_$name $x $load_l
-    mos sg13_lv_nmos load_$name $x 6.34 0.56 0.26 1 bottom
-    rect metal1 [expr {$x + 0.15}] [expr {[head $load_l top] - 0.08}] [expr {$x + 0.41}] [expr {[gate load_$name] + 0.08}]
-    to_vcc load_$name {0}
+# replica loads above their gate resistors, gate contacts joined along the bottom
+set rbias_l 0.61
+set load_y [expr {6.9 - $load_w}]
+foreach name {h l} x [list $loads_x $load_l_x] {
+    segment rhigh r_$name $x $rbias_l
+    mos sg13_lv_nmos load_$name $x $load_y $load_w $load_l 2 bottom
+    rect metal1 [expr {$x + 0.15}] [expr {[gate load_$name] - 0.08}] [expr {[right load_$name] - 0.15}] [expr {[gate load_$name] + 0.08}]
+    rect metal1 [expr {$x + 0.15}] [expr {[head $rbias_l top] - 0.08}] [expr {$x + 0.41}] [expr {[gate load_$name] + 0.08}]
+    to_vcc load_$name {0 2}
 }
-set y [head $load_l bottom]
-rect metal1 [expr {$loads_x - 0.5}] [expr {$y - 0.1}] [expr {$loads_x + 1.92}] [expr {$y + 0.1}]
+set y [head $rbias_l bottom]
+rect metal1 [expr {$loads_x - 0.5}] [expr {$y - 0.1}] [expr {$load_l_x + 0.48}] [expr {$y + 0.1}]
 rect metal1 [expr {$loads_x - 0.5}] [expr {$y - 0.1}] [expr {$loads_x - 0.3}] $height
 via1 [strip load_h 1] 6.62
 hwire metal2 6.62 $high_x [strip load_h 1]
@@ -489,66 +522,103 @@ hwire metal2 6.62 [strip load_l 1] $low_x
 vwire metal2 $low_x 0.6 6.62
 via2 $low_x 0.6
 
-# rppd array, rref on every third position and r1 on the others, dummies at the ends
+# rppd array
 set rppd_l 5.75
-for {set p 0} {$p <= 34} {incr p} {
+set r1 {}
+set rref {}
+foreach kind $array p [lsearch -all $array *] {
     segment rppd rppd_$p [px $p] $rppd_l
+    switch -- $kind {
+        r {lappend r1 $p}
+        f {lappend rref $p}
+        d {}
+        default {error "mcml_bias_1: unknown segment $kind at $p"}
+    }
+}
+if {[lindex $array 0] ne "d" || [lindex $array end] ne "d" || "d" in [lrange $array 1 end-1]} {
+    error "mcml_bias_1: the rppd array needs a dummy at each end and nowhere else"
 }
 set bottom [head $rppd_l bottom]
 set top [head $rppd_l top]
-set r1 {}
-set rref {}
-for {set p 1} {$p <= 33} {incr p} {
-    if {$p % 3 == 2} {
-        lappend rref $p
-    } else {
-        lappend r1 $p
-    }
+
+proc other {end} {
+    return [expr {$end eq "top" ? "bottom" : "top"}]
 }
 
-# r1 joins neighbours on metal1 at the bottom and hops rref on metal2 at the top
+# r1 from source at the bottom of its first segment: neighbours join on metal1
+# at either end, and a hop over rref runs on metal2 at the top only, because the
+# bottom tracks belong to rref
+if {[lindex $r1 0] > [lindex $rref 0]} {
+    error "mcml_bias_1: the source riser would cross the bottom hops of rref"
+}
+set end top
 foreach a [lrange $r1 0 end-1] b [lrange $r1 1 end] {
     if {$b - $a == 1} {
-        strap [px $a] [px $b] $bottom
-    } else {
+        strap [px $a] [px $b] [head $rppd_l $end]
+    } elseif {$end eq "top"} {
         hop metal2 $a $b $top [expr {$top - 0.53}]
+    } else {
+        error "mcml_bias_1: r1 would hop from $a to $b at the bottom"
     }
+    set end [other $end]
 }
 
-# rref hops r1 on metal3 at the top and metal2 at the bottom, in turn
+# the grounded end of r1: down to the rail, or at the top through the last dummy
+set p [lindex $r1 end]
+if {$end eq "bottom"} {
+    rect metal1 [expr {[px $p] + 0.12}] 0 [expr {[px $p] + 0.38}] $bottom
+} elseif {$p == $last - 1} {
+    strap [px $p] [px $last] $top
+} else {
+    error "mcml_bias_1: r1 ends at the top of $p, away from the last dummy"
+}
+
+# rref from low at the bottom of its first segment, hopping on metal3 at the top and metal2 at the bottom
 set end top
 foreach a [lrange $rref 0 end-1] b [lrange $rref 1 end] {
+    if {$b - $a == 1} {
+        error "mcml_bias_1: rref segments $a and $b are neighbours"
+    }
     if {$end eq "top"} {
         hop metal3 $a $b $top 7.14
-        set end bottom
     } else {
         hop metal2 $a $b $bottom [expr {$bottom + 0.46}]
-        set end top
     }
+    set end [other $end]
 }
 
-# dummies and the grounded end of r1
-foreach p {0 34} x [list [expr {[px 0] - 0.42}] [expr {[px 34] + 0.7}]] {
+# dummies, both ends on VSS
+foreach p [list 0 $last] x [list [expr {[px 0] - 0.42}] [expr {[px $last] + 0.7}]] {
     rect metal1 $x 0 [expr {$x + 0.2}] [expr {$top + 0.1}]
     rect metal1 [expr {min($x, [px $p] + 0.02)}] [expr {$top - 0.1}] [expr {max($x + 0.2, [px $p] + 0.48)}] [expr {$top + 0.1}]
     rect metal1 [expr {[px $p] + 0.12}] 0 [expr {[px $p] + 0.38}] $bottom
 }
-rect metal1 [expr {[px 33] + 0.12}] 0 [expr {[px 33] + 0.38}] $bottom
 
-# source rises from the first segment, low leaves under the bias track, shift over the top and past the last dummy
-set x [expr {[px 1] + 0.25}]
-head_via [px 1] $bottom
+# source rises from the first r1 segment and low leaves under the bias track
+set x [expr {[px [lindex $r1 0]] + 0.25}]
+head_via [px [lindex $r1 0]] $bottom
 vwire metal2 $x $bottom 3.36
 via2 $x 3.36
-stack [expr {[px 2] + 0.25}] $bottom
-hwire metal3 0.6 [strip return 0] [expr {[px 2] + 0.25}]
-set x [expr {[px 32] + 0.25}]
-head_via [px 32] $top
-vwire metal2 $x $top 7.14 0.3
-via2 $x 7.14
-hwire metal3 7.14 $x $shift_x
-via2 $shift_x 7.14
-vwire metal2 $shift_x 2.52 7.14
+stack [expr {[px [lindex $rref 0]] + 0.25}] $bottom
+hwire metal3 0.6 [strip return 1] [expr {[px [lindex $rref 0]] + 0.25}]
+
+# shift leaves the last rref segment over the top or along the bottom, past the last dummy
+set p [lindex $rref end]
+set x [expr {[px $p] + 0.25}]
+if {$end eq "top"} {
+    head_via [px $p] $top
+    vwire metal2 $x $top 7.14 0.3
+    via2 $x 7.14
+    hwire metal3 7.14 $x $shift_x
+    via2 $shift_x 7.14
+    vwire metal2 $shift_x 2.52 7.14
+} else {
+    set y [expr {$bottom + 0.46}]
+    head_via [px $p] $bottom
+    vwire metal2 $x $bottom $y
+    hwire metal2 $y $x $shift_x
+    vwire metal2 $shift_x $y 2.52
+}
 via2 $shift_x 2.52
 
 # pmos top row: error amplifier loads, the pull-up with its cascode, the start-up source and the catch
@@ -651,7 +721,7 @@ rect nwell [expr {$well_x - 0.31}] 1.0 $well_right 6.56
 # long tracks on metal3
 hwire metal3 2.1 [strip vi 4] [strip mirror 1]
 hwire metal3 2.52 $shift_gate_x [strip mirror 3]
-hwire metal3 2.94 [strip return 2] [strip mirror 5]
+hwire metal3 2.94 [strip return_d 0] [strip mirror 5]
 hwire metal3 3.36 [strip vi 5] [expr {$well_x - 0.45}]
 hwire metal3 3.78 [strip nb 5] $pbias_x
 hwire metal3 4.62 $gate_vi_x [expr {$well_x + 0.5}]
