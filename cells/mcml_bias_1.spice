@@ -76,24 +76,25 @@ Xamp_n amp_n high amp_tail VSS sg13_lv_nmos w=8u l=1u ng=4
 Xamp_tail amp_tail bias VSS VSS sg13_lv_nmos w=4u l=8u ng=2
 Xamp_pd amp_p amp_p VCC VCC sg13_lv_pmos w=4u l=1u ng=4
 Xamp_nd amp_n amp_n VCC VCC sg13_lv_pmos w=4u l=1u ng=4
-Xup pull_top amp_p VCC VCC sg13_lv_pmos w=4u l=1u ng=4
+Xup pull_top amp_p VCC VCC sg13_lv_pmos w=8u l=1u ng=8
 Xup_cascode pull pbias pull_top VCC sg13_lv_pmos w=2u l=0.5u ng=1
 
-* hold current, half the amplifier tail, which Xup returns at balance
-Xhold VBN bias VSS VSS sg13_lv_nmos w=2u l=8u ng=1
+* hold current, equal to the amplifier tail, which Xup returns at balance as twice the current of Xamp_pd
+Xhold VBN bias VSS VSS sg13_lv_nmos w=4u l=8u ng=2
 
 * clamp, VBN stays below gate_vi less one threshold, under the fold-back of the replica difference
-Xclamp pull gate_vi VBN VSS sg13_lv_nmos w=1.7u l=3u ng=1
+Xclamp pull gate_vi VBN VSS sg13_lv_nmos w=3.4u l=3u ng=1
 
 * start-up: with VREF absent, sub stands in for it at source and at the clamp
 Xsub_p sub pbias VCC VCC sg13_lv_pmos w=0.5u l=4u ng=1
 Xsub_d sub sub bias VSS sg13_lv_nmos w=1u l=0.5u ng=1
 Xsub mirror sub source VSS sg13_lv_nmos w=8u l=0.5u ng=4
-Xclamp_sub pull sub VBN VSS sg13_lv_nmos w=1.7u l=3u ng=1
+Xclamp_sub pull sub VBN VSS sg13_lv_nmos w=3.4u l=3u ng=1
 
 * catch, holds pull within a threshold of VBN while a clamp stops the pull-up
 Xcatch VSS VBN pull VCC sg13_lv_pmos w=0.5u l=1u ng=1
 
 * loop compensation
 Xcomp VSS VBN VSS VSS sg13_lv_nmos w=4u l=16u ng=1
+Xcomp2 VSS VBN VSS VSS sg13_lv_nmos w=2u l=16u ng=1
 .ends mcml_bias_1

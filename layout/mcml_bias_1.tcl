@@ -267,11 +267,12 @@ set riser_x [expr {$vi_x + [span 5 1] + 0.37}]
 set amp_x [expr {$vi_x + [span 5 1] + 0.7}]
 
 # upper row from amp_x: amplifier tail with hold, clamp, error amplifier
-# lower row from amp_x: reference load, return mirror, replicas
-set clamp_x [expr {$amp_x + [span 3 8] + 0.7}]
+# lower row from amp_x: reference load, return mirror, second capacitor, replicas
+set clamp_x [expr {$amp_x + [span 4 8] + 0.7}]
 set clamp_sub_x [expr {$clamp_x + [span 1 3] + 0.5}]
 set return_x [expr {$amp_x + [span 2 8] + 0.7}]
-set bleed_h_x [expr {$return_x + [span 4 4] + 0.85}]
+set comp2_x [expr {$return_x + 2 * [span 1 4] + 1.4}]
+set bleed_h_x [expr {$comp2_x + [span 1 16] + 0.85}]
 set tail_x [expr {$bleed_h_x + [span $bleed_nf 0.5] + 0.7}]
 set bleed_l_x [expr {$tail_x + [span $tail_fingers 0.5] + 0.7}]
 set pair_x [expr {$bleed_l_x + [span $bleed_nf 0.5] + 0.7}]
@@ -289,7 +290,7 @@ set rppd_x [expr {$low_x + 0.75}]
 set last [expr {[llength $array] - 1}]
 set shift_x [expr {$rppd_x + $last * $pitch + 0.25}]
 set well_x [expr {$shift_x + 1.45}]
-set sub_p_x [expr {$well_x + [span 4 1] + [span 8 1] + [span 1 0.5] + 2 * 0.62 + 0.53}]
+set sub_p_x [expr {$well_x + [span 4 1] + [span 12 1] + [span 1 0.5] + 2 * 0.62 + 0.53}]
 set catch_x [expr {$sub_p_x + [span 1 4] + 0.62}]
 set mirror_x [expr {max($well_x + 2 * [span 4 1] + [span 4 2] + 3 * 0.62, $catch_x + [span 1 1] + 0.5)}]
 set well_right [expr {$mirror_x + [span 12 4] + 0.31}]
@@ -374,10 +375,11 @@ hwire metal2 [gate nb] $riser_x $x
 vwire metal2 $x [expr {$row_h - 0.22}] [gate nb]
 bar_via $x [expr {$row_h - 0.22}]
 
-# amplifier tail on two fingers and hold on the first, over the reference load
-mos sg13_lv_nmos amp_tail $amp_x $row_h 2 8 3 bottom
+# amplifier tail on the two inner fingers and hold on the outer two, over the reference load
+mos sg13_lv_nmos amp_tail $amp_x $row_h 2 8 4 bottom
 mos sg13_lv_nmos ref $amp_x $row_l 2 8 2 top
 vbn_drop [strip amp_tail 0] 3.8
+vbn_drop [strip amp_tail 4] 3.8
 stack [strip amp_tail 2] 4.2
 
 # ground strips of the tail drop onto the reference load and, past its end, the return mirror
@@ -417,10 +419,19 @@ via2 $x 2.94
 hwire metal2 2.0 [strip return 0] [strip amp_tail 3]
 via1 [strip return 0] 2.0
 
+# second compensation capacitor, its gate bar met by the drop of the outer hold finger
+mos sg13_lv_nmos comp2 $comp2_x $row_l 2 16 1 top
+to_vss comp2 {0 1}
+set x [strip amp_tail 4]
+if {$x < [strip comp2 0] + 0.6 || $x > [strip comp2 1] - 0.6} {
+    error "mcml_bias_1: the hold drop misses the gate of comp2"
+}
+bar_via $x [gate comp2]
+
 # a clamp: source to VBN, drain to the pull track at 5.88, gate up to its metal3 track
 proc clamp {name x track} {
     global row_h
-    mos sg13_lv_nmos $name $x $row_h 1.7 3 1 bottom
+    mos sg13_lv_nmos $name $x $row_h 3.4 3 1 bottom
     vbn_drop [strip $name 1] 3.8
     set x [strip $name 0]
     via1 $x 4.8
@@ -623,19 +634,19 @@ via2 $shift_x 2.52
 
 # pmos top row: error amplifier loads, the pull-up with its cascode, the start-up source and the catch
 mos sg13_lv_pmos amp_nd $well_x $top_row 1 1 4 bottom
-mos sg13_lv_pmos up [expr {[right amp_nd] + 0.62}] $top_row 1 1 8 bottom
+mos sg13_lv_pmos up [expr {[right amp_nd] + 0.62}] $top_row 1 1 12 bottom
 mos sg13_lv_pmos up_cascode [expr {[right up] + 0.62}] $top_row 2 0.5 1 bottom
 mos sg13_lv_pmos sub_p $sub_p_x $top_row 0.5 4 1 bottom
 mos sg13_lv_pmos catch $catch_x $top_row 0.5 1 1 bottom
 tie_strip $well_x [right up]
 to_vcc sub_p {1}
 to_vcc amp_nd {0 2 4}
-to_vcc up {0 2 4 6 8}
+to_vcc up {0 2 4 6 8 10 12}
 diode amp_nd 1
 diode amp_nd 3
 diode up 1
 diode up 3
-bus up {5 7} 4.62 [strip up_cascode 0]
+bus up {5 7 9 11} 4.62 [strip up_cascode 0]
 via1 [strip up_cascode 0] 4.62
 stack [strip up_cascode 1] 5.88
 set x [strip amp_nd 1]
