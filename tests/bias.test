@@ -300,8 +300,8 @@ proc Ratio {} {
     return [expr {$rref / $r1}]
 }
 
-test bias-real-ratio {rref is half of r1 in the extraction} -body {
-    Within [Ratio] 0.5 1e-6
+test bias-real-ratio {rref is 8 of the 21 segments of r1 in the extraction} -body {
+    Within [Ratio] [expr {8.0 / 21}] 1e-6
 } -result ok
 
 test bias-real-drop {the replica swing against VREF times RREF / R1} -body {
@@ -349,6 +349,43 @@ test bias-real-ceiling {the clamp of the bench against the amplifier forced to i
     set ceiling [netlist::lookup [netlist::readop [bias::spice $folder forced.sp forced.log]] op v(vbn)]
     list [expr {[llength $found] > 0}] [Within [dict get [Real] ceiling_v] $ceiling 0.010]
 } -result {1 ok}
+
+# one stable state: with VBN forced anywhere below its operating point the
+# generator must push current into VBN, or it can rest with every tail off
+# (design review case 19). The margin is least at ss, -40 C with VREF 2 % low
+# and the rppd at res_wcs.
+proc Pull {} {
+    global generator scratch spec
+    set folder [file join $scratch pull]
+    file mkdir $folder
+    set text [bias::header [fileutil::cat [netlist::header $spec ss [file join $folder ss.spice]]] wcs]
+    if {![regsub -line {^\.temp .*$} $text ".temp -40" text]
+        || ![regsub -line {^\.param vref=.*$} $text ".param vref=[expr {0.98 * [dict get $spec vref]}]" text]} {
+        error "bias: the header has no temperature or no vref"
+    }
+    fileutil::writeFile [file join $folder header.spice] $text
+    set deck [list "pull" ".include [file join $folder header.spice]" ".include $generator" \
+        "vcc vcc 0 {vdd}" "vref vref 0 {vref}" "xbias vbn vref vcc 0 mcml_bias_1" "vforce vbn 0 0" \
+        .control "set num_threads=1" "dc vforce 0 0.4 0.002" "wrdata pull.txt i(vforce)" .endc .end]
+    fileutil::writeFile [file join $folder pull.sp] [join $deck \n]\n
+    bias::spice $folder pull.sp pull.log
+    set rows {}
+    foreach line [split [string trim [fileutil::cat [file join $folder pull.txt]]] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 2 || ![string is double -strict [lindex $words 0]]
+                || ![string is double -strict [lindex $words 1]]} {
+            error "bias: unparsed line of the forced sweep: $line"
+        }
+        lappend rows $words
+    }
+    return $rows
+}
+
+test bias-real-single-state {VBN forced from 0 V to 0.4 V at ss, -40 C draws current from the generator} -body {
+    set rows [Pull]
+    set least [lindex [lsort -real -index 1 $rows] 0]
+    list [llength $rows] [expr {[lindex $least 1] > 0.2e-6 ? "ok" : "least pull-up $least"}]
+} -result {201 ok}
 
 # square law of the replica loads at the operating point: the high load carries
 # the replica bleed at its VGS, and the low load sits one drop lower, so its
