@@ -18,7 +18,7 @@ if {$return_w < 0.3 || $return_w > 2.0} {
 }
 
 # rppd array from the left: d dummy, r r1, f rref
-set array {d r r r f r r f r r f r r f r r f r r f r r r r f r r f r r d}
+set array {d r r r f r r f r r f r r f r r f r r f r r f r r r d}
 
 set outdir [template::outdir mcml_bias_1]
 
