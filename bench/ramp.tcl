@@ -12,7 +12,7 @@ namespace eval ramp {
             vcc "pwl(0 0 1u {vdd})" end 1e-6 stop 21e-6 step 5e-9
         }
         slow {
-            vcc "pwl(0 0 1m {vdd})" end 1e-3 stop 1.02e-3 step 0.25e-6
+            vcc "pwl(0 0 1m {vdd})" end 1e-3 stop 1.02e-3 step 0.1e-6
         }
         brownout {
             vcc "pwl(0 {vdd} 1u 1.0 6u 1.0 7u {vdd})" end 7e-6 stop 27e-6 step 5e-9
@@ -168,7 +168,8 @@ proc ramp::vectors {devices} {
 proc ramp::deck {label case lines vectors} {
     set step [dict get $case step]
     # gear integration, because the trapezoidal rule stalls where the loop leaves
-    # the clamp during the slow ramp
+    # the clamp during the slow ramp. Its steps are at most 0.1 us, because at
+    # 0.25 us gear stalled there as well on the generator without its start-up path.
     set deck [list "ramp $label" {*}$lines ".options method=gear" .control "set num_threads=1" \
         "set wr_singlescale" "set wr_vecnames" "tran $step [dict get $case stop] 0 $step" \
         "wrdata wave.txt [join $vectors]" .endc .end]
