@@ -45,7 +45,7 @@ Xrref_6 rref_6 low VSS rppd w=0.5u l=5.75u b=0
 Xreturn_p return mirror VCC VCC sg13_lv_pmos w=16u l=4u ng=4
 * the return output is narrower than its diode, so that with the tails off it takes less than Xinject gives
 Xreturn_d return return VSS VSS sg13_lv_nmos w=2u l=4u ng=1
-Xreturn low return VSS VSS sg13_lv_nmos w=1.85u l=4u ng=1
+Xreturn low return VSS VSS sg13_lv_nmos w=1.75u l=4u ng=1
 
 * reference amplifier, holds source at VREF
 Xref_p ref_d VREF ref_tail VCC sg13_lv_pmos w=8u l=1u ng=4

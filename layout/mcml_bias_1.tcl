@@ -6,7 +6,7 @@ set bleed_w 2
 set bleed_nf 1
 set load_w 0.59
 set load_l 0.69
-set return_w 1.85
+set return_w 1.75
 
 # a bleed finger wider than 2 um meets the gates of the upper row
 set bleed_finger [expr {double($bleed_w) / $bleed_nf}]

@@ -352,15 +352,16 @@ test bias-real-ceiling {the clamp of the bench against the amplifier forced to i
 
 # one stable state: with VBN forced anywhere below its operating point the
 # generator must push current into VBN, or it can rest with every tail off
-# (design review case 19). The margin is least at ss, -40 C with VREF 2 % low
-# and the rppd at res_wcs.
-proc Pull {} {
+# (design review case 19). The margin is least at ss, -40 C, with the rppd at
+# res_wcs and VREF 2 % low, and with VREF absent, where the start-up path
+# stands in for it.
+proc Pull {label vref} {
     global generator scratch spec
-    set folder [file join $scratch pull]
+    set folder [file join $scratch pull_$label]
     file mkdir $folder
     set text [bias::header [fileutil::cat [netlist::header $spec ss [file join $folder ss.spice]]] wcs]
     if {![regsub -line {^\.temp .*$} $text ".temp -40" text]
-        || ![regsub -line {^\.param vref=.*$} $text ".param vref=[expr {0.98 * [dict get $spec vref]}]" text]} {
+        || ![regsub -line {^\.param vref=.*$} $text ".param vref=$vref" text]} {
         error "bias: the header has no temperature or no vref"
     }
     fileutil::writeFile [file join $folder header.spice] $text
@@ -378,13 +379,16 @@ proc Pull {} {
         }
         lappend rows $words
     }
-    return $rows
+    set least [lindex [lsort -real -index 1 $rows] 0]
+    return [list [llength $rows] [expr {[lindex $least 1] > 0.2e-6 ? "ok" : "least pull-up $least"}]]
 }
 
 test bias-real-single-state {VBN forced from 0 V to 0.4 V at ss, -40 C draws current from the generator} -body {
-    set rows [Pull]
-    set least [lindex [lsort -real -index 1 $rows] 0]
-    list [llength $rows] [expr {[lindex $least 1] > 0.2e-6 ? "ok" : "least pull-up $least"}]
+    Pull low [expr {0.98 * [dict get $spec vref]}]
+} -result {201 ok}
+
+test bias-real-single-state-absent {the same with VREF absent} -body {
+    Pull absent 0
 } -result {201 ok}
 
 # square law of the replica loads at the operating point: the high load carries
