@@ -2,13 +2,13 @@
 .subckt mcml_bias_1 VBN VREF VCC VSS
 
 * high replica, an off load at bleed current, half size
-Xload_h VCC gate_h high VSS sg13_lv_nmos w=1.18u l=0.69u ng=2
-Xr_h gate_h VCC VSS rhigh w=0.5u l=0.61u b=0
+Xload_h VCC gate_h high VSS sg13_lv_nmos w=1.14u l=0.66u ng=2
+Xr_h gate_h VCC VSS rhigh w=0.5u l=0.67u b=0
 Xbleed_h high VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
 
 * low replica, the conducting half of the buffer at half size
-Xload_l VCC gate_l low VSS sg13_lv_nmos w=1.18u l=0.69u ng=2
-Xr_l gate_l VCC VSS rhigh w=0.5u l=0.61u b=0
+Xload_l VCC gate_l low VSS sg13_lv_nmos w=1.14u l=0.66u ng=2
+Xr_l gate_l VCC VSS rhigh w=0.5u l=0.67u b=0
 Xbleed_l low VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
 Xpair low high tail VSS sg13_lv_nmos w=4u l=0.13u ng=2
 Xtail tail VBN VSS VSS sg13_lv_nmos w=10u l=0.5u ng=5
@@ -32,7 +32,10 @@ Xr1_13 r1_13 r1_14 VSS rppd w=0.5u l=5.75u b=0
 Xr1_14 r1_14 r1_15 VSS rppd w=0.5u l=5.75u b=0
 Xr1_15 r1_15 r1_16 VSS rppd w=0.5u l=5.75u b=0
 Xr1_16 r1_16 r1_17 VSS rppd w=0.5u l=5.75u b=0
-Xr1_17 r1_17 VSS VSS rppd w=0.5u l=5.75u b=0
+Xr1_17 r1_17 r1_18 VSS rppd w=0.5u l=5.75u b=0
+Xr1_18 r1_18 r1_19 VSS rppd w=0.5u l=5.75u b=0
+Xr1_19 r1_19 r1_20 VSS rppd w=0.5u l=5.75u b=0
+Xr1_20 r1_20 VSS VSS rppd w=0.5u l=5.75u b=0
 Xmirror mirror mirror VCC VCC sg13_lv_pmos w=16u l=4u ng=4
 Xinject shift mirror VCC VCC sg13_lv_pmos w=16u l=4u ng=4
 Xrref_0 shift rref_1 VSS rppd w=0.5u l=5.75u b=0
@@ -41,7 +44,8 @@ Xrref_2 rref_2 rref_3 VSS rppd w=0.5u l=5.75u b=0
 Xrref_3 rref_3 rref_4 VSS rppd w=0.5u l=5.75u b=0
 Xrref_4 rref_4 rref_5 VSS rppd w=0.5u l=5.75u b=0
 Xrref_5 rref_5 rref_6 VSS rppd w=0.5u l=5.75u b=0
-Xrref_6 rref_6 low VSS rppd w=0.5u l=5.75u b=0
+Xrref_6 rref_6 rref_7 VSS rppd w=0.5u l=5.75u b=0
+Xrref_7 rref_7 low VSS rppd w=0.5u l=5.75u b=0
 Xreturn_p return mirror VCC VCC sg13_lv_pmos w=16u l=4u ng=4
 * the return output is narrower than its diode, so that with the tails off it takes less than Xinject gives
 Xreturn_d return return VSS VSS sg13_lv_nmos w=2u l=4u ng=1

@@ -4,8 +4,8 @@ source [file join [file dirname [info script]] template.tcl]
 set tail_fingers 5
 set bleed_w 2
 set bleed_nf 1
-set load_w 0.59
-set load_l 0.69
+set load_w 0.57
+set load_l 0.66
 set return_w 1.75
 
 # a bleed finger wider than 2 um meets the gates of the upper row
@@ -18,7 +18,7 @@ if {$return_w < 0.3 || $return_w > 2.0} {
 }
 
 # rppd array from the left: d dummy, r r1, f rref
-set array {d r r r f r r f r r f r r f r r f r r f r r f r r r d}
+set array {d r r r f r r f r r f r r f r r f r r f r r f r r f r r r r d}
 
 set outdir [template::outdir mcml_bias_1]
 
@@ -514,7 +514,7 @@ bar_via $high_x [gate pair]
 rect metal2 [expr {$high_x - 0.1}] 1.15 [expr {$high_x + 0.1}] 6.72
 
 # replica loads above their gate resistors, gate contacts joined along the bottom
-set rbias_l 0.61
+set rbias_l 0.67
 set load_y [expr {6.9 - $load_w}]
 foreach name {h l} x [list $loads_x $load_l_x] {
     segment rhigh r_$name $x $rbias_l

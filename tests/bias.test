@@ -300,8 +300,8 @@ proc Ratio {} {
     return [expr {$rref / $r1}]
 }
 
-test bias-real-ratio {rref is 7 of the 18 segments of r1 in the extraction} -body {
-    Within [Ratio] [expr {7.0 / 18}] 1e-6
+test bias-real-ratio {rref is 8 of the 21 segments of r1 in the extraction} -body {
+    Within [Ratio] [expr {8.0 / 21}] 1e-6
 } -result ok
 
 test bias-real-drop {the replica swing against VREF times RREF / R1} -body {
