@@ -109,7 +109,7 @@ namespace eval mcmllimits {
         ramp_voltage_forced {
             figure ramp.vmax_forced unit V temperatures {-40 150}
             max {$device_vmax}
-            about "highest voltage across any device with VBN forced to 1.0 V from outside and released, which is outside the operating conditions because a VBN forced far above the clamp pulls every output to about 0.2 V and puts 1.55 V to 1.72 V across the loads"
+            about "highest voltage across any device with VBN forced to 1.0 V from outside and released, which is outside the operating conditions because a VBN forced far above the clamp pulls every output low and puts up to 1.79 V across the loads and the catch"
             cell mcml_bias_1
             stretch yes
         }

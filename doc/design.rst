@@ -12,14 +12,22 @@ differential pairs and two active-inductor loads. Each load is an
 sg13_lv_nmos with its drain on VCC, its source on the output and its gate
 returned to VCC through RBIAS, drawn in rhigh. The gate resistor gives the
 output the second-order response of equations (4c), (5b) and (5c) of the
-paper. The load is 0.26 um long, twice the minimum, so that its gate
-capacitance outweighs the body capacitance of RBIAS, and no longer, so that
-the high level stays clear of the device limit (see the sizing document).
+paper. The load is 0.66 um long, so that its gate capacitance outweighs the
+body capacitance of RBIAS and the wiring of its gate node, and no longer, so
+that the high level stays clear of the device limit (see the sizing
+document).
 
 A load that carries no current drifts towards VCC by an amount that depends on
-the bit pattern. Each output therefore has a bleed sink of 10 % of the tail
+the bit pattern. Each output therefore has a bleed sink of 20 % of the tail
 current, mirrored from VBN, so that the off load stays in strong inversion and
-the high level is defined.
+the high level is defined. The share is twice that of the first buffers,
+because a larger bleed lowers the high level and so allows the longer load.
+
+The single-ended swing is 0.24 V, in a band of plus or minus 10 %. A pair
+driven by a like cell keeps about its own threshold less the swing as
+VDS - VDSAT, and the threshold is least at ff, 150 C, so the swing is set by
+that corner. The swing, the bleed share and the load length were chosen
+together by the design-point study of the sizing document.
 
 Every signal is a pair of wires named X and X_N. The inverter is the buffer
 with its outputs read the other way round.
@@ -47,19 +55,22 @@ outside the operating conditions.
 
 Every bench and the logic check run the cells on the VBN of the generator
 mcml_bias_1, so the stack is budgeted at the current that the servo really
-sets. The table below holds the figures of the signoff run of the generator
+sets. The table below holds the figures of the signoff run of the design-point
 step at the twelve corner points. It is written by `make servo-table` from the
 values of the last signoff run.
 
 .. include:: servo_table.rst
 
-The servo sets the buffer's tail between 60 uA (ss, 150 C) and 140 uA (ff,
--40 C), and the swing stays between 0.284 V and 0.309 V. The tail keeps at
-least 178 mV of margin, but its VDSAT at ss, -40 C, 1.71 V is 137 mV against
-the 0.10 V budget. The pair margin falls to 38 mV at ff, 125 C and 11 mV at
-ff, 150 C, because a pair driven by a like cell keeps about its threshold less
-the swing across it, and the threshold is least there. Both misses are listed
-in signoff/pending.
+The servo sets the buffer's tail between 47.7 uA (ss, 150 C) and 125.1 uA
+(ff, -40 C), and the swing stays between 0.223 V and 0.247 V. The conducting
+pair keeps at least 51.4 mV (ff, 150 C) and the tail at least 198.7 mV. The
+tail current falls under the specification's floor of 60 uA at five points,
+because holding the swing at 150 C takes about half the current of 27 C at
+this design point, and the tail VDSAT at ss, -40 C, 1.71 V is 134.8 mV against
+the 0.10 V budget. Both misses are listed in signoff/pending. Each process
+corner runs at one VCC (ss at 1.71 V, tt at 1.80 V, ff at 1.89 V). At ff with
+VCC at 1.71 V, which no corner covers, the pair keeps about 40 mV at 150 C
+(review case 32).
 
 Replica-bias generator
 ----------------------
@@ -73,17 +84,17 @@ cell's tail and bleeds carry twice the replica's current.
 =================== ===========================================================
 block               devices and function
 =================== ===========================================================
-high replica        load 1.18/0.69 um in two fingers with its RBIAS (one rhigh
-                    segment of 0.5 by 0.61 um, as in the buffer), bleed
+high replica        load 1.14/0.66 um in two fingers with its RBIAS (one rhigh
+                    segment of 0.5 by 0.67 um, as in the buffer), bleed
                     2/0.5 um on VBN; its output (high) follows an off load at
                     bleed current
 low replica         load, RBIAS, bleed, pair 4/0.13 um with its gate on high,
                     tail 10/0.5 um on VBN; its output (low) follows a
                     conducting output of the buffer
-reference           Xvi holds VREF on source across R1 (18 rppd segments of
-                    0.5 by 5.75 um, 55 kOhm), about 11 uA; a PMOS mirror
-                    passes the same current from shift through RREF
-                    (7 segments) down to low, and the return mirror (Xreturn_d
+reference           Xvi holds VREF on source across R1 (21 rppd segments of
+                    0.5 by 5.75 um, about 64 kOhm), about 9.4 uA; a PMOS
+                    mirror passes the same current from shift through RREF
+                    (8 segments) down to low, and the return mirror (Xreturn_d
                     2/4 um, Xreturn 1.75/4 um) takes most of it back below
                     low, so that shift sits VREF x RREF / R1 above low
 reference amplifier PMOS-input amplifier that holds source at VREF
@@ -105,20 +116,22 @@ catch               Xcatch, a PMOS with its gate on VBN, draws the pull-up
 bias                131 kOhm of rhigh from VCC sets the amplifier currents
 =================== ===========================================================
 
-R1 and RREF are drawn as one array of 27 equal segments with a dummy at each
+R1 and RREF are drawn as one array of 31 equal segments with a dummy at each
 end. RREF takes every third position from the fourth, so both resistors have
-their centroid at the middle of the array. RREF / R1 is 7/18 at every resistor
-corner and the drop is 0.389 times VREF, 0.233 V at the specified VREF of
-0.60 V. The counts were chosen with the whole generator at the twelve corner
-points, where two rows bound the ratio from both sides. In a signoff run with
-8/21 and Xreturn at 1.85 um, the buffer's low level at ss, 125 C stood 3 mV
-above the low logic level of the signoff configuration (0.91 V at 1.71 V).
-Each 1 % more of ratio lifts the replica difference at ff, 150 C by about
-2 mV toward the top of the band, where 7/18 leaves 3.6 mV. The bias bench on
-the extracted generator with VREF moved by 2 % gives 0.264 V of replica
-difference at ff, 150 C with VREF high, at the top of the band, while the
-buffer's swing there is 0.257 V. With VREF low the buffer's swing at ss,
--40 C is 0.223 V.
+their centroid near the middle of the array. RREF / R1 is 8/21 at every
+resistor corner and the drop is 0.381 times VREF, 0.229 V at the specified
+VREF of 0.60 V. The counts were chosen with the whole generator at the twelve
+corner points, where rows bound the ratio from both sides. With 7/18 and the
+replicas of the final load, the buffer's swing at ff, 150 C was 0.253 V and
+its pair kept 48.8 mV against 50 mV in a signoff run, so the ratio was
+lowered to 8/21. With 8/21, Xreturn at 1.85 um and the replicas of a
+0.69 um load, the buffer's low level at ss, 125 C had stood 3 mV above the low
+logic level of the signoff configuration (0.91 V at 1.71 V); with Xreturn at
+1.75 um and the final load the logic check passes. The generator was not run
+with VREF moved by 2 % at 8/21. At 7/18 that gave 0.264 V of replica
+difference at ff, 150 C with VREF high, at the top of the band, and a buffer
+swing of 0.223 V at ss, -40 C with VREF low, so at 8/21 the low side of the
+band is the closer one.
 
 The loop reads the replicas with amplifier gates only, so neither replica
 output is loaded. Its output, VBN, carries the gates of every tail and bleed on
@@ -141,8 +154,8 @@ device, which lowers the buffer's swing most where the threshold is least. The
 return output is narrower than its diode, so the return takes back 8 % to
 11 % less than Xinject gives, the replica tail carries the rest, and the cells'
 tails run that much above the replica's share, which raises the buffer's
-swing. In the signoff run the buffer's swing lies between 0.9 mV above the
-replica difference (ss, -40 C) and 7.7 mV below it (ff, 150 C). An off device
+swing. In the signoff run the buffer's swing lies between 0.2 mV above the
+replica difference (ss, -40 C) and 9.4 mV below it (ff, 150 C). An off device
 in the high replica, gated by the low replica, would close a positive loop
 across the two replicas and give the generator a second, inverted state, so
 the leakage is left out.
@@ -205,9 +218,9 @@ its return ratio is found by Middlebrook's two injections there (bench/loop.tcl)
 ====== ================ ================ =============== ==============
 corner margin, 108 fF   margin, 6.9 pF   crossing 108 fF DC loop gain
 ====== ================ ================ =============== ==============
-tt     69.9 deg         86.3 deg         6.3 MHz         38.4 dB
-ss     74.0 deg         87.7 deg         4.1 MHz         34.8 dB
-ff     65.0 deg         84.7 deg         9.4 MHz         40.3 dB
+tt     68.7 deg         86.0 deg         6.1 MHz         38.2 dB
+ss     73.1 deg         87.5 deg         4.0 MHz         34.5 dB
+ff     63.6 deg         84.3 deg         9.2 MHz         40.2 dB
 ====== ================ ================ =============== ==============
 
 The corners run at their own temperatures (tt 27 C, ss 125 C, ff -40 C).
@@ -219,7 +232,8 @@ lower row beside the return mirror and keeps the margin at ff above 60
 degrees. A test compares the margin with the ringing after a 5 mV step of
 VREF at tt, 27 C with the largest load. With a pole added before the replica
 gates the injections give 28.3 degrees and the ringing 27.8 degrees, and the
-generator as drawn does not ring, where the injections give 86.3 degrees. The
+generator as drawn at RREF / R1 of 7/18 did not ring, where the injections
+gave 86.3 degrees. The
 first peak after a VREF step carries the slower response of the reference
 amplifier, so the decay from the second peak to the third is what is read.
 
@@ -236,8 +250,8 @@ signoff run of this revision on the extracted netlists.
 case      condition                         largest voltage swing settles in
 ========= ================================= =============== ==================
 fast      VCC from 0 V in 1 us              1.26 V - 1.44 V 0 us - 1.2 us
-slow      VCC from 0 V in 1 ms              1.15 V - 1.41 V at the ramp's end
-brownout  VCC to 1.0 V for 5 us and back    1.24 V - 1.41 V 0 us - 0.7 us
+slow      VCC from 0 V in 1 ms              1.16 V - 1.42 V at the ramp's end
+brownout  VCC to 1.0 V for 5 us and back    1.23 V - 1.42 V 0 us - 0.7 us
 clamped   high replica held at 0.6 V until  1.34 V - 1.45 V 0.4 us - 0.9 us
           10 us after VCC has settled
 late      VREF 10 us after VCC              1.29 V - 1.46 V 0.3 us - 0.6 us
@@ -272,7 +286,9 @@ with gear integration and steps of at most 0.1 us, because the trapezoidal
 rule stalls where the loop leaves the clamp at about 1.4 V, and gear with
 0.25 us steps stalled there too on the generator without its start-up path.
 
-The start-up path stands in for a missing VREF. Xsub_p feeds about 1 uA
+The start-up path stands in for a missing VREF. The figures of this and the
+next paragraph were taken on the generator at RREF / R1 of 7/18 with replica
+loads of 1.18/0.69 um and were not rerun at 8/21. Xsub_p feeds about 1 uA
 into the diode Xsub_d, which sits on the bias node of the amplifiers, so net
 sub lies one VGS above bias. Xsub, 8/0.5 um with its drain on the mirror like
 Xvi, holds source one VGS below sub, and Xclamp_sub, beside Xclamp, lets the
@@ -306,18 +322,17 @@ fold-back of the new replicas stays above the VREF clamp (the rows
 clamp_headroom and fold_margin), and that the off output stays under 1.5 V at
 the end of the 1 us ramp, which the ramp rows judge.
 
-In the same signoff run the buffer's swing lies between 0.228 V (ss, -40 C)
-and 0.253 V (ff, 150 C) at the twelve corner points. The generator holds its
-replica difference between 0.227 V and 0.260 V and VBN between 0.217 V (ff,
-150 C) and 0.491 V (ss, -40 C), and draws 108 uA to 189 uA from VCC. A start
+In the same signoff run the buffer's swing lies between 0.223 V (ss, -40 C)
+and 0.247 V (ff, 150 C) at the twelve corner points. The generator holds its
+replica difference between 0.222 V and 0.257 V and VBN between 0.214 V (ff,
+150 C) and 0.488 V (ss, -40 C), and draws 103 uA to 180 uA from VCC. A start
 from zero and a start with VBN at VCC give the same VBN at every point. The
-clamp lies at least 61 mV above the servoed VBN (ss, -40 C) and at least
-38 mV below the fold-back (ss, 150 C). With the same VREF and the resistors at
-res_typ, res_wcs and res_bcs, the buffer's swing moves by at most 9.4 mV (ff,
-150 C). No device of the generator sees more than 1.41 V at its operating
-point (ff, 150 C).
+clamp lies at least 59 mV above the servoed VBN and at least 45 mV below the
+fold-back. With the same VREF and the resistors at res_typ, res_wcs and
+res_bcs, the buffer's swing moves by at most 9.4 mV (ff, 150 C). No device of
+the generator sees more than 1.42 V at its operating point.
 
-The cell is 210.72 um by 7.56 um (1593.0 um2). The resistor array, the 16/4 um
+The cell is 213.60 um by 7.56 um (1614.8 um2). The resistor array, the 16/4 um
 PMOS mirror, the long-channel amplifier devices and the two compensation
 capacitors set its width. One generator serves a whole VBN net of up to 64
 buffers.
@@ -375,9 +390,9 @@ Cells
 =========== ===================== =================== ==================================
 cell        function              size                status
 =========== ===================== =================== ==================================
-mcml_bias_1 drives VBN from VREF  198.72 um x 7.56 um drawn, DRC and LVS clean, extracted,
+mcml_bias_1 drives VBN from VREF  213.60 um x 7.56 um drawn, DRC and LVS clean, extracted,
                                                       start-up path for a missing VREF
-mcml_buf_1  Y = A, Y_N = !A       16.32 um x 7.56 um  drawn, DRC and LVS clean, extracted
+mcml_buf_1  Y = A, Y_N = !A       24.00 um x 7.56 um  drawn, DRC and LVS clean, extracted
 =========== ===================== =================== ==================================
 
 Each load and its RBIAS segment sit in a section beside the core, the Y_N side

@@ -651,6 +651,136 @@ ran schematic and extracted decks in ngspice at the worst corners.
        case, and the planted fault startup_removed, which must fail
        ramp_voltage_late.
 
+Seventh review
+--------------
+
+The chosen design point was reviewed by a reviewer who had no part in the
+study, at the load first drawn for it (2.36/0.69 um, RBIAS 0.5 x 0.61 um). The
+second run of the study, with the tail-current row added, moved the load to
+2.28/0.66 um, and the figures of the signoff run below are of that load. The reviewer read the requirements, the plan and the study's table,
+and ran ngspice on the extracted buffer, the study's MUX2 schematic and a copy
+of the generator's schematic moved to the new point (replica loads
+1.18/0.69 um, bleeds 2/0.5 um, R1 25 and RREF 10 segments), with the project's
+ramp, bias and step benches. The reviewer did not see the generator as drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 27 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - The MUX2 rows cannot be met by sizing at 0.24 V. With A and B apart the
+       conducting switch carries 95.5 % of the tail at ff, 1.89 V, 150 C and
+       at most 98.6 % at any of the twelve points (ss, -40 C). The swing with A
+       and B apart is under the band at ff, 150 C (0.213 V), ff, 125 C
+       (0.215 V) and tt, 150 C (0.214 V). A wider search (upper pairs 2 um to 32 um at
+       0.13 um to 0.52 um, switches 4 um to 64 um at 0.13 um to 2 um) gives
+       98.4 % at best, with the upper pair 84 mV into triode, and 95.5 % while
+       the upper pair keeps 50 mV. Two matched 0.13 um devices at equal VDS
+       reach 99.0 % only for a 0.24 V gate difference at about 0.3 uA/um. A
+       select swing of 0.33 V at the switch gates, from ideal sources, gives
+       99.0 %.
+     - high
+     - None by sizing. A select driver with a larger swing is not in the
+       plan and is left to step 9, where the MUX2 is drawn. The two rows stay
+       listed with these figures.
+     - library:spec:switch_share and library:spec:mux2_swing in
+       signoff/pending, and the headroom and swing rows of mcml_mux2_1 at all
+       twelve points on the generator's VBN in step 9.
+   * - 29
+     - On the reviewer's copy of the moved generator (RREF / R1 of 10/25), at
+       ff, 1.89 V, 150 C with three buffers and the rest of the 6.9 pF load,
+       the replica difference is 0.2686 V against the band's 0.264 V, the
+       buffer swings 0.2514 V and the conducting pair keeps 49.0 mV. Xhold
+       has its drain on VBN (0.216 V) under its VDSAT of 0.337 V, sinks
+       2.50 uA instead of half the 6.26 uA amplifier tail, and the amplifier
+       settles with an offset of 28 mV (19 mV at the earlier point).
+     - high
+     - RREF / R1 went to 8/21 (drop 0.229 V), so the buffer swings 0.247 V
+       at ff, 150 C and its pair keeps 51.4 mV, and the replica difference
+       tops at 0.257 V. The hold's offset stays (about 27 mV at ff, 150 C)
+       and costs the low side of the band, where the swing at ss, -40 C is
+       0.223 V. A hold that keeps its current at a drain of 0.2 V is not
+       built, and the changed generator was not reviewed again.
+     - The replica_swing rows (0.222 V to 0.257 V), the pair_margin row
+       (51.4 mV at ff, 150 C) and the reference_spread row (9.4 mV against
+       10 mV at ff, 150 C) in the signoff run of this step.
+   * - 30
+     - The tail_current row asks for at least 60 uA at every point. At the
+       chosen point the servo sets 51.9 uA at ss, 150 C, 53.6 uA at tt,
+       150 C and 58.6 uA at ss, 125 C with the buffer's own swing held, and
+       49.5 uA to 59.8 uA at five points on the moved generator. The study
+       printed the tail current at tt only, and other candidates miss it at
+       ss, 150 C too.
+     - high
+     - The study carries the row at ss, 1.71 V, 150 C. No limit moves, and
+       the miss is listed with its figures.
+     - The study's tail column at ss, 150 C and the dcop tail_current row
+       with the generator at all twelve points (mcml:spec:tail_current in
+       signoff/pending).
+   * - 31
+     - On the reviewer's copy, at ff, -40 C, 1.89 V, a 1 us ramp peaks at
+       1.526 V, the late-VREF case at 1.549 V and the clamped start at
+       1.528 V, each on the driving buffer's bleed at the end of the ramp.
+       The longer load lets an off output rise to VCC less 0.36 V, and VBN,
+       slewed at about 0.33 V/us into 6.9 pF, is only 0.19 V at the end of
+       the ramp.
+     - high
+     - The pull-up Xup is twice Xamp_pd and the hold equals the amplifier
+       tail, which doubles the slew current onto VBN; both clamps went to
+       3.4 um to carry it and Xcomp2 (2/16 um) keeps the loop's margin at
+       ff above 60 degrees.
+     - The ramp rows at six points (fast at most 1.441 V, late 1.459 V,
+       clamped 1.447 V) and loop_phase_margin (63.6 degrees at ff) in the
+       signoff run of this step.
+   * - 32
+     - At ff, 1.71 V, 150 C the conducting pair keeps 42.5 mV with the
+       buffer's own swing held and 39.5 mV on the generator (67.4 mV at
+       125 C). The specification runs ff at 1.89 V only, while the plan's
+       supply table gives 1.71 V to 1.89 V.
+     - medium
+     - None in the circuit. The specification pairs each process with one
+       VCC (ss at 1.71 V, tt at 1.80 V, ff at 1.89 V), as the plan's
+       verification table does, and the design document states the pair
+       margin at ff, 1.71 V, 150 C as a figure outside the specified corners.
+     - The operating conditions in the design document now, and in the
+       datasheet of step 7.
+   * - 33
+     - The gain of 4.24 in the study is the W/L ratio of equation (8). The
+       measured differential gain at the balanced point at tt, 27 C is 1.42,
+       and pairs of 16, 32 and 64 um give 1.71, 2.00 and 2.22. No pair
+       reaches 3.
+     - medium
+     - The gain of at least 3 is the ratio of equation (8), as the plan words
+       it, and the study and the sizing document print the measured gain
+       beside it, with the reason (the pair in moderate inversion, the load's
+       gmb and the pair's output conductance).
+     - The gain columns of the study's table and the sizing document.
+   * - 34
+     - At the new point equation (5b) misses the fitted zeta by 22.7 % at ss,
+       res_wcs, -40 C and 21.1 % at tt, -40 C against the 20 % tolerance,
+       while (5c) now keeps within 10.6 % everywhere. signoff/pending still
+       listed omega_error with the old point's figures.
+     - low
+     - The pending list follows the signoff run of this step.
+     - The step bench's zeta_error and omega_error rows.
+
+The reviewer found the following sound at the first load of the point, with
+the buffer's own swing held: the pair margin at ff, 1.89 V (54.8 mV at 150 C,
+79.8 mV at 125 C), at ss (144 mV to 302 mV) and at tt (95.8 mV to 263 mV),
+the tail margin at ss, -40 C, 1.71 V (170.8 mV), the MUX2 tail margin there
+(112.5 mV), the high level at ff, 1.89 V, 150 C (1.413 V at most), the quarter
+rule on the drawn cell (0.231), the overshoot (3.35 % at most), and on the
+moved generator one operating point from both starts, the clamp at least
+35.7 mV above the servoed VBN and 64.3 mV under the fold-back, and no device
+above 1.413 V at the operating point. The reviewer did not run the extracted
+generator, its loop, VREF moved by 2 % during the ramps, mismatch, the forced
+case, the delay and toggle benches, a MUX2 with wiring or signoff.
+
 Found sound
 -----------
 

@@ -230,33 +230,36 @@ on the output, and the gate of the next cell's pair. The same bench measures
 overshoot and delay on full-swing edges through a like driver.
 
 The figures below come from `signoff run signoff/mcml.toml` on this revision,
-with the fixed VBN of each corner. The errors are those of (5b) and (5c)
-against the fit, which the zeta_error and omega_error rows judge.
+with VBN from the generator at each point. The errors are those of (5b) and
+(5c) against the fit, which the zeta_error and omega_error rows judge.
 
 ====== ====== ========= ========= ========= ========= ========= ========= ======= ======= ==========
 corner temp   zeta fit  zeta (5b) zeta full wn fit    wn (5c)   wn full   zeta    wn      overshoot
                                             Grad/s    Grad/s    Grad/s    error   error
 ====== ====== ========= ========= ========= ========= ========= ========= ======= ======= ==========
-tt     -40 C  0.96      0.89      0.93      12.5      15.1      12.9      7.3 %   21.0 %  0.1 %
-tt     27 C   0.97      0.91      0.95      14.5      17.1      14.6      6.2 %   17.4 %  0.2 %
-tt     125 C  1.04      1.02      1.04      16.8      18.8      16.1      1.6 %   12.2 %  0 %
-tt     150 C  1.06      1.06      1.07      17.2      19.1      16.4      0.1 %   10.9 %  0 %
-ss     -40 C  1.08      1.04      1.04      9.1       11.3      9.5       4.3 %   24.0 %  0 %
-ss     27 C   1.03      0.98      1.00      11.3      13.5      11.4      4.6 %   19.7 %  0 %
-ss     125 C  1.06      1.04      1.05      13.6      15.5      13.2      1.5 %   14.0 %  0 %
-ss     150 C  1.08      1.07      1.07      14.1      15.9      13.5      0.4 %   12.7 %  0 %
-ff     -40 C  0.95      0.89      0.93      16.0      19.1      16.4      7.2 %   19.8 %  0.3 %
-ff     27 C   0.98      0.93      0.97      18.0      21.0      18.0      5.1 %   16.4 %  0.1 %
-ff     125 C  1.08      1.08      1.09      20.3      22.5      19.4      0.3 %   11.0 %  0 %
-ff     150 C  1.11      1.13      1.13      20.8      22.8      19.6      1.9 %   9.7 %   0 %
+tt     -40 C  0.90      0.72      0.93      16.3      18.1      16.6      19.7 %  10.5 %  1.1 %
+tt     27 C   1.08      0.93      1.15      15.7      17.0      15.6      14.2 %  8.4 %   0.0 %
+tt     125 C  1.44      1.36      1.62      14.4      15.4      14.0      6.1 %   6.7 %   0.0 %
+tt     150 C  1.54      1.48      1.76      14.1      15.0      13.7      3.8 %   6.7 %   0.0 %
+ss     -40 C  0.86      0.68      0.88      14.5      16.0      14.8      21.3 %  10.8 %  2.6 %
+ss     27 C   1.03      0.87      1.08      14.1      15.3      14.1      16.0 %  8.7 %   0.0 %
+ss     125 C  1.38      1.27      1.51      13.1      13.9      12.7      8.3 %   6.4 %   0.0 %
+ss     150 C  1.48      1.39      1.65      12.8      13.6      12.4      6.0 %   6.3 %   0.0 %
+ff     -40 C  0.96      0.79      1.01      18.6      20.6      19.0      17.8 %  10.5 %  0.0 %
+ff     27 C   1.16      1.02      1.26      17.7      19.2      17.7      12.5 %  8.6 %   0.0 %
+ff     125 C  1.53      1.46      1.76      16.3      17.5      16.0      4.3 %   7.2 %   0.0 %
+ff     150 C  1.61      1.57      1.89      16.2      17.3      15.9      2.2 %   6.9 %   0.0 %
 ====== ====== ========= ========= ========= ========= ========= ========= ======= ======= ==========
 
-Equation (5b) meets the fit within the specification's 20 % everywhere, by
-7.3 % at worst. Equation (5c) misses it at tt, -40 C and ss, -40 C, by up to
-24.0 %, because it leaves out Cgs against CL and the gate-node capacitance.
-The full form meets the fit within 6 % at every point. The misses stand in
-signoff/pending. The full-swing edges overshoot by at most 0.3 % at the fixed
-VBN of this step. With the swing servoed, the sweep gives 4.3 % at ss, -40 C.
+Equation (5c) meets the fitted natural frequency within 10.8 % everywhere.
+Equation (5b) misses the fitted damping factor at ss, -40 C by 21.3 % against
+the specification's 20 %, and by 19.7 % at tt, -40 C, just inside. At the
+longer load Cgs is about a third of CL, and (5b) leaves out the Cgs that the
+full form adds to CL, so (5b) reads low wherever the fitted zeta is small.
+The full form meets the fit within 5.2 % at -40 C and 8.6 % at 27 C, and reads
+up to 17 % high at 125 C and 150 C, where the lumped gate node no longer describes the
+drawn RBIAS and its wiring. The miss of (5b) stands in signoff/pending. The
+full-swing edges overshoot by at most 2.6 % (ss, -40 C).
 
 Hand checks
 -----------
@@ -268,4 +271,8 @@ netlist (the frequency where the pole pair, with the zero divided out, passes
 -90 degrees, and its gain there), and compares the bench's delays with
 ngspice's own measure of the same edges. tests/bench.test compares the dcop
 swing at tt, 27 C with the square-law swing of the load pair from its
-operating point (beta 1.04 mA/V^2, 0.287 V by hand against 0.292 V).
+operating point (beta 1.01 mA/V^2, 0.243 V by hand against 0.226 V on the
+generator's VBN, within the test's 10 %). tests/point.test compares the
+study's gain with an AC run of the same circuit and its switch share with
+currents read by sense sources in a second MUX2 deck, and tests/toggle.test
+compares the toggle rate with the unity-gain frequency of one stage.

@@ -100,7 +100,7 @@ test variant-schematic-checked {the writer checks the ranges too} -body {
 # overrides
 test variant-sizes-defaults {no overrides give the defaults of the sizes file} -body {
     variant::sizes {}
-} -result {load_w 2.36 load_l 0.69 load_nf 4 rbias_w 0.5 rbias_l 0.61 rbias_segments 1 bleed_w 4 bleed_nf 2 pair_w 8 pair_nf 4}
+} -result {load_w 2.28 load_l 0.66 load_nf 4 rbias_w 0.5 rbias_l 0.67 rbias_segments 1 bleed_w 4 bleed_nf 2 pair_w 8 pair_nf 4}
 
 test variant-sizes-override {an override replaces one default} -body {
     dict get [variant::sizes {rbias_segments 6}] rbias_segments
