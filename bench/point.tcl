@@ -252,13 +252,8 @@ proc point::mux2 {sizes upper switch} {
     }
     foreach output {y yn} port {Y Y_N} {
         lappend lines "Xload_$output VCC gate_$output $port VSS sg13_lv_nmos w=${load_w}u l=${load_l}u ng=$load_nf"
-        set from gate_$output
-        for {set i 1} {$i <= $rbias_segments} {incr i} {
-            set to [expr {$i == $rbias_segments ? "VCC" : "r_$output$i"}]
-            lappend lines "Xr_$output$i $from $to VSS rhigh w=${rbias_w}u l=${rbias_l}u b=0"
-            set from $to
-        }
     }
+    lappend lines {*}[variant::rbias "rhigh w=${rbias_w}u l=${rbias_l}u b=0" $rbias_segments]
     lappend lines ".ends mcml_mux2"
     return [join $lines \n]\n
 }

@@ -41,16 +41,23 @@ proc variant::schematic {sizes} {
     lappend lines "Xload_yn VCC gate_yn Y_N VSS $load"
     lappend lines ""
     lappend lines "* rbias, $count rhigh $noun a side"
+    lappend lines {*}[rbias $segment $rbias_segments]
+    lappend lines ".ends mcml_buf_1"
+    return "[join $lines \n]\n"
+}
+
+# each load gate's chain of segments to VCC
+proc variant::rbias {segment count} {
+    set lines {}
     foreach side {y yn} {
         set from gate_$side
-        for {set i 1} {$i <= $rbias_segments} {incr i} {
-            set to [expr {$i == $rbias_segments ? "VCC" : "r_$side$i"}]
+        for {set i 1} {$i <= $count} {incr i} {
+            set to [expr {$i == $count ? "VCC" : "r_$side$i"}]
             lappend lines "Xr_$side$i $from $to VSS $segment"
             set from $to
         }
     }
-    lappend lines ".ends mcml_buf_1"
-    return "[join $lines \n]\n"
+    return $lines
 }
 
 proc variant::Load {} {
