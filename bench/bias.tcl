@@ -1,9 +1,10 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 package require fileutil
 source [file join $root bench netlist.tcl]
+source [file join $root char spec.tcl]
 
 namespace eval bias {
-    # high replica held here, far under shift, so the amplifier pulls up with all it has
+    # sense replica's high output held here, far under shift, so the amplifier pulls up with all it has
     variable held 0.6
 
     # forced VBN sweep for the fold-back of the replica difference
@@ -71,44 +72,65 @@ proc bias::deck {header netlist elements} {
     lappend lines "vcc_high vcc_high 0 {vdd}" "xhigh vbn_high vref vcc_high 0 mcml_bias_1"
     lappend lines ".nodeset v(vbn_high)={vdd}"
     lappend lines "vcc vcc 0 {vdd}" "xceiling vbn_ceiling vref vcc 0 mcml_bias_1"
-    lappend lines "vheld xceiling.high 0 $held"
+    lappend lines "vheld xceiling.sense_h 0 $held"
     lappend lines "xfold vbn_fold vref vcc 0 mcml_bias_1" "vfold vbn_fold 0 0.3"
     lappend lines .control "set num_threads=1" op "echo state op"
     foreach start {zero high} {
-        lappend lines "print v(vbn_$start) v(x$start.high)-v(x$start.low) i(vcc_$start)"
+        lappend lines "print v(vbn_$start) v(x$start.sense_h)-v(x$start.sense_l) i(vcc_$start)"
     }
     lappend lines "print v(vbn_ceiling)"
-    foreach node [dict get [netlist::chain $elements shift low rppd] nodes] {
+    foreach node [dict get [netlist::chain $elements shift sense_l rppd] nodes] {
         lappend lines "print v(xzero.[string tolower $node])"
     }
     dict for {name model} [transistors $elements] {
         set path "@n.xzero.[string tolower $name].n$model"
         lappend lines "print ${path}\[vds\]" "print ${path}\[vgs\]"
     }
-    lappend lines "dc vfold $sweep" "wrdata fold.txt v(xfold.high)-v(xfold.low)"
+    lappend lines "dc vfold $sweep" "wrdata fold.txt v(xfold.sense_h)-v(xfold.sense_l)"
     lappend lines .endc .end
     return [join $lines \n]\n
 }
 
-# the buffer driven by a like cell from ideal levels, on the generator's VBN
-proc bias::buffer {header netlists vdd} {
-    set high [expr {$vdd - 0.55}]
-    set low [expr {$vdd - 0.85}]
+# a chain of buffers on the generator's VBN, read where it has settled
+proc bias::buffer {header netlists vdd swing} {
+    lassign [netlist::row mcml_buf_1 $vdd $swing] row high low
     lappend lines "swing mcml_buf_1" ".include $header"
     foreach path $netlists {
         lappend lines ".include $path"
     }
-    lappend lines "vcc vcc 0 {vdd}" {*}[netlist::generator]
-    lappend lines "vin in 0 $high" "vinn in_n 0 $low"
-    lappend lines "xdrv in in_n d d_n vbn vcc 0 mcml_buf_1"
-    lappend lines "xdut d d_n y y_n vbn vcc 0 mcml_buf_1"
-    lappend lines "xload y y_n o o_n vbn vcc 0 mcml_buf_1"
+    lappend lines {*}[netlist::generator] {*}$row
     lappend lines .control "set num_threads=1"
     foreach {state a a_n} [list 1 $high $low 0 $low $high] {
-        lappend lines "alter vin dc = $a" "alter vinn dc = $a_n" op "echo state $state" "print v(y)-v(y_n)"
+        lappend lines "alter vin dc = $a" "alter vinn dc = $a_n" op "echo state $state"
+        for {set k 1} {$k <= $netlist::stages} {incr k} {
+            lappend lines "print v(s$k) v(s${k}n)"
+        }
+        lappend lines "print v(xbias.sense_h)-v(xbias.sense_l) v(xbias.shift)-v(xbias.sense_l)"
     }
     lappend lines .endc .end
     return [join $lines \n]\n
+}
+
+# the replica difference against its drop, the worst of several runs, in % of the drop
+proc bias::offset {pairs} {
+    if {[llength $pairs] == 0} {
+        error "bias: no replica difference to compare with its drop"
+    }
+    set worst {}
+    foreach pair $pairs {
+        if {[llength $pair] != 2} {
+            error "bias: a replica difference and drop of [llength $pair] values"
+        }
+        lassign $pair difference drop
+        if {![string is double -strict $difference] || ![string is double -strict $drop] || $drop <= 0} {
+            error "bias: a replica difference of $difference against a drop of $drop"
+        }
+        set share [expr {100.0 * abs($difference - $drop) / $drop}]
+        if {$worst eq "" || $share > $worst} {
+            set worst $share
+        }
+    }
+    return $worst
 }
 
 # VBN at the peak of the replica difference, from "vbn difference" rows
@@ -142,7 +164,7 @@ proc bias::figures {values elements fold sweep} {
     set figures {}
     foreach start {zero high} {
         dict set figures vbn_$start [netlist::lookup $values op v(vbn_$start)]
-        dict set figures swing_$start [netlist::lookup $values op "v(x$start.high)-v(x$start.low)"]
+        dict set figures swing_$start [netlist::lookup $values op "v(x$start.sense_h)-v(x$start.sense_l)"]
         dict set figures supply_ua_$start [expr {-1e6 * [netlist::lookup $values op i(vcc_$start)]}]
     }
     dict set figures start_difference_mv \
@@ -170,15 +192,10 @@ proc bias::figures {values elements fold sweep} {
     return $figures
 }
 
-# least swing of the two input states
+# swing of the settled stage
 proc bias::swing {values} {
-    set states [lsort [dict keys $values]]
-    if {$states ne {0 1}} {
-        error "bias: states [join $states ,] in the swing log, expected 0 and 1"
-    }
-    set one [netlist::lookup $values 1 v(y)-v(y_n)]
-    set zero [netlist::lookup $values 0 v(y)-v(y_n)]
-    return [expr {min($one, -$zero)}]
+    set swings [netlist::swings $values $netlist::stages]
+    return [lindex $swings [netlist::settled $swings]-1]
 }
 
 proc bias::main {argv} {
@@ -193,13 +210,16 @@ proc bias::main {argv} {
     set folder [need SIGNOFF_DIR]
     set vdd [need SIGNOFF_VDD]
     set elements [netlist::elements $netlist mcml_bias_1]
+    set nominal [dict get [mcmlspec::load [file join $::root spec mcml.tcl]] swing]
 
     # generator alone
     fileutil::writeFile [file join $folder bias.sp] [deck $header $netlist $elements]
     set values [netlist::readop [spice $folder bias.sp bias.log]]
     set fold [fold [fileutil::cat [file join $folder fold.txt]]]
     set figures [figures $values $elements $fold [lrange $sweep 0 1]]
-    dict set figures drop [drops $values [dict get [netlist::chain $elements shift low rppd] nodes]]
+    dict set figures drop [drops $values [dict get [netlist::chain $elements shift sense_l rppd] nodes]]
+    dict set figures offset_mv [expr {1e3 * ([dict get $figures swing_zero] - [dict get $figures drop])}]
+    set pairs [list [list [dict get $figures swing_zero] [dict get $figures drop]]]
 
     # buffer swing at each resistor corner with the same VREF
     set text [fileutil::cat $header]
@@ -208,13 +228,17 @@ proc bias::main {argv} {
     foreach res $resistors {
         set path [file join $folder header_$res.spice]
         fileutil::writeFile $path [header $text $res]
-        fileutil::writeFile [file join $folder swing_$res.sp] [buffer $path $included $vdd]
-        set swing [swing [netlist::readop [spice $folder swing_$res.sp swing_$res.log]]]
+        fileutil::writeFile [file join $folder swing_$res.sp] [buffer $path $included $vdd $nominal]
+        set values [netlist::readop [spice $folder swing_$res.sp swing_$res.log]]
+        set swing [swing $values]
         dict set figures swing_res_$res $swing
+        lappend pairs [list [netlist::lookup $values 1 v(xbias.sense_h)-v(xbias.sense_l)] \
+            [netlist::lookup $values 1 v(xbias.shift)-v(xbias.sense_l)]]
         lappend swings $swing
     }
     dict set figures res_spread_mv \
         [expr {1e3 * ([tcl::mathfunc::max {*}$swings] - [tcl::mathfunc::min {*}$swings])}]
+    dict set figures offset_pct [offset $pairs]
     return $figures
 }
 

@@ -32,10 +32,13 @@ foreach role {tail pair load bleed} {
     }
 }
 
-# deck: ideal levels into a driver cell, the cell under test, one cell of load, all on the generator's VBN
+source [file join $root char spec.tcl]
+set spec [mcmlspec::load [file join $root spec mcml.tcl]]
+
+# deck: a chain of like cells on the generator's VBN, read where it has settled
 set vdd [need SIGNOFF_VDD]
-set high [expr {$vdd - 0.55}]
-set low [expr {$vdd - 0.85}]
+set count $netlist::stages
+lassign [netlist::row $cell $vdd [dict get $spec swing]] row high low
 set deck [file join $rundir dcop.sp]
 set out [open $deck w]
 puts $out "dcop $cell"
@@ -43,14 +46,8 @@ puts $out ".include $header"
 foreach path $included {
     puts $out ".include $path"
 }
-puts $out "vcc vcc 0 {vdd}"
-puts $out "vccdut vccdut 0 {vdd}"
 puts $out [join [netlist::generator] \n]
-puts $out "vin in 0 $high"
-puts $out "vinn in_n 0 $low"
-puts $out "xdrv in in_n d d_n vbn vcc 0 $cell"
-puts $out "xdut d d_n y y_n vbn vccdut 0 $cell"
-puts $out "xload y y_n o o_n vbn vcc 0 $cell"
+puts $out [join $row \n]
 puts $out ".control"
 puts $out "set num_threads=1"
 foreach {state a a_n} [list 1 $high $low 0 $low $high] {
@@ -58,12 +55,15 @@ foreach {state a a_n} [list 1 $high $low 0 $low $high] {
     puts $out "alter vinn dc = $a_n"
     puts $out "op"
     puts $out "echo state $state"
-    foreach vector {v(y) v(y_n) v(xdut.tail) v(vbn) i(vccdut)} {
-        puts $out "print $vector"
-    }
-    foreach name [dict keys $devices] {
-        set path "@n.xdut.[string tolower $name].nsg13_lv_nmos"
-        puts $out "print ${path}\[ids\] ${path}\[vds\] ${path}\[vgs\] ${path}\[vdss\]"
+    puts $out "print v(vbn)"
+    for {set k 1} {$k <= $count} {incr k} {
+        foreach vector [list v(s$k) v(s${k}n) v(xs$k.tail) i(vcc$k)] {
+            puts $out "print $vector"
+        }
+        foreach name [dict keys $devices] {
+            set path "@n.xs$k.[string tolower $name].nsg13_lv_nmos"
+            puts $out "print ${path}\[ids\] ${path}\[vds\] ${path}\[vgs\] ${path}\[vdss\]"
+        }
     }
 }
 puts $out ".endc"
@@ -75,10 +75,17 @@ if {[catch {netlist::spice dcop $rundir $deck dcop.log} log]} {
     exit 1
 }
 
-if {[catch {netlist::figures [netlist::readop $log] $devices $roles} figures]} {
-    puts stderr "dcop: $figures"
+if {[catch {
+    set values [netlist::readop $log]
+    set swings [netlist::swings $values $count]
+    set stage [netlist::settled $swings]
+    set figures [netlist::figures [netlist::stage $values $stage] $devices $roles]
+} message]} {
+    puts stderr "dcop: $message"
     exit 1
 }
+dict set figures stage $stage
+dict set figures swing_first [lindex $swings 0]
 dict for {name value} $figures {
     puts "$name = [format %.6g $value]"
 }

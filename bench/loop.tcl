@@ -7,6 +7,9 @@ namespace eval loop {
     # ac sweep, points a decade, from and to in Hz
     variable sweep {40 1e3 1e10}
 
+    # nets of the three replicas that a tail or bleed on VBN drains
+    variable replica {tail high low sense_tail sense_h sense_l}
+
 }
 
 # a copy of the generator whose replica tails and bleeds take their gates
@@ -17,8 +20,8 @@ proc loop::broken {path} {
     dict for {name element} $elements {
         lassign $element kind nodes model
         lassign $nodes drain gate source
-        if {$kind eq "mos" && $gate eq "VBN" && ([lsearch -exact {tail high low} $drain] >= 0
-                || [lsearch -exact {tail high low} $source] >= 0)} {
+        if {$kind eq "mos" && $gate eq "VBN" && ([lsearch -exact $loop::replica $drain] >= 0
+                || [lsearch -exact $loop::replica $source] >= 0)} {
             lappend replica $name
         }
     }

@@ -285,6 +285,89 @@ proc netlist::generator {} {
         "xbias vbn vref vccbias 0 mcml_bias_1" "cvbn vbn 0 {vbn_load}"]
 }
 
+# a chain of like cells behind ideal levels at the library's own swing, each
+# stage on a supply of its own and loaded by the next; stage count + 1 is load only
+namespace eval netlist {
+    variable stages 8
+    variable settle 0.002
+}
+
+proc netlist::row {cell vdd swing {count {}}} {
+    variable stages
+    if {$count eq ""} {
+        set count $stages
+    }
+    set high [expr {$vdd - 0.61}]
+    set low [expr {$high - $swing}]
+    set lines [list "vin s0 0 $high" "vinn s0n 0 $low"]
+    for {set k 1} {$k <= $count + 1} {incr k} {
+        set j [expr {$k - 1}]
+        lappend lines "vcc$k vcc$k 0 {vdd}" "xs$k s$j s${j}n s$k s${k}n vbn vcc$k 0 $cell"
+    }
+    return [list $lines $high $low]
+}
+
+# first stage whose swing lies within the settling share of the next one's
+proc netlist::settled {swings {share {}}} {
+    variable settle
+    if {$share eq ""} {
+        set share $settle
+    }
+    if {[llength $swings] < 2} {
+        error "netlist: [llength $swings] stage swings, at least two are needed"
+    }
+    foreach swing $swings {
+        if {![string is double -strict $swing] || $swing <= 0} {
+            error "netlist: a stage swing of $swing"
+        }
+    }
+    for {set k 0} {$k < [llength $swings] - 1} {incr k} {
+        set next [lindex $swings [expr {$k + 1}]]
+        if {abs([lindex $swings $k] - $next) <= $share * $next} {
+            return [expr {$k + 1}]
+        }
+    }
+    error "netlist: the chain has not settled within [llength $swings] stages ([join $swings {, }])"
+}
+
+# the values of stage k under the names of a lone cell under test (xdut, y, y_n, vccdut)
+proc netlist::stage {values k} {
+    set result {}
+    set map [list "@n.xs$k." "@n.xdut." "v(s${k}n)" "v(y_n)" "v(s$k)" "v(y)" \
+        "v(xs$k.tail)" "v(xdut.tail)" "i(vcc$k)" "i(vccdut)"]
+    dict for {state entries} $values {
+        dict set result $state {}
+        dict for {key value} $entries {
+            set name [string map $map $key]
+            if {$name ne $key || $key eq "v(vbn)"} {
+                dict set result $state $name $value
+            }
+        }
+    }
+    return $result
+}
+
+# least swing of each stage over the two input states, from v(sk)-v(skn) or v(sk) and v(skn)
+proc netlist::swings {values count} {
+    set states [lsort [dict keys $values]]
+    if {$states ne {0 1}} {
+        error "netlist: states [join $states ,] in the log, expected 0 and 1"
+    }
+    set result {}
+    for {set k 1} {$k <= $count} {incr k} {
+        set least {}
+        foreach state $states {
+            set sign [expr {$state == 1 ? 1 : -1}]
+            set swing [expr {$sign * ([lookup $values $state v(s$k)] - [lookup $values $state v(s${k}n)])}]
+            if {$least eq "" || $swing < $least} {
+                set least $swing
+            }
+        }
+        lappend result $least
+    }
+    return $result
+}
+
 # a header as signoff writes it, for runs outside signoff
 proc netlist::header {spec name path} {
     set corner [dict get $spec corners $name]

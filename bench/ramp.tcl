@@ -18,7 +18,7 @@ namespace eval ramp {
             vcc "pwl(0 {vdd} 1u 1.0 6u 1.0 7u {vdd})" end 7e-6 stop 27e-6 step 5e-9
         }
         clamped {
-            vcc "pwl(0 0 1u {vdd})" node xbias.high level 0.6 hold "pwl(0 1 11u 1 11.001u 0)"
+            vcc "pwl(0 0 1u {vdd})" node xbias.sense_h level 0.6 hold "pwl(0 1 11u 1 11.001u 0)"
             end 11.001e-6 stop 31.001e-6 step 5e-9
         }
         late {

@@ -27,57 +27,54 @@ Xtail_s sense_tail VBN VSS VSS sg13_lv_nmos w=10u l=0.5u ng=5
 
 * reference current VREF / r1, mirrored into rref above the sense replica's low output and taken back below it
 Xvi mirror gate_vi source VSS sg13_lv_nmos w=20u l=1u ng=5
-Xr1_0 source r1_1 VSS rppd w=0.5u l=3.77u b=0
-Xr1_1 r1_1 r1_2 VSS rppd w=0.5u l=3.77u b=0
-Xr1_2 r1_2 r1_3 VSS rppd w=0.5u l=3.77u b=0
-Xr1_3 r1_3 r1_4 VSS rppd w=0.5u l=3.77u b=0
-Xr1_4 r1_4 r1_5 VSS rppd w=0.5u l=3.77u b=0
-Xr1_5 r1_5 r1_6 VSS rppd w=0.5u l=3.77u b=0
-Xr1_6 r1_6 r1_7 VSS rppd w=0.5u l=3.77u b=0
-Xr1_7 r1_7 r1_8 VSS rppd w=0.5u l=3.77u b=0
-Xr1_8 r1_8 r1_9 VSS rppd w=0.5u l=3.77u b=0
-Xr1_9 r1_9 r1_10 VSS rppd w=0.5u l=3.77u b=0
-Xr1_10 r1_10 r1_11 VSS rppd w=0.5u l=3.77u b=0
-Xr1_11 r1_11 r1_12 VSS rppd w=0.5u l=3.77u b=0
-Xr1_12 r1_12 r1_13 VSS rppd w=0.5u l=3.77u b=0
-Xr1_13 r1_13 r1_14 VSS rppd w=0.5u l=3.77u b=0
-Xr1_14 r1_14 r1_15 VSS rppd w=0.5u l=3.77u b=0
-Xr1_15 r1_15 r1_16 VSS rppd w=0.5u l=3.77u b=0
-Xr1_16 r1_16 r1_17 VSS rppd w=0.5u l=3.77u b=0
-Xr1_17 r1_17 r1_18 VSS rppd w=0.5u l=3.77u b=0
-Xr1_18 r1_18 r1_19 VSS rppd w=0.5u l=3.77u b=0
-Xr1_19 r1_19 r1_20 VSS rppd w=0.5u l=3.77u b=0
-Xr1_20 r1_20 r1_21 VSS rppd w=0.5u l=3.77u b=0
-Xr1_21 r1_21 r1_22 VSS rppd w=0.5u l=3.77u b=0
-Xr1_22 r1_22 r1_23 VSS rppd w=0.5u l=3.77u b=0
-Xr1_23 r1_23 r1_24 VSS rppd w=0.5u l=3.77u b=0
-Xr1_24 r1_24 r1_25 VSS rppd w=0.5u l=3.77u b=0
-Xr1_25 r1_25 r1_26 VSS rppd w=0.5u l=3.77u b=0
-Xr1_26 r1_26 r1_27 VSS rppd w=0.5u l=3.77u b=0
-Xr1_27 r1_27 r1_28 VSS rppd w=0.5u l=3.77u b=0
-Xr1_28 r1_28 r1_29 VSS rppd w=0.5u l=3.77u b=0
-Xr1_29 r1_29 r1_30 VSS rppd w=0.5u l=3.77u b=0
-Xr1_30 r1_30 r1_31 VSS rppd w=0.5u l=3.77u b=0
-Xr1_31 r1_31 VSS VSS rppd w=0.5u l=3.77u b=0
+Xr1_0 source r1_1 VSS rppd w=0.5u l=4.0u b=0
+Xr1_1 r1_1 r1_2 VSS rppd w=0.5u l=4.0u b=0
+Xr1_2 r1_2 r1_3 VSS rppd w=0.5u l=4.0u b=0
+Xr1_3 r1_3 r1_4 VSS rppd w=0.5u l=4.0u b=0
+Xr1_4 r1_4 r1_5 VSS rppd w=0.5u l=4.0u b=0
+Xr1_5 r1_5 r1_6 VSS rppd w=0.5u l=4.0u b=0
+Xr1_6 r1_6 r1_7 VSS rppd w=0.5u l=4.0u b=0
+Xr1_7 r1_7 r1_8 VSS rppd w=0.5u l=4.0u b=0
+Xr1_8 r1_8 r1_9 VSS rppd w=0.5u l=4.0u b=0
+Xr1_9 r1_9 r1_10 VSS rppd w=0.5u l=4.0u b=0
+Xr1_10 r1_10 r1_11 VSS rppd w=0.5u l=4.0u b=0
+Xr1_11 r1_11 r1_12 VSS rppd w=0.5u l=4.0u b=0
+Xr1_12 r1_12 r1_13 VSS rppd w=0.5u l=4.0u b=0
+Xr1_13 r1_13 r1_14 VSS rppd w=0.5u l=4.0u b=0
+Xr1_14 r1_14 r1_15 VSS rppd w=0.5u l=4.0u b=0
+Xr1_15 r1_15 r1_16 VSS rppd w=0.5u l=4.0u b=0
+Xr1_16 r1_16 r1_17 VSS rppd w=0.5u l=4.0u b=0
+Xr1_17 r1_17 r1_18 VSS rppd w=0.5u l=4.0u b=0
+Xr1_18 r1_18 r1_19 VSS rppd w=0.5u l=4.0u b=0
+Xr1_19 r1_19 r1_20 VSS rppd w=0.5u l=4.0u b=0
+Xr1_20 r1_20 r1_21 VSS rppd w=0.5u l=4.0u b=0
+Xr1_21 r1_21 r1_22 VSS rppd w=0.5u l=4.0u b=0
+Xr1_22 r1_22 r1_23 VSS rppd w=0.5u l=4.0u b=0
+Xr1_23 r1_23 r1_24 VSS rppd w=0.5u l=4.0u b=0
+Xr1_24 r1_24 r1_25 VSS rppd w=0.5u l=4.0u b=0
+Xr1_25 r1_25 r1_26 VSS rppd w=0.5u l=4.0u b=0
+Xr1_26 r1_26 r1_27 VSS rppd w=0.5u l=4.0u b=0
+Xr1_27 r1_27 r1_28 VSS rppd w=0.5u l=4.0u b=0
+Xr1_28 r1_28 r1_29 VSS rppd w=0.5u l=4.0u b=0
+Xr1_29 r1_29 VSS VSS rppd w=0.5u l=4.0u b=0
 Xmirror mirror mirror VCC VCC sg13_lv_pmos w=16u l=4u ng=4
 Xinject shift mirror VCC VCC sg13_lv_pmos w=16u l=4u ng=4
-Xrref_0 shift rref_1 VSS rppd w=0.5u l=3.77u b=0
-Xrref_1 rref_1 rref_2 VSS rppd w=0.5u l=3.77u b=0
-Xrref_2 rref_2 rref_3 VSS rppd w=0.5u l=3.77u b=0
-Xrref_3 rref_3 rref_4 VSS rppd w=0.5u l=3.77u b=0
-Xrref_4 rref_4 rref_5 VSS rppd w=0.5u l=3.77u b=0
-Xrref_5 rref_5 rref_6 VSS rppd w=0.5u l=3.77u b=0
-Xrref_6 rref_6 rref_7 VSS rppd w=0.5u l=3.77u b=0
-Xrref_7 rref_7 rref_8 VSS rppd w=0.5u l=3.77u b=0
-Xrref_8 rref_8 rref_9 VSS rppd w=0.5u l=3.77u b=0
-Xrref_9 rref_9 rref_10 VSS rppd w=0.5u l=3.77u b=0
-Xrref_10 rref_10 rref_11 VSS rppd w=0.5u l=3.77u b=0
-Xrref_11 rref_11 rref_12 VSS rppd w=0.5u l=3.77u b=0
-Xrref_12 rref_12 sense_l VSS rppd w=0.5u l=3.77u b=0
+Xrref_0 shift rref_1 VSS rppd w=0.5u l=4.0u b=0
+Xrref_1 rref_1 rref_2 VSS rppd w=0.5u l=4.0u b=0
+Xrref_2 rref_2 rref_3 VSS rppd w=0.5u l=4.0u b=0
+Xrref_3 rref_3 rref_4 VSS rppd w=0.5u l=4.0u b=0
+Xrref_4 rref_4 rref_5 VSS rppd w=0.5u l=4.0u b=0
+Xrref_5 rref_5 rref_6 VSS rppd w=0.5u l=4.0u b=0
+Xrref_6 rref_6 rref_7 VSS rppd w=0.5u l=4.0u b=0
+Xrref_7 rref_7 rref_8 VSS rppd w=0.5u l=4.0u b=0
+Xrref_8 rref_8 rref_9 VSS rppd w=0.5u l=4.0u b=0
+Xrref_9 rref_9 rref_10 VSS rppd w=0.5u l=4.0u b=0
+Xrref_10 rref_10 rref_11 VSS rppd w=0.5u l=4.0u b=0
+Xrref_11 rref_11 sense_l VSS rppd w=0.5u l=4.0u b=0
 Xreturn_p return mirror VCC VCC sg13_lv_pmos w=16u l=4u ng=4
 * the return output is narrower than its diode, so that with the tails off it takes less than Xinject gives
 Xreturn_d return return VSS VSS sg13_lv_nmos w=2u l=4u ng=1
-Xreturn sense_l return VSS VSS sg13_lv_nmos w=1.75u l=4u ng=1
+Xreturn sense_l return VSS VSS sg13_lv_nmos w=1.7u l=4u ng=1
 
 * reference amplifier, holds source at VREF
 Xref_p ref_d VREF ref_tail VCC sg13_lv_pmos w=8u l=1u ng=4

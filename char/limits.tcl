@@ -14,6 +14,19 @@ namespace eval mcmllimits {
             max {$swing_max}
             about "single-ended output swing"
         }
+        swing_accuracy {
+            figure dcop.swing unit V temperatures yes
+            min {$swing * (1 - $swing_accuracy)}
+            max {$swing * (1 + $swing_accuracy)}
+            about "single-ended output swing on the generator against the nominal swing"
+        }
+        swing_accuracy_typical {
+            figure dcop.swing unit V temperatures 27 corners tt
+            min {$swing * (1 - $swing_accuracy_typical)}
+            max {$swing * (1 + $swing_accuracy_typical)}
+            about "single-ended output swing on the generator against the nominal swing at the typical corner"
+            reason "the tighter bound holds at the typical corner and 27 C only"
+        }
         tail_current {
             figure dcop.tail_current_ua unit uA temperatures yes
             min {$tail_current * $tail_ratio_min * 1e6}
@@ -210,6 +223,12 @@ namespace eval mcmllimits {
             figure bias.res_spread_mv unit mV temperatures yes
             max {$res_spread_max * 1e3}
             about "spread of the buffer's swing over the rppd corners at one VREF"
+            cell mcml_bias_1
+        }
+        replica_offset {
+            figure bias.offset_pct unit % temperatures yes
+            max {$replica_offset_max * 100}
+            about "replica difference against its drop, the worst of the generator alone and the three rppd corners"
             cell mcml_bias_1
         }
         swing_res_typ {

@@ -25,10 +25,13 @@ namespace eval mcmlspec {
         bias_current_max number  A
         start_difference_max number V
         res_spread_max   number  V
+        replica_offset_max number {}
         tail_vdsat_max   number  V
         swing            number  V
         swing_min        number  V
         swing_max        number  V
+        swing_accuracy   number  {}
+        swing_accuracy_typical number {}
         load_cap         number  F
         zeta             number  {}
         zeta_tolerance   number  {}
@@ -65,6 +68,10 @@ namespace eval mcmlspec {
         vdd_max          >  vdd
         swing_min        <  swing
         swing_max        >  swing
+        swing_accuracy   >  0
+        swing_accuracy   <  1
+        swing_accuracy_typical > 0
+        swing_accuracy_typical <= swing_accuracy
         bleed_ratio      >  0
         bleed_ratio      <  1
         tail_current     >  0
@@ -86,6 +93,8 @@ namespace eval mcmlspec {
         bias_current_max >  0
         start_difference_max > 0
         res_spread_max   >  0
+        replica_offset_max > 0
+        replica_offset_max < 1
         tail_vdsat_max   >  0
         load_cap         >  0
         zeta             >  0

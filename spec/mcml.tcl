@@ -28,6 +28,8 @@ spec vbn_max        0.55    V
 spec bias_current_max 250e-6 A
 spec start_difference_max 0.001 V
 spec res_spread_max 0.010   V
+# replica difference against VREF x RREF / R1, at every resistor corner
+spec replica_offset_max 0.01 {}
 # at the servoed current of ss, -40 C, 1.71 V
 spec tail_vdsat_max 0.10    V
 
@@ -35,6 +37,9 @@ spec tail_vdsat_max 0.10    V
 spec swing          0.24    V
 spec swing_min      0.216   V
 spec swing_max      0.264   V
+# the buffer on the generator, read where a chain of like cells has settled
+spec swing_accuracy 0.03    {}
+spec swing_accuracy_typical 0.01 {}
 
 # load and damping
 spec load_cap       20e-15  F

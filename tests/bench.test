@@ -339,6 +339,57 @@ test bench-figures-missing-node {a missing node voltage fails} -body {
     netlist::figures [Values {1 v(y_n) {} -}] $devices $roles
 } -returnCodes error -result {netlist: v(y_n) missing in state 1}
 
+# the settled stage of a chain
+test bench-settled-first {a chain that settles at once reads its first stage} -body {
+    netlist::settled {0.2400 0.2401 0.2401}
+} -result 1
+
+test bench-settled-late {a chain that settles late reads the first stage within 0.2 % of the next} -body {
+    netlist::settled {0.2496 0.2425 0.2419 0.2418 0.2418}
+} -result 3
+
+test bench-settled-edge {a step just past 0.2 % of the next swing is not settled, one just inside is} -body {
+    list [catch {netlist::settled {0.24049 0.24}}] [netlist::settled {0.24047 0.24 0.24}]
+} -result {1 1}
+
+test bench-settled-rising {a chain that rises to its swing settles like one that falls} -body {
+    netlist::settled {0.2300 0.2380 0.2399 0.2400}
+} -result 3
+
+test bench-settled-never {a chain that never settles fails} -body {
+    netlist::settled {0.26 0.25 0.24 0.23 0.22}
+} -returnCodes error -result {netlist: the chain has not settled within 5 stages (0.26, 0.25, 0.24, 0.23, 0.22)}
+
+test bench-settled-one {a single stage cannot be judged} -body {
+    netlist::settled {0.24}
+} -returnCodes error -result {netlist: 1 stage swings, at least two are needed}
+
+test bench-settled-garbled {a swing that is no number or not positive fails} -body {
+    list [catch {netlist::settled {0.24 x 0.24}} one] $one [catch {netlist::settled {0.24 -0.24}} two] $two
+} -result {1 {netlist: a stage swing of x} 1 {netlist: a stage swing of -0.24}}
+
+test bench-swings-states {each stage takes the lesser swing of the two states, signed by the input} -body {
+    netlist::swings {1 {v(s1) 1.20 v(s1n) 0.95 v(s2) 1.20 v(s2n) 0.96} 0 {v(s1) 0.96 v(s1n) 1.20 v(s2) 0.95 v(s2n) 1.20}} 2
+} -result {0.24 0.24}
+
+test bench-swings-sense {a stage of the wrong sense comes out negative} -body {
+    netlist::swings {1 {v(s1) 0.95 v(s1n) 1.20} 0 {v(s1) 1.20 v(s1n) 0.95}} 1
+} -result -0.25
+
+test bench-swings-missing {a stage missing from the log fails} -body {
+    netlist::swings {1 {v(s1) 1.20 v(s1n) 0.95} 0 {v(s1) 0.95 v(s1n) 1.20}} 2
+} -returnCodes error -result {netlist: v(s2) missing in state 0}
+
+test bench-stage-names {stage 2 is read under the names of a lone cell, other stages are dropped} -body {
+    netlist::stage {1 {v(vbn) 0.4 v(s2) 1.2 v(s2n) 0.96 v(s12) 9 v(xs2.tail) 0.3 i(vcc2) -1e-4 i(vcc1) -2e-4
+        @n.xs2.x1.nsg13_lv_nmos[ids] 1e-4 @n.xs1.x1.nsg13_lv_nmos[ids] 2e-4}} 2
+} -result {1 {v(vbn) 0.4 v(y) 1.2 v(y_n) 0.96 v(xdut.tail) 0.3 i(vccdut) -1e-4 {@n.xdut.x1.nsg13_lv_nmos[ids]} 1e-4}}
+
+test bench-row-levels {the chain's first stage is driven at the library's own swing below VCC} -body {
+    lassign [netlist::row mcml_buf_1 1.8 0.24 2] lines high low
+    list [format %.3f $high] [format %.3f $low] [llength $lines] [lindex $lines end]
+} -result {1.190 0.950 8 {xs3 s2 s2n s3 s3n vbn vcc3 0 mcml_buf_1}}
+
 # a fresh run of the bench at tt, 27 C on the netlist that make extracts
 proc Real {} {
     global root extracted scratch real
@@ -356,7 +407,7 @@ proc Real {} {
     array set ::env [list SIGNOFF_HEADER $header SIGNOFF_NETLIST $extracted \
         SIGNOFF_DIR $folder SIGNOFF_VDD [dict get $corner vcc]]
     try {
-        exec tclsh [file join $root bench dcop.tcl] mcml_buf_1 2>@1
+        set output [exec tclsh [file join $root bench dcop.tcl] mcml_buf_1 2>@1]
     } finally {
         array unset ::env SIGNOFF_*
         array set ::env $saved
@@ -364,7 +415,10 @@ proc Real {} {
 
     set devices [netlist::mos $extracted mcml_buf_1]
     set roles [netlist::roles $devices]
-    set values [netlist::readop [fileutil::cat [file join $folder dcop.log]]]
+    if {![regexp -line {^stage = (\d+)$} $output -> stage]} {
+        error "bench: no settled stage in the output of the bench"
+    }
+    set values [netlist::stage [netlist::readop [fileutil::cat [file join $folder dcop.log]]] $stage]
     set real [list [dict get $roles tail] $values [netlist::figures $values $devices $roles]]
     return $real
 }

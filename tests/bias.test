@@ -73,8 +73,8 @@ set elements {
 
 proc Values {{edits {}}} {
     set op [dict create \
-        v(vbn_zero) 0.40 "v(xzero.high)-v(xzero.low)" 0.31 i(vcc_zero) -170e-6 \
-        v(vbn_high) 0.40 "v(xhigh.high)-v(xhigh.low)" 0.31 i(vcc_high) -170e-6 \
+        v(vbn_zero) 0.40 "v(xzero.sense_h)-v(xzero.sense_l)" 0.31 i(vcc_zero) -170e-6 \
+        v(vbn_high) 0.40 "v(xhigh.sense_h)-v(xhigh.sense_l)" 0.31 i(vcc_high) -170e-6 \
         v(vbn_ceiling) 0.47 \
         {@n.xzero.xn.nsg13_lv_nmos[vds]} 0.90 {@n.xzero.xn.nsg13_lv_nmos[vgs]} 0.40 \
         {@n.xzero.xp.nsg13_lv_pmos[vds]} 1.20 {@n.xzero.xp.nsg13_lv_pmos[vgs]} 0.50]
@@ -197,22 +197,58 @@ test bias-drops-missing {a missing node fails} -body {
     bias::drops [dict create op [dict create v(xzero.shift) 0.3]] {shift n1}
 } -returnCodes error -result {netlist: v(xzero.n1) missing in state op}
 
-# swing of the buffer
-test bias-swing-state1 {the swing is that of state 1 when it is smaller} -body {
-    bias::swing {1 {v(y)-v(y_n) 0.29} 0 {v(y)-v(y_n) -0.30}}
-} -result 0.29
+# swing of the buffer, where the chain has settled
+proc Chain {swings {sense 1}} {
+    set values {}
+    foreach state {1 0} {
+        set sign [expr {$state == 1 ? $sense : -$sense}]
+        set k 0
+        foreach swing $swings {
+            incr k
+            dict set values $state v(s$k) [expr {1.2 + ($sign > 0 ? 0 : -$swing)}]
+            dict set values $state v(s${k}n) [expr {1.2 + ($sign > 0 ? -$swing : 0)}]
+        }
+    }
+    return $values
+}
 
-test bias-swing-state0 {the swing is that of state 0 when it is smaller} -body {
-    bias::swing {1 {v(y)-v(y_n) 0.30} 0 {v(y)-v(y_n) -0.29}}
-} -result 0.29
+test bias-swing-settled {the swing is that of the first stage within 0.2 % of the next} -body {
+    format %.4f [bias::swing [Chain {0.2496 0.2425 0.2419 0.2418 0.2418 0.2418 0.2418 0.2418}]]
+} -result 0.2419
 
-test bias-swing-sense {a swing of the wrong sense comes out negative} -body {
-    bias::swing {1 {v(y)-v(y_n) -0.30} 0 {v(y)-v(y_n) 0.30}}
-} -result -0.3
+test bias-swing-never {a chain that never settles fails} -body {
+    bias::swing [Chain {0.30 0.29 0.28 0.27 0.26 0.25 0.24 0.23}]
+} -returnCodes error -match glob -result {netlist: the chain has not settled within 8 stages*}
+
+test bias-swing-sense {a chain of the wrong sense fails} -body {
+    bias::swing [Chain {0.24 0.24 0.24 0.24 0.24 0.24 0.24 0.24} -1]
+} -returnCodes error -result {netlist: a stage swing of -0.24}
 
 test bias-swing-missing-state {a missing state fails} -body {
-    bias::swing {1 {v(y)-v(y_n) 0.30}}
-} -returnCodes error -result {bias: states 1 in the swing log, expected 0 and 1}
+    bias::swing [dict remove [Chain {0.24 0.24 0.24 0.24 0.24 0.24 0.24 0.24}] 0]
+} -returnCodes error -result {netlist: states 1 in the log, expected 0 and 1}
+
+# the replica difference against its drop
+test bias-offset-first {the worst offset is found when it comes first} -body {
+    format %.3f [bias::offset {{0.2424 0.24} {0.2401 0.24}}]
+} -result 1.000
+
+test bias-offset-second {the worst offset is found when it comes second} -body {
+    format %.3f [bias::offset {{0.2401 0.24} {0.2376 0.24}}]
+} -result 1.000
+
+test bias-offset-sense {a difference under its drop counts like one above it} -body {
+    list [format %.2f [bias::offset {{0.2376 0.24}}]] [format %.2f [bias::offset {{0.2424 0.24}}]]
+} -result {1.00 1.00}
+
+test bias-offset-none {no run fails} -body {
+    bias::offset {}
+} -returnCodes error -result {bias: no replica difference to compare with its drop}
+
+test bias-offset-garbled {a drop that is no number or not positive fails} -body {
+    list [catch {bias::offset {{0.24 x}}} one] $one [catch {bias::offset {{0.24 0}}} two] $two \
+        [catch {bias::offset {{0.24}}} three] $three
+} -result {1 {bias: a replica difference of 0.24 against a drop of x} 1 {bias: a replica difference of 0.24 against a drop of 0} 1 {bias: a replica difference and drop of 1 values}}
 
 # includes
 test bias-includes-missing {a netlist that cannot be read fails} -body {
@@ -291,7 +327,7 @@ proc Real {} {
 # the drop is VREF times RREF / R1, counted in the extracted segments
 proc Ratio {} {
     set elements [netlist::elements $::generator mcml_bias_1]
-    foreach {from to name} {source VSS r1 shift low rref} {
+    foreach {from to name} {source VSS r1 shift sense_l rref} {
         set $name 0.0
         foreach id [dict get [netlist::chain $elements $from $to rppd] names] {
             set $name [expr {[set $name] + [netlist::Value [dict get [lindex [dict get $elements $id] 3] l]]}]
@@ -300,8 +336,8 @@ proc Ratio {} {
     return [expr {$rref / $r1}]
 }
 
-test bias-real-ratio {rref is 8 of the 21 segments of r1 in the extraction} -body {
-    Within [Ratio] [expr {8.0 / 21}] 1e-6
+test bias-real-ratio {rref is 13 of the 32 segments of r1 in the extraction} -body {
+    Within [Ratio] [expr {13.0 / 32}] 1e-6
 } -result ok
 
 test bias-real-drop {the replica swing against VREF times RREF / R1} -body {
@@ -317,7 +353,7 @@ test bias-real-start {both starts end in the same state} -body {
         [expr {[dict get $figures clamp_headroom_mv] > 0}] [expr {[dict get $figures fold_margin_mv] > 0}]
 } -result {ok 1 1}
 
-# the clamp a second way: the error amplifier's high input tied low inside a
+# the clamp a second way: the error amplifier's sense input tied low inside a
 # copy of the generator, so it pulls up with all it has while the replicas run
 test bias-real-ceiling {the clamp of the bench against the amplifier forced to its limit} -body {
     set elements [netlist::elements $generator mcml_bias_1]
@@ -325,7 +361,7 @@ test bias-real-ceiling {the clamp of the bench against the amplifier forced to i
     dict for {name element} $elements {
         lassign $element kind nodes model
         lassign $nodes drain gate source
-        if {$model eq "sg13_lv_nmos" && $gate eq "high" && "amp_n" in [list $drain $source]} {
+        if {$model eq "sg13_lv_nmos" && $gate eq "sense_h" && "amp_n" in [list $drain $source]} {
             lappend found $name
         }
     }
@@ -472,15 +508,25 @@ proc Buffer {} {
         array unset ::env SIGNOFF_*
         array set ::env $saved
     }
-    if {![regexp -line {^tail_current_ua = (\S+)$} $output -> measured]} {
-        error "bias: no tail current from the dcop bench"
+    set measured {}
+    foreach line [split $output \n] {
+        if {![regexp {^(\S+) = (\S+)$} $line -> key value]} {
+            error "bias: unparsed line of the dcop bench: $line"
+        }
+        dict set measured $key $value
+    }
+    foreach key {tail_current_ua swing} {
+        if {![dict exists $measured $key]} {
+            error "bias: no $key from the dcop bench"
+        }
     }
     return $measured
 }
 
 test bias-real-mirror {the buffer's tail is the replica tail times the ratio of the spec} -body {
     set tail [expr {1e6 * [dict get $spec replica_ratio] * [dict get [Loads] tail]}]
-    Within $tail [Buffer] [expr {0.10 * [Buffer]}]
+    set measured [dict get [Buffer] tail_current_ua]
+    Within $tail $measured [expr {0.10 * $measured}]
 } -result ok
 
 test bias-hand-tail {servoed tail current against the square law of the replica loads} -body {
@@ -491,9 +537,19 @@ test bias-hand-tail {servoed tail current against the square law of the replica 
     set low [expr {$beta / 2 * ($vgs_high + $drop - $vth_low) ** 2}]
     set tail [expr {[dict get $spec replica_ratio] * ($low - $bleed)}]
 
-    set measured [Buffer]
+    set measured [dict get [Buffer] tail_current_ua]
     Within [expr {1e6 * $tail}] $measured [expr {0.35 * $measured}]
 } -result ok
+
+# the settled buffer swing by hand: VREF times RREF / R1, counted in the
+# extracted segments, plus the amplifier's offset from the bias bench; the
+# sense replica is a settled stage, so 2 % holds, which still tells a swing
+# of half or twice the drop, and of the wrong sense
+test bias-hand-swing {the settled swing against the drop plus the measured offset} -body {
+    set hand [expr {[dict get $spec vref] * [Ratio] + 1e-3 * [dict get [Real] offset_mv]}]
+    set swing [dict get [Buffer] swing]
+    list [Within $swing $hand [expr {0.02 * $hand}]] [expr {abs([dict get [Real] offset_mv]) < 0.01 * 1e3 * $hand}]
+} -result {ok 1}
 
 file delete -force $scratch
 cleanupTests

@@ -217,11 +217,11 @@ test ramp-circuit-forced {the forced case holds VBN itself at 1 V from a steady 
     list [lsearch -all -inline $lines shold*] [lsearch -all -inline $lines vlevel*] [lsearch -inline $lines vcc*]
 } -result {{{shold vbn level hold 0 release}} {{vlevel level 0 1.0}} {vcc vcc 0 {vdd}}}
 
-test ramp-circuit-clamped {the clamped case holds the high replica at 0.6 V through the ramp and 10 us past it} -body {
+test ramp-circuit-clamped {the clamped case holds the sense replica's high output at 0.6 V through the ramp and 10 us past it} -body {
     set lines [lindex [Circuit clamped] 0]
     list [lsearch -all -inline $lines shold*] [lsearch -all -inline $lines vlevel*] [lsearch -inline $lines vhold*] \
         [lsearch -inline $lines vcc*] [lsearch -inline $lines vref*]
-} -result {{{shold xbias.high level hold 0 release}} {{vlevel level 0 0.6}} {vhold hold 0 pwl(0 1 11u 1 11.001u 0)} {vcc vcc 0 pwl(0 0 1u {vdd})} {vref vref 0 {vref}}}
+} -result {{{shold xbias.sense_h level hold 0 release}} {{vlevel level 0 0.6}} {vhold hold 0 pwl(0 1 11u 1 11.001u 0)} {vcc vcc 0 pwl(0 0 1u {vdd})} {vref vref 0 {vref}}}
 
 test ramp-circuit-unheld {the ramps, the brownout and the late case hold nothing} -body {
     lmap label {fast slow brownout late} {llength [lsearch -all [lindex [Circuit $label] 0] shold*]}
@@ -439,7 +439,7 @@ test ramp-real-forced-vmax {VBN forced to 1 V reaches the gates of the tails, so
 } -result 1
 
 # VBN of the clamped case just before the release against an operating point
-# of the generator alone with its high replica held, as the bias bench finds
+# of the generator alone with its sense replica's high output held, as the bias bench finds
 # its clamp
 test ramp-real-clamped-ceiling {the clamped case holds VBN at the generator's own clamp, then returns} -body {
     set wave [ramp::wavefile [file join $scratch real clamped clamped wave.txt]]
@@ -456,7 +456,7 @@ test ramp-real-clamped-ceiling {the clamped case holds VBN at the generator's ow
     set header [netlist::header $spec tt [file join $folder header.spice]]
     fileutil::writeFile [file join $folder ceiling.sp] [join [list "ceiling" ".include $header" \
         ".include $generator" "vref vref 0 {vref}" "vcc vcc 0 {vdd}" "xb vbn vref vcc 0 mcml_bias_1" \
-        "vheld xb.high 0 0.6" .control "set num_threads=1" op "echo state op" "print v(vbn)" .endc .end] \n]\n
+        "vheld xb.sense_h 0 0.6" .control "set num_threads=1" op "echo state op" "print v(vbn)" .endc .end] \n]\n
     set ceiling [netlist::lookup [netlist::readop [netlist::spice ramp $folder ceiling.sp ceiling.log]] op v(vbn)]
     list [Within $held $ceiling 0.005] [expr {$ceiling > 0.3}] \
         [Within [dict get [Real] clamped swing_clamped] [dict get [Real] fast swing_fast] 0.001]
