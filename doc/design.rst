@@ -332,7 +332,7 @@ fold-back. With the same VREF and the resistors at res_typ, res_wcs and
 res_bcs, the buffer's swing moves by at most 9.4 mV (ff, 150 C). No device of
 the generator sees more than 1.42 V at its operating point.
 
-The cell is 213.60 um by 7.56 um (1614.8 um2). The resistor array, the 16/4 um
+The cell is 261.12 um by 7.56 um (1974.1 um2). The resistor array, the 16/4 um
 PMOS mirror, the long-channel amplifier devices and the two compensation
 capacitors set its width. One generator serves a whole VBN net of up to 64
 buffers.
@@ -390,7 +390,7 @@ Cells
 =========== ===================== =================== ==================================
 cell        function              size                status
 =========== ===================== =================== ==================================
-mcml_bias_1 drives VBN from VREF  213.60 um x 7.56 um drawn, DRC and LVS clean, extracted,
+mcml_bias_1 drives VBN from VREF  261.12 um x 7.56 um drawn, DRC and LVS clean, extracted,
                                                       start-up path for a missing VREF
 mcml_buf_1  Y = A, Y_N = !A       24.00 um x 7.56 um  drawn, DRC and LVS clean, extracted
 =========== ===================== =================== ==================================

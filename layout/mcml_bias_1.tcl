@@ -17,20 +17,26 @@ if {$return_w < 0.3 || $return_w > 2.0} {
     error "mcml_bias_1: return_w of $return_w um is outside 0.3 to 2.0"
 }
 
-# rppd array from the left: d dummy, r r1, f rref
-set array {d r r r f r r f r r f r r f r r f r r f r r f r r f r r r r d}
+# rppd array from the left: d dummy, r r1, f rref; the wider gap in the middle
+# brings both centroids within a tenth of a pitch of the centre
+set array {d r r r f r r f r r f r r f r r f r r f r r f r r r r f r r f r r f r r f r r f r r f r r r d}
 
 set outdir [template::outdir mcml_bias_1]
 
 # rows, by the lower edge of their diffusion
 set row_l 0.55
 set row_h 3.47
-set row_hh 5.47
 set top_row 4.25
 set bottom_row 1.31
 set res_y 0.45
 set pitch 0.8
 set height [template::value cell_height]
+
+# metal2 levels of the replica strips
+set level_a 0.82
+set level_b 1.3
+set level_c 1.78
+set level_d 2.26
 
 proc snap {value} {
     return [template::snap $value]
@@ -78,13 +84,6 @@ proc stack {x y} {
     template::stack [snap $x] [snap $y]
 }
 
-# via2 with flat pads, for a run that ends close to a parallel wire
-proc via2_flat {x y} {
-    via2 $x $y
-    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
-    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
-}
-
 proc span {nf l} {
     return [expr {$nf * ($l + 0.38) + 0.3}]
 }
@@ -113,6 +112,11 @@ proc param {name key} {
 
 proc strip {name k} {
     return [expr {[param $name x] + 0.15 + $k * ([param $name l] + 0.38)}]
+}
+
+# centre of the channel between strips k and k + 1
+proc channel {name k} {
+    return [expr {([strip $name $k] + [strip $name [expr {$k + 1}]]) / 2.0}]
 }
 
 proc right {name} {
@@ -179,18 +183,38 @@ proc bus {name strips y {from ""} {to ""}} {
     hwire metal2 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
 }
 
-# resistor segment 0.5 um wide, placed by the lower left corner of its poly
-proc segment {kind name x l} {
-    global res_y
-    template::device $kind $name [snap $x] $res_y w 0.5 l $l bar 0 guard 0 vias 0
+# neighbouring gate bars joined through the gap
+proc join_gates {a b} {
+    set x [expr {[right $a] + 0.35}]
+    rect metal1 [expr {[strip $a [param $a nf]] - 0.1}] [expr {[gate $a] - 0.08}] [expr {$x + 0.1}] [expr {[gate $a] + 0.08}]
+    rect metal1 [expr {$x - 0.1}] [expr {min([gate $a], [gate $b]) - 0.08}] [expr {$x + 0.1}] [expr {max([gate $a], [gate $b]) + 0.08}]
+    rect metal1 [expr {$x - 0.1}] [expr {[gate $b] - 0.08}] [expr {[strip $b 0] + 0.1}] [expr {[gate $b] + 0.08}]
 }
 
-proc head {l end} {
+# gate bar stretched sideways to x
+proc gate_to {name x} {
+    set y [gate $name]
+    rect metal1 [expr {min($x, [strip $name 0])}] [expr {$y - 0.08}] [expr {max($x, [strip $name [param $name nf]])}] [expr {$y + 0.08}]
+}
+
+# resistor segment 0.5 um wide, placed by the lower left corner of its poly
+proc segment {kind name x l {y ""}} {
     global res_y
-    if {$end eq "bottom"} {
-        return [expr {$res_y + 0.15}]
+    if {$y eq ""} {
+        set y $res_y
     }
-    return [expr {$res_y + $l + 0.71}]
+    template::device $kind $name [snap $x] [snap $y] w 0.5 l $l bar 0 guard 0 vias 0
+}
+
+proc head {l end {y ""}} {
+    global res_y
+    if {$y eq ""} {
+        set y $res_y
+    }
+    if {$end eq "bottom"} {
+        return [expr {$y + 0.15}]
+    }
+    return [expr {$y + $l + 0.71}]
 }
 
 proc strap {x1 x2 y} {
@@ -202,8 +226,8 @@ proc head_via {x y} {
     via1 [expr {$x + 0.25}] $y
 }
 
-# low runs on metal3 under the bias track and drops to the strips it meets
-proc low_drop {x} {
+# sense_l runs on metal3 under the bias track and drops to the strips it meets
+proc sense_drop {x} {
     via2 $x 0.6
     rect metal2 [expr {$x - 0.15}] 0.45 [expr {$x + 0.15}] 0.97
     via1 $x 0.82
@@ -219,6 +243,12 @@ proc vss_drop {x y} {
     via1 $x $y
     vwire metal2 $x 0.26 $y
     bar_via $x 0.26
+}
+
+# metal2 from y1 to a track at y2
+proc riser {x y1 y2 {width 0.2}} {
+    vwire metal2 $x $y1 $y2 $width
+    via2 $x $y2
 }
 
 # nwell tie along the top of a full-height device, met by its supply strips
@@ -257,284 +287,24 @@ proc hop {layer a b y track} {
     hwire $layer $track [expr {[px $a] + 0.25}] [expr {[px $b] + 0.25}]
 }
 
-# columns, left to right
-set rb_x 0.7
+# columns, left to right: rppd array, capacitor, bias resistor, start-up pair, current source
+set rppd_x 0.7
+set last [expr {[llength $array] - 1}]
+set shift_x [expr {[px $last] + 0.25}]
+set comp_x [expr {[px $last] + 1.5}]
+set rb_x [expr {$comp_x + [span 2 16] + 0.9}]
 set bias_x [expr {$rb_x + 6 * $pitch + 0.95}]
 set sub_x [expr {$bias_x + 0.44}]
-set comp_x [expr {$sub_x + [span 4 0.5] + 0.34}]
-set vi_x [expr {$comp_x + [span 1 16] + 0.4}]
+set vi_x [expr {$sub_x + [span 4 0.5] + 0.34}]
 set riser_x [expr {$vi_x + [span 5 1] + 0.37}]
 set amp_x [expr {$vi_x + [span 5 1] + 0.7}]
-
-# upper row from amp_x: amplifier tail with hold, clamp, error amplifier
-# lower row from amp_x: reference load, return mirror, second capacitor, replicas
-set clamp_x [expr {$amp_x + [span 4 8] + 0.7}]
-set clamp_sub_x [expr {$clamp_x + [span 1 3] + 0.5}]
-set return_x [expr {$amp_x + [span 2 8] + 0.7}]
-set comp2_x [expr {$return_x + 2 * [span 1 4] + 1.4}]
-set bleed_h_x [expr {$comp2_x + [span 1 16] + 0.85}]
-set tail_x [expr {$bleed_h_x + [span $bleed_nf 0.5] + 0.7}]
-set bleed_l_x [expr {$tail_x + [span $tail_fingers 0.5] + 0.7}]
-set pair_x [expr {$bleed_l_x + [span $bleed_nf 0.5] + 0.7}]
-set pair_right [expr {$pair_x + [span 2 0.13]}]
-set amp_n_x [expr {$pair_right - [span 4 1]}]
-set amp_p_x [expr {$amp_n_x - 0.7 - [span 4 1]}]
-if {$amp_p_x < $clamp_sub_x + [span 1 3] + 0.5} {
-    error "mcml_bias_1: the error amplifier does not fit beside the clamps"
-}
-set high_x [expr {$pair_right + 0.4}]
-set loads_x [expr {$high_x + 1.0}]
-set load_l_x [expr {$loads_x + [span 2 $load_l] + 0.7}]
-set low_x [expr {$load_l_x + [span 2 $load_l] + 0.3}]
-set rppd_x [expr {$low_x + 0.75}]
-set last [expr {[llength $array] - 1}]
-set shift_x [expr {$rppd_x + $last * $pitch + 0.25}]
-set well_x [expr {$shift_x + 1.45}]
-set sub_p_x [expr {$well_x + [span 4 1] + [span 12 1] + [span 1 0.5] + 2 * 0.62 + 0.53}]
-set catch_x [expr {$sub_p_x + [span 1 4] + 0.62}]
-set mirror_x [expr {max($well_x + 2 * [span 4 1] + [span 4 2] + 3 * 0.62, $catch_x + [span 1 1] + 0.5)}]
-set well_right [expr {$mirror_x + [span 12 4] + 0.31}]
-set sites [template::sites [expr {$well_right + [template::value well_inset]}]]
+set refd_x [expr {$amp_x + [span 2 8] + 0.38}]
 
 set device {}
-template::start mcml_bias_1 $sites
-template::rails
-
-# bias resistor, VCC at the top of the first segment and bias at the bottom of the last
-set rb_l 5.75
-for {set j 0} {$j < 7} {incr j} {
-    segment rhigh rb_$j [expr {$rb_x + $j * $pitch}] $rb_l
-}
-for {set j 0} {$j < 6} {incr j} {
-    strap [expr {$rb_x + $j * $pitch}] [expr {$rb_x + ($j + 1) * $pitch}] [head $rb_l [expr {$j % 2 ? "top" : "bottom"}]]
-}
-rect metal1 [expr {$rb_x + 0.12}] [head $rb_l top] [expr {$rb_x + 0.38}] $height
-set y [head $rb_l bottom]
-rect metal1 [expr {$rb_x + 6 * $pitch + 0.02}] [expr {$y - 0.1}] [expr {$bias_x + 0.13}] [expr {$y + 0.1}]
-rect metal1 [expr {$bias_x - 0.13}] [expr {$y - 0.1}] [expr {$bias_x + 0.13}] 5.33
-
-# start-up pair left of the capacitor, gate bars on one line and bias from the line above
-mos sg13_lv_nmos sub $sub_x $row_l 2 0.5 4 top
-mos sg13_lv_nmos sub_d $sub_x [expr {[gate sub] + 0.22}] 1 0.5 1 bottom
-reach sub_d 0 5.33
-reach sub_d 1 4.55
-diode sub_d 1
-foreach k {0 2 4} {
-    via1 [strip sub $k] 0.82
-}
-foreach k {1 3} {
-    via1 [strip sub $k] 2.1
-}
-
-# compensation capacitor
-mos sg13_lv_nmos comp $comp_x $row_l 4 16 1 top
-to_vss comp {0 1}
-set x [expr {$comp_x + 2.0}]
-stack $x [gate comp]
-vwire metal3 $x 1.26 [gate comp]
-
-# bias mirror above the capacitor and the current source, grounded through the capacitor's strip
-mos sg13_lv_nmos nb $comp_x $row_hh 1 2 8 bottom
-rect metal1 [expr {$bias_x - 0.13}] 5.17 [strip nb 0] 5.33
-diode nb 1
-diode nb 7
-bus nb {0 2 4 6 8} 5.88
-set x [strip comp 1]
-run metal2 $x 4.15 5.98
-via1 $x 4.3
-bus nb {3 5} 6.3
-via2 [strip nb 5] 6.3
-run metal3 [strip nb 5] 3.68 6.45
-
-# sub leaves over the bias mirror, above the pbias riser
-set x [strip sub_d 1]
-stack $x 4.4
-vwire metal3 $x 4.4 7.14
-set jog_x [strip nb 8]
-hwire metal3 7.14 $x $jog_x
-vwire metal3 $jog_x 6.3 7.14
-
-# reference current source
-mos sg13_lv_nmos vi $vi_x $row_l 4 1 5 top
-bus vi {1 3 5} 0.82 [strip sub 0]
-rect metal2 [expr {[strip vi 1] - 0.1}] 0.45 [expr {[strip vi 5] + 0.1}] 0.95
-bus vi {0 2 4} 2.1 [strip sub 1]
-via2 [strip vi 4] 2.1
-stack [strip vi 5] 3.36
-set gate_vi_x [expr {[strip vi 4] + 0.69}]
-stack $gate_vi_x [gate vi]
-
-# gate_vi down the gap to the reference load, bias across it to the amplifier tail
-rect metal1 [strip vi 5] [expr {[gate vi] - 0.08}] [expr {$riser_x + 0.1}] [expr {[gate vi] + 0.08}]
-rect metal1 [expr {$riser_x - 0.1}] 1.0 [expr {$riser_x + 0.1}] [expr {[gate vi] + 0.08}]
-rect metal1 [expr {$riser_x - 0.1}] 1.0 [expr {$amp_x + 0.28}] 1.2
-rect metal1 [strip nb 8] 5.17 [expr {$riser_x + 0.15}] 5.33
-bar_via $riser_x [gate nb]
-set x [expr {$amp_x + 0.77}]
-hwire metal2 [gate nb] $riser_x $x
-vwire metal2 $x [expr {$row_h - 0.22}] [gate nb]
-bar_via $x [expr {$row_h - 0.22}]
-
-# amplifier tail on the two inner fingers and hold on the outer two, over the reference load
-mos sg13_lv_nmos amp_tail $amp_x $row_h 2 8 4 bottom
-mos sg13_lv_nmos ref $amp_x $row_l 2 8 2 top
-vbn_drop [strip amp_tail 0] 3.8
-vbn_drop [strip amp_tail 4] 3.8
-stack [strip amp_tail 2] 4.2
-
-# ground strips of the tail drop onto the reference load and, past its end, the return mirror
-set x [strip amp_tail 1]
-via1 $x 3.8
-vwire metal2 $x 2.3 3.8
-via1 $x 2.3
-to_vss ref {1}
-set x [strip amp_tail 3]
-via1 $x 3.8
-vwire metal2 $x 2.0 3.8
-
-# ref_d leaves through the gap beside the reference load
-diode ref 2
-set refd_x [expr {[right ref] + 0.38}]
-via1 [strip ref 2] 1.9
-hwire metal2 1.9 [strip ref 2] $refd_x
-vwire metal2 $refd_x 1.9 5.04
-via2 $refd_x 5.04
-
-# return mirror: the diode (return, ground) beside the narrower output (ground, low),
-# bottoms level and the gate bars joined through the gap
-mos sg13_lv_nmos return_d $return_x $row_l 2 4 1 top
-mos sg13_lv_nmos return [expr {[right return_d] + 0.7}] $row_l $return_w 4 1 top
-to_vss return_d {1}
-to_vss return {0}
-diode return_d 0
-set x [expr {[right return_d] + 0.35}]
-rect metal1 [expr {[strip return_d 1] - 0.1}] [expr {[gate return_d] - 0.08}] [expr {$x + 0.1}] [expr {[gate return_d] + 0.08}]
-rect metal1 [expr {$x - 0.1}] [expr {[gate return] - 0.08}] [expr {$x + 0.1}] [expr {[gate return_d] + 0.08}]
-rect metal1 [expr {$x - 0.1}] [expr {[gate return] - 0.08}] [expr {[strip return 0] + 0.1}] [expr {[gate return] + 0.08}]
-low_drop [strip return 1]
-set x [strip return_d 0]
-via1 $x 2.66
-vwire metal2 $x 2.66 2.94 0.3
-via2 $x 2.94
-hwire metal2 2.0 [strip return 0] [strip amp_tail 3]
-via1 [strip return 0] 2.0
-
-# second compensation capacitor, its gate bar met by the drop of the outer hold finger
-mos sg13_lv_nmos comp2 $comp2_x $row_l 2 16 1 top
-to_vss comp2 {0 1}
-set x [strip amp_tail 4]
-if {$x < [strip comp2 0] + 0.6 || $x > [strip comp2 1] - 0.6} {
-    error "mcml_bias_1: the hold drop misses the gate of comp2"
-}
-bar_via $x [gate comp2]
-
-# a clamp: source to VBN, drain to the pull track at 5.88, gate up to its metal3 track
-proc clamp {name x track} {
-    global row_h
-    mos sg13_lv_nmos $name $x $row_h 3.4 3 1 bottom
-    vbn_drop [strip $name 1] 3.8
-    set x [strip $name 0]
-    via1 $x 4.8
-    vwire metal2 $x 4.8 5.88
-    via2 $x 5.88
-    set x [expr {([strip $name 0] + [strip $name 1]) / 2.0}]
-    bar_via $x [gate $name]
-    vwire metal2 $x [gate $name] $track
-    via2 $x $track
-}
-
-# clamp on gate_vi, and the start-up clamp on sub beside it
-clamp clamp $clamp_x 4.62
-clamp clamp_sub $clamp_sub_x 6.3
-
-# error amplifier
-mos sg13_lv_nmos amp_p $amp_p_x $row_h 2 1 4 bottom
-mos sg13_lv_nmos amp_n $amp_n_x $row_h 2 1 4 bottom
-bus amp_p {1 3} 4.62
-bus amp_n {1 3} 5.04
-bus amp_p {0 2 4} 4.2
-bus amp_n {0 2 4} 4.2 [strip amp_p 0]
-via2 [strip amp_p 0] 4.2
-hwire metal3 4.2 [strip amp_tail 2] [strip amp_p 0]
-set x [strip amp_p 3]
-run metal2 $x 4.52 5.61
-via2 $x 5.46
-set x [strip amp_n 3]
-run metal2 $x 4.94 6.87
-via2 $x 6.72
-set shift_gate_x [expr {([strip amp_p 1] + [strip amp_p 2]) / 2.0}]
-via2 $shift_gate_x 2.52
-vwire metal2 $shift_gate_x 2.52 [gate amp_p]
-bar_via $shift_gate_x [gate amp_p]
-
-# replicas in the lower row, under the error amplifier
-mos sg13_lv_nmos bleed_h $bleed_h_x $row_l $bleed_finger 0.5 $bleed_nf top
-mos sg13_lv_nmos tail $tail_x $row_l 2 0.5 $tail_fingers top
-mos sg13_lv_nmos bleed_l $bleed_l_x $row_l $bleed_finger 0.5 $bleed_nf top
-mos sg13_lv_nmos pair $pair_x $row_l 2 0.13 2 top
-
-to_vss bleed_h [strips bleed_h 0]
-to_vss bleed_l [strips bleed_l 0]
-set vss {}
-set drains {}
-for {set k 0} {$k <= $tail_fingers} {incr k} {
-    if {$k % 2} {
-        lappend drains $k
-    } else {
-        lappend vss $k
-    }
-}
-to_vss tail $vss
-bus tail $drains 1.72 [strip pair 1]
-via1 [strip pair 1] 1.72
-bus bleed_h [strips bleed_h 1] 1.3 $high_x
-foreach k [strips bleed_l 1] {
-    low_drop [strip bleed_l $k]
-}
-low_drop [strip pair 0]
-low_drop [strip pair 2]
-
-# vbn gates joined through the gaps, then down to the track on the left
-foreach {a b} {bleed_h tail tail bleed_l} {
-    set x [expr {[right $a] + 0.35}]
-    rect metal1 [expr {[strip $a [param $a nf]] - 0.1}] [expr {[gate $a] - 0.08}] [expr {$x + 0.1}] [expr {[gate $a] + 0.08}]
-    rect metal1 [expr {$x - 0.1}] [expr {min([gate $a], [gate $b]) - 0.08}] [expr {$x + 0.1}] [expr {max([gate $a], [gate $b]) + 0.08}]
-    rect metal1 [expr {$x - 0.1}] [expr {[gate $b] - 0.08}] [expr {[strip $b 0] + 0.1}] [expr {[gate $b] + 0.08}]
-}
-set x [expr {[param bleed_h x] - 0.45}]
-rect metal1 [expr {$x - 0.1}] [expr {[gate bleed_h] - 0.08}] [strip bleed_h 0] [expr {[gate bleed_h] + 0.08}]
-rect metal1 [expr {$x - 0.13}] 1.26 [expr {$x + 0.13}] [expr {[gate bleed_h] + 0.08}]
-stack $x 1.26
-
-# high: bleed, pair gate, error amplifier gate and the load
-set x [expr {([strip pair 0] + [strip pair 1]) / 2.0}]
-rect metal1 [expr {$x - 0.13}] [gate pair] [expr {$x + 0.13}] [gate amp_n]
-rect metal1 [strip pair 2] [expr {[gate pair] - 0.08}] [expr {$high_x + 0.15}] [expr {[gate pair] + 0.08}]
-bar_via $high_x [gate pair]
-rect metal2 [expr {$high_x - 0.1}] 1.15 [expr {$high_x + 0.1}] 6.72
-
-# replica loads above their gate resistors, gate contacts joined along the bottom
-set rbias_l 0.67
-set load_y [expr {6.9 - $load_w}]
-foreach name {h l} x [list $loads_x $load_l_x] {
-    segment rhigh r_$name $x $rbias_l
-    mos sg13_lv_nmos load_$name $x $load_y $load_w $load_l 2 bottom
-    rect metal1 [expr {$x + 0.15}] [expr {[gate load_$name] - 0.08}] [expr {[right load_$name] - 0.15}] [expr {[gate load_$name] + 0.08}]
-    rect metal1 [expr {$x + 0.15}] [expr {[head $rbias_l top] - 0.08}] [expr {$x + 0.41}] [expr {[gate load_$name] + 0.08}]
-    to_vcc load_$name {0 2}
-}
-set y [head $rbias_l bottom]
-rect metal1 [expr {$loads_x - 0.5}] [expr {$y - 0.1}] [expr {$load_l_x + 0.48}] [expr {$y + 0.1}]
-rect metal1 [expr {$loads_x - 0.5}] [expr {$y - 0.1}] [expr {$loads_x - 0.3}] $height
-via1 [strip load_h 1] 6.62
-hwire metal2 6.62 $high_x [strip load_h 1]
-via1 [strip load_l 1] 6.62
-hwire metal2 6.62 [strip load_l 1] $low_x
-vwire metal2 $low_x 0.6 6.62
-via2 $low_x 0.6
+template::start mcml_bias_1 0
 
 # rppd array
-set rppd_l 5.75
+set rppd_l 3.77
 set r1 {}
 set rref {}
 foreach kind $array p [lsearch -all $array *] {
@@ -584,7 +354,7 @@ if {$end eq "bottom"} {
     error "mcml_bias_1: r1 ends at the top of $p, away from the last dummy"
 }
 
-# rref from low at the bottom of its first segment, hopping on metal3 at the top and metal2 at the bottom
+# rref from sense_l at the bottom of its first segment, hopping on metal3 at the top and metal2 at the bottom
 set end top
 foreach a [lrange $rref 0 end-1] b [lrange $rref 1 end] {
     if {$b - $a == 1} {
@@ -605,13 +375,13 @@ foreach p [list 0 $last] x [list [expr {[px 0] - 0.42}] [expr {[px $last] + 0.7}
     rect metal1 [expr {[px $p] + 0.12}] 0 [expr {[px $p] + 0.38}] $bottom
 }
 
-# source rises from the first r1 segment and low leaves under the bias track
-set x [expr {[px [lindex $r1 0]] + 0.25}]
+# source rises from the first r1 segment and sense_l leaves under the bias track
+set source_x [expr {[px [lindex $r1 0]] + 0.25}]
 head_via [px [lindex $r1 0]] $bottom
-vwire metal2 $x $bottom 3.36
-via2 $x 3.36
-stack [expr {[px [lindex $rref 0]] + 0.25}] $bottom
-hwire metal3 0.6 [strip return 1] [expr {[px [lindex $rref 0]] + 0.25}]
+vwire metal2 $source_x $bottom 3.36
+via2 $source_x 3.36
+set rref_x [expr {[px [lindex $rref 0]] + 0.25}]
+stack $rref_x $bottom
 
 # shift leaves the last rref segment over the top or along the bottom, past the last dummy
 set p [lindex $rref end]
@@ -632,51 +402,299 @@ if {$end eq "top"} {
 }
 via2 $shift_x 2.52
 
-# pmos top row: error amplifier loads, the pull-up with its cascode, the start-up source and the catch
-mos sg13_lv_pmos amp_nd $well_x $top_row 1 1 4 bottom
-mos sg13_lv_pmos up [expr {[right amp_nd] + 0.62}] $top_row 1 1 12 bottom
-mos sg13_lv_pmos up_cascode [expr {[right up] + 0.62}] $top_row 2 0.5 1 bottom
-mos sg13_lv_pmos sub_p $sub_p_x $top_row 0.5 4 1 bottom
-mos sg13_lv_pmos catch $catch_x $top_row 0.5 1 1 bottom
-tie_strip $well_x [right up]
-to_vcc sub_p {1}
-to_vcc amp_nd {0 2 4}
-to_vcc up {0 2 4 6 8 10 12}
-diode amp_nd 1
-diode amp_nd 3
-diode up 1
-diode up 3
-bus up {5 7 9 11} 4.62 [strip up_cascode 0]
-via1 [strip up_cascode 0] 4.62
-stack [strip up_cascode 1] 5.88
-set x [strip amp_nd 1]
-via1 $x 4.8
-vwire metal2 $x 4.8 6.72
-via2 $x 6.72
-set x [strip up 1]
-via1 $x 4.8
-vwire metal2 $x 4.8 5.46
+# compensation capacitor, Xcomp and Xcomp2 in parallel as two fingers of 6 um
+mos sg13_lv_nmos comp $comp_x $row_l 6 16 2 top
+to_vss comp {0 1 2}
+set x [expr {[strip comp 0] + 2.0}]
+bar_via $x [gate comp]
+vbn_drop $x [gate comp]
+
+# bias resistor, VCC at the top of the first segment and bias at the bottom of the last
+set rb_l 5.75
+for {set j 0} {$j < 7} {incr j} {
+    segment rhigh rb_$j [expr {$rb_x + $j * $pitch}] $rb_l
+}
+for {set j 0} {$j < 6} {incr j} {
+    strap [expr {$rb_x + $j * $pitch}] [expr {$rb_x + ($j + 1) * $pitch}] [head $rb_l [expr {$j % 2 ? "top" : "bottom"}]]
+}
+rect metal1 [expr {$rb_x + 0.12}] [head $rb_l top] [expr {$rb_x + 0.38}] $height
+set y [head $rb_l bottom]
+rect metal1 [expr {$rb_x + 6 * $pitch + 0.02}] [expr {$y - 0.1}] [expr {$bias_x + 0.13}] [expr {$y + 0.1}]
+rect metal1 [expr {$bias_x - 0.13}] [expr {$y - 0.1}] [expr {$bias_x + 0.13}] 5.33
+
+# start-up pair, gate bars on one line and bias from the line above
+mos sg13_lv_nmos sub $sub_x $row_l 2 0.5 4 top
+mos sg13_lv_nmos sub_d $sub_x [expr {[gate sub] + 0.22}] 1 0.5 1 bottom
+reach sub_d 0 5.33
+reach sub_d 1 4.55
+diode sub_d 1
+foreach k {0 2 4} {
+    via1 [strip sub $k] 0.82
+}
+foreach k {1 3} {
+    via1 [strip sub $k] 2.1
+}
+set x [strip sub_d 1]
+stack $x 4.4
+vwire metal3 $x 4.4 6.3
+
+# reference current source
+mos sg13_lv_nmos vi $vi_x $row_l 4 1 5 top
+bus vi {1 3 5} 0.82 [strip sub 0]
+rect metal2 [expr {[strip vi 1] - 0.1}] 0.45 [expr {[strip vi 5] + 0.1}] 0.95
+bus vi {0 2 4} 2.1 [strip sub 1]
+via2 [strip vi 4] 2.1
+stack [strip vi 5] 3.36
+set gate_vi_x [expr {[strip vi 4] + 0.69}]
+stack $gate_vi_x [gate vi]
+
+# middle rows, loads and mirrors below, bias and amplifier above
+mos sg13_lv_nmos ref $amp_x $row_l 2 8 2 top
+mos sg13_lv_nmos return_d [expr {[right ref] + 0.7}] $row_l 2 4 1 top
+mos sg13_lv_nmos return [expr {[right return_d] + 0.7}] $row_l $return_w 4 1 top
+mos sg13_lv_nmos hold [expr {[right return] + 0.7}] $row_l 1.97 4 2 top
+mos sg13_lv_nmos sink [expr {[right hold] + 0.7}] $row_l 2 4 2 top
+mos sg13_lv_nmos nb $amp_x $row_h 2 2 4 bottom
+mos sg13_lv_nmos nb_c [expr {[right nb] + 0.7}] $row_h 1 2 1 bottom
+mos sg13_lv_nmos amp_tail [expr {max([right nb_c] + 0.7, $refd_x + 0.55)}] $row_h 2 8 2 bottom
+mos sg13_lv_nmos amp_p [expr {[right amp_tail] + 0.7}] $row_h 2 1 4 bottom
+mos sg13_lv_nmos amp_n [expr {[right amp_p] + 0.7}] $row_h 2 1 4 bottom
+
+# gate_vi down the gap to the reference load, bias across it to the bias mirror
+rect metal1 [strip vi 5] [expr {[gate vi] - 0.08}] [expr {$riser_x + 0.1}] [expr {[gate vi] + 0.08}]
+rect metal1 [expr {$riser_x - 0.1}] 1.0 [expr {$riser_x + 0.1}] [expr {[gate vi] + 0.08}]
+rect metal1 [expr {$riser_x - 0.1}] 1.0 [expr {$amp_x + 0.28}] 1.2
+rect metal1 [expr {$bias_x - 0.13}] 5.17 [expr {$riser_x + 0.15}] 5.33
+bar_via $riser_x 5.25
+set x [channel nb 0]
+hwire metal2 5.25 $riser_x $x
+vwire metal2 $x [gate nb] 5.25
+bar_via $x [gate nb]
+
+# bias mirror and cascode bias
+diode nb 0
+diode nb 4
+stack [strip nb 2] 3.78
+stack [strip nb_c 1] 4.2
+join_gates nb nb_c
+join_gates nb_c amp_tail
+reach nb_c 0 5.35
+bus nb {1 3} 5.2 [strip nb_c 0]
+via1 [strip nb_c 0] 5.2
+set x [strip ref 1]
+via1 $x 2.3
+vwire metal2 $x 2.3 5.2
+
+# reference load, ref_d out through the gap beside it
+to_vss ref {1}
+diode ref 2
+via1 [strip ref 2] 1.9
+hwire metal2 1.9 [strip ref 2] $refd_x
+riser $refd_x 1.9 5.04
+
+# amplifier tail and pair, sources on one bus
+bus amp_tail {0 2} 4.2
+bus amp_p {0 2 4} 4.2
+bus amp_n {0 2 4} 4.2 [strip amp_tail 2]
+bus amp_p {1 3} 4.62
+bus amp_n {1 3} 5.04
+set x [strip amp_p 3]
+run metal2 $x 4.52 5.61
 via2 $x 5.46
-set x [strip sub_p 0]
-via1 $x 4.5
-vwire metal2 $x 4.5 6.3
-via2 $x 6.3
+set x [strip amp_n 3]
+run metal2 $x 4.94 6.87
+via2 $x 6.72
+set shift_gate_x [channel amp_p 1]
+riser $shift_gate_x [gate amp_p] 2.52
+bar_via $shift_gate_x [gate amp_p]
 
-# catch: pull in from its track, VBN up from the bias track, drain down to VSS
-set x [strip catch 0]
-via1 $x 4.5
-vwire metal2 $x 4.5 5.88
-via2 $x 5.88
-set x [expr {([strip catch 0] + [strip catch 1]) / 2.0}]
-bar_via $x [gate catch]
-vwire metal2 $x 1.26 [gate catch]
-via2 $x 1.26
-vss_drop [strip catch 1] 4.5
+# the tail's ground strip drops to the return mirror
+set x [strip amp_tail 1]
+via1 $x 3.7
+vwire metal2 $x 2.0 3.7
+hwire metal2 2.0 [strip return 0] $x
+via1 [strip return 0] 2.0
 
-# pmos bottom row: reference pair and its tail, then the three mirrors
+# return mirror: the diode (ground, return) beside the narrower output (ground, sense_l),
+# bottoms level and the gate bars joined through the gap
+to_vss return_d {0}
+to_vss return {0}
+diode return_d 1
+join_gates return_d return
+set x [strip return_d 1]
+via1 $x 2.66
+riser $x 2.66 2.94 0.3
+sense_drop [strip return 1]
+
+# hold mirror, sink gate out to the right
+to_vss hold {0 2}
+to_vss sink {0 2}
+stack [strip hold 1] 1.26
+diode sink 1
+join_gates hold sink
+set sink_x [expr {max([right amp_n], [right sink]) + 0.4}]
+gate_to sink $sink_x
+bar_via $sink_x [gate sink]
+riser $sink_x [gate sink] 7.14
+
+# replicas, the sense replica mirrored against the others
+set sense_vbn_x [expr {$sink_x + 0.75}]
+set replica_x [expr {$sense_vbn_x + 0.45}]
+mos sg13_lv_nmos bleed_sl $replica_x $row_l $bleed_finger 0.5 $bleed_nf top
+mos sg13_lv_nmos tail_s [expr {[right bleed_sl] + 0.7}] $row_l 2 0.5 $tail_fingers top
+mos sg13_lv_nmos bleed_sh [expr {[right tail_s] + 0.7}] $row_l $bleed_finger 0.5 $bleed_nf top
+mos sg13_lv_nmos pair_sh [expr {[right bleed_sh] + 0.7}] $row_l 2 0.13 2 top
+mos sg13_lv_nmos pair_sl [expr {[right pair_sh] + 0.7}] $row_l 2 0.13 2 top
+mos sg13_lv_nmos pair [expr {[right pair_sl] + 0.7}] $row_l 2 0.13 2 top
+mos sg13_lv_nmos bleed_l [expr {[right pair] + 0.7}] $row_l $bleed_finger 0.5 $bleed_nf top
+mos sg13_lv_nmos tail [expr {[right bleed_l] + 0.7}] $row_l 2 0.5 $tail_fingers top
+mos sg13_lv_nmos bleed_h [expr {[right tail] + 0.7}] $row_l $bleed_finger 0.5 $bleed_nf top
+set replica_vbn_x [expr {[right bleed_h] + 0.45}]
+
+foreach name {bleed_sl tail_s bleed_sh bleed_l tail bleed_h} {
+    to_vss $name [strips $name 0]
+}
+
+# vbn gates joined through the gaps, each chain down to the track at its outer end
+join_gates bleed_sl tail_s
+join_gates tail_s bleed_sh
+join_gates bleed_l tail
+join_gates tail bleed_h
+gate_to bleed_sl $sense_vbn_x
+gate_to bleed_h $replica_vbn_x
+foreach {name x} [list bleed_sl $sense_vbn_x bleed_h $replica_vbn_x] {
+    rect metal1 [expr {$x - 0.13}] 1.26 [expr {$x + 0.13}] [expr {[gate $name] + 0.08}]
+    stack $x 1.26
+}
+
+# tails to their pairs
+bus tail_s [strips tail_s 1] $level_b [strip pair_sl 1]
+bus tail [strips tail 1] $level_b [strip pair 1]
+foreach name {pair_sh pair_sl pair} {
+    via1 [strip $name 1] $level_b
+}
+
+# sense_l on metal3
+foreach x [list [strip pair_sl 0] [strip pair_sl 2]] {
+    sense_drop $x
+}
+foreach k [strips bleed_sl 1] {
+    sense_drop [strip bleed_sl $k]
+}
+set sense_l_x [strip bleed_sl 1]
+
+# sense_h, up to its load and across to Xamp_n
+bus pair_sh {0 2} $level_c
+bus bleed_sh [strips bleed_sh 1] $level_c [strip pair_sh 0]
+set sense_h_x [strip bleed_sh 1]
+bar_via $sense_h_x 3.25
+rect metal1 [strip amp_n 4] 3.17 $sense_h_x 3.33
+
+# low, over the sense pair to Xpair_sh
+bus pair {0 2} $level_a
+bus bleed_l [strips bleed_l 1] $level_a [strip pair 2]
+set x [channel pair_sh 1]
+via1 [strip pair 0] $level_d
+hwire metal2 $level_d $x [strip pair 0]
+vwire metal2 $x $level_d [gate pair_sh]
+bar_via $x [gate pair_sh]
+
+# high to both pair gates
+set high_x [channel pair 1]
+bus bleed_h [strips bleed_h 1] $level_c $high_x
+vwire metal2 $high_x $level_c [gate pair]
+bar_via $high_x [gate pair]
+rect metal1 [strip pair_sl 2] [expr {[gate pair] - 0.08}] [strip pair 0] [expr {[gate pair] + 0.08}]
+
+# replica loads at the top over their gate resistors, whose supply ends rise past
+# the loads to the rail
+set rbias_l 0.67
+set rbias_y 3.6
+set load_y [expr {6.9 - $load_w}]
+set load_pitch [expr {[span 2 $load_l] + 0.7}]
+set output_offset [expr {0.15 + $load_l + 0.38}]
+
+# each output rises where no higher bus crosses it; a load may sit right of its riser
+# only as far as the riser keeps its space from the supply riser, and low can move
+# its riser along its top-level run instead
+set low_range [list [expr {[channel pair_sh 1] + 0.3}] [expr {[strip pair 0] - 0.3}]]
+set load_at {}
+set out_at {}
+set x [expr {$sink_x + 0.16}]
+foreach {name out} [list sl $sense_l_x sh $sense_h_x l [lindex $low_range 0] h $high_x] {
+    set x [expr {max($x, $out - $output_offset)}]
+    if {$name eq "l" && $out - $x < 0.66} {
+        set out [expr {min($x + $output_offset, [lindex $low_range 1])}]
+    }
+    if {$out - $x < 0.66} {
+        error "mcml_bias_1: the output of load_$name rises too close to its supply"
+    }
+    dict set load_at $name $x
+    dict set out_at $name $out
+    set x [expr {$x + $load_pitch}]
+}
+set rise_from [dict create sl $level_a sh $level_c l $level_d h $level_c]
+
+foreach name {sl sh l h} {
+    set x [dict get $load_at $name]
+    set out [dict get $out_at $name]
+    segment rhigh r_$name $x $rbias_l $rbias_y
+    mos sg13_lv_nmos load_$name $x $load_y $load_w $load_l 2 bottom
+    gate_to load_$name [strip load_$name 0]
+    rect metal1 [expr {$x + 0.15}] [expr {[head $rbias_l top $rbias_y] - 0.08}] [expr {$x + 0.41}] [expr {[gate load_$name] + 0.08}]
+    to_vcc load_$name {0 2}
+    set supply [expr {$x + 0.25}]
+    head_via $x [head $rbias_l bottom $rbias_y]
+    vwire metal2 $supply [head $rbias_l bottom $rbias_y] 7.3
+    bar_via $supply 7.3
+    via1 [strip load_$name 1] 6.62
+    hwire metal2 6.62 [strip load_$name 1] $out
+    vwire metal2 $out [dict get $rise_from $name] 6.62
+}
+
+# a clamp: source to VBN through the replica gate bar below, drain to the pull track,
+# gate up to its own track
+proc clamp {name x track} {
+    global row_h
+    mos sg13_lv_nmos $name $x $row_h 2.6 3 1 bottom
+    set x [strip $name 1]
+    via1 $x 3.8
+    vwire metal2 $x 2.77 3.8
+    bar_via $x 2.77
+    set x [strip $name 0]
+    via1 $x 4.8
+    riser $x 4.8 5.88
+    set x [channel $name 0]
+    bar_via $x [gate $name]
+    riser $x [gate $name] $track
+}
+
+# clamp on gate_vi, and the start-up clamp on sub beside it, over the replica tail
+set clamp_x [expr {[dict get $load_at h] + $load_pitch}]
+clamp clamp $clamp_x 4.62
+clamp clamp_sub [expr {[right clamp] + 0.5}] 6.3
+foreach name {clamp clamp_sub} {
+    set x [strip $name 1]
+    if {$x - 0.15 > $replica_vbn_x + 0.13 || $x < [strip bleed_l 0]} {
+        error "mcml_bias_1: the clamp $name misses the vbn gates below it"
+    }
+}
+
+# pmos rows in one well
+set well_x [expr {max([right clamp_sub] + 0.9, $replica_vbn_x + 1.05)}]
 mos sg13_lv_pmos ref_n $well_x $bottom_row 2 1 4 bottom
 mos sg13_lv_pmos ref_p [expr {[right ref_n] + 0.62}] $bottom_row 2 1 4 bottom
 mos sg13_lv_pmos ref_tail [expr {[right ref_p] + 0.62}] $bottom_row 2 2 4 bottom
+mos sg13_lv_pmos up_cascode [expr {$well_x + 0.9}] $top_row 2 0.5 1 bottom
+mos sg13_lv_pmos up [expr {[right up_cascode] + 0.62}] $top_row 1 1 8 bottom
+mos sg13_lv_pmos down [expr {[right up] + 0.62}] $top_row 1 1 8 bottom
+mos sg13_lv_pmos down_cascode [expr {[right down] + 0.62}] $top_row 2 0.5 1 bottom
+mos sg13_lv_pmos sub_p [expr {[right down_cascode] + 0.62}] $top_row 0.5 4 1 bottom
+mos sg13_lv_pmos catch [expr {[right sub_p] + 0.62}] $top_row 0.5 1 1 bottom
+mos sg13_lv_pmos pc [expr {max([right ref_tail] + 0.62, [strip down_cascode 1] + 0.3)}] $bottom_row 0.5 3 1 bottom
+set mirror_x [expr {max([right catch], [right pc]) + 0.62}]
+
+# reference pair and its tail
 foreach k {0 2 4} {
     reach ref_tail $k 3.62
 }
@@ -684,26 +702,77 @@ diode ref_tail 3
 bus ref_n {0 2 4} 2.52
 bus ref_p {0 2 4} 2.52
 bus ref_tail {1} 2.52 [strip ref_n 0]
+set x [strip ref_tail 3]
+via1 $x 3.0
+riser $x 3.0 3.78
 
 # gate_vi and ref_d rise beside the devices of the top row
 set x [expr {$well_x + 0.5}]
 bus ref_n {1 3} 2.94 $x
 run metal2 $x 2.84 4.77
 via2 $x 4.62
-set x [expr {[right amp_nd] + 0.31}]
+set x [expr {[right up] + 0.31}]
 bus ref_p {1 3} 2.94 $x
 run metal2 $x 2.84 5.19
 via2 $x 5.04
 
-# pbias from the tail diode to the cascode gate
-set pbias_x [expr {[param up_cascode x] + 0.59}]
-via1 [strip ref_tail 3] 3.0
-hwire metal2 3.0 [strip ref_tail 3] $pbias_x
-run metal2 $pbias_x 3.0 [gate up_cascode]
-via2 $pbias_x 3.78
-bar_via $pbias_x [gate up_cascode]
-set x [expr {([strip sub_p 0] + [strip sub_p 1]) / 2.0}]
-rect metal1 [expr {$pbias_x - 0.15}] [expr {[gate sub_p] - 0.08}] [expr {$x + 0.15}] [expr {[gate sub_p] + 0.08}]
+# pull-up: the amp_p diodes and Xup, out through its cascode to pull
+tie_strip [param up x] [right down]
+to_vcc up [strips up 0]
+to_vcc down [strips down 0]
+diode up 5
+diode up 7
+bus up {1 3} 4.62 [strip up_cascode 1]
+via1 [strip up_cascode 1] 4.62
+stack [strip up_cascode 0] 5.88
+set x [strip up 5]
+via1 $x 4.8
+riser $x 4.8 5.46
+
+# pull-down: the amp_n diodes and Xdown, out through its cascode to sink
+diode down 1
+diode down 3
+bus down {5 7} 4.62 [strip down_cascode 0]
+via1 [strip down_cascode 0] 4.62
+set x [strip down_cascode 1]
+via1 $x 5.6
+riser $x 5.6 7.14
+set x [strip down 1]
+via1 $x 4.8
+riser $x 4.8 6.72
+
+# pcas to the cascode gates and its diode; each gate riser sits off-centre, away
+# from the bus at its source
+foreach {name shift} {up_cascode -0.04 down_cascode 0.04} {
+    set x [expr {[channel $name 0] + $shift}]
+    bar_via $x [gate $name]
+    riser $x [gate $name] 4.2 0.32
+}
+diode pc 0
+reach pc 1 3.62
+set x [strip pc 0]
+via1 $x 1.56
+riser $x 1.56 4.2
+
+# start-up source: pbias from the track below, sub out above
+to_vcc sub_p {0}
+set x [channel sub_p 0]
+bar_via $x [gate sub_p]
+riser $x [gate sub_p] 3.78 0.34
+set x [strip sub_p 1]
+via1 $x 4.5
+riser $x 4.5 6.3
+
+# catch: pull in from its track, VBN up from the bias track, caught out to the sink beyond the well
+set x [strip catch 0]
+via1 $x 4.5
+riser $x 4.5 5.88
+set x [channel catch 0]
+bar_via $x [gate catch]
+riser $x [gate catch] 1.26
+set x [strip catch 1]
+via1 $x 4.5
+riser $x 4.5 5.04
 
 # source to the gate of ref_n, from the left
 set x [expr {$well_x - 0.45}]
@@ -727,24 +796,42 @@ via2 [strip mirror 1] 2.1
 via2 [strip mirror 3] 2.52
 via2 [strip mirror 5] 2.94
 
+set well_right [expr {[right mirror] + 0.31}]
 rect nwell [expr {$well_x - 0.31}] 1.0 $well_right 6.56
 
+# catch sink beyond the well, its two gate bars on one line
+mos sg13_lv_nmos caught [expr {$well_right + 0.6}] $row_l 0.5 4 1 top
+mos sg13_lv_nmos catch_sink [param caught x] [expr {[gate caught] + 0.22}] 1.5 4 1 bottom
+to_vss caught {1}
+diode caught 0
+vbn_drop [strip catch_sink 0] 2.5
+vss_drop [strip catch_sink 1] 2.5
+set caught_x [channel caught 0]
+bar_via $caught_x [gate caught]
+riser $caught_x [gate caught] 5.04
+
 # long tracks on metal3
+hwire metal3 0.6 $rref_x [strip pair_sl 2]
 hwire metal3 2.1 [strip vi 4] [strip mirror 1]
-hwire metal3 2.52 $shift_gate_x [strip mirror 3]
-hwire metal3 2.94 [strip return_d 0] [strip mirror 5]
-hwire metal3 3.36 [strip vi 5] [expr {$well_x - 0.45}]
-hwire metal3 3.78 [strip nb 5] $pbias_x
+hwire metal3 2.52 $shift_x [strip mirror 3]
+hwire metal3 2.94 [strip return_d 1] [strip mirror 5]
+hwire metal3 3.36 $source_x [expr {$well_x - 0.45}]
+hwire metal3 3.78 [strip nb 2] [channel sub_p 0]
+hwire metal3 4.2 [strip nb_c 1] [strip pc 0]
 hwire metal3 4.62 $gate_vi_x [expr {$well_x + 0.5}]
-hwire metal3 5.04 $refd_x [expr {[right amp_nd] + 0.31}]
-hwire metal3 5.46 [strip amp_p 3] [strip up 1]
+hwire metal3 5.04 $refd_x [expr {[right up] + 0.31}]
+hwire metal3 5.04 [strip catch 1] $caught_x
+hwire metal3 5.46 [strip amp_p 3] [strip up 5]
 hwire metal3 5.88 [strip clamp 0] [strip catch 0]
-hwire metal3 6.3 $jog_x [strip sub_p 0]
-hwire metal3 6.72 [strip amp_n 3] [strip amp_nd 1]
+hwire metal3 6.3 [strip sub_d 1] [strip sub_p 1]
+hwire metal3 6.72 [strip amp_n 3] [strip down 1]
+hwire metal3 7.14 $sink_x [strip down_cascode 1]
 
 # reference input
 set track [expr {int(ceil(([strip ref_p 1] + 0.3) / [template::value pin_pitch]))}]
 set x [template::pin VREF $track 0.94 2.2]
 bar_via $x [gate ref_p]
 
+template::size [template::sites [expr {[right caught] + 0.5}]]
+template::rails
 template::finish mcml_bias_1 {VBN VREF VCC VSS} $outdir {VBN}

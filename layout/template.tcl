@@ -50,6 +50,12 @@ proc template::start {name sites} {
     load $name -silent
     select top cell
     erase *
+    return [size $sites]
+}
+
+# the width in whole sites, for a cell whose extent is known only once it is drawn
+proc template::size {sites} {
+    variable width
     set width [expr {$sites * [value site_width]}]
     return $width
 }
