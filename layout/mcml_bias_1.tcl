@@ -617,7 +617,7 @@ set output_offset [expr {0.15 + $load_l + 0.38}]
 # each output rises where no higher bus crosses it; a load may sit right of its riser
 # only as far as the riser keeps its space from the supply riser, and low can move
 # its riser along its top-level run instead
-set low_range [list [expr {[channel pair_sh 1] + 0.3}] [expr {[strip pair 0] - 0.3}]]
+set low_range [list [expr {[channel pair_sh 1] + 0.45}] [expr {[strip pair 0] - 0.45}]]
 set load_at {}
 set out_at {}
 set x [expr {$sink_x + 0.16}]
