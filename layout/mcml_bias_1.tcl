@@ -6,7 +6,7 @@ set bleed_w 2
 set bleed_nf 1
 set load_w 0.57
 set load_l 0.66
-set return_w 1.75
+set return_w 1.7
 
 # a bleed finger wider than 2 um meets the gates of the upper row
 set bleed_finger [expr {double($bleed_w) / $bleed_nf}]
@@ -18,8 +18,8 @@ if {$return_w < 0.3 || $return_w > 2.0} {
 }
 
 # rppd array from the left: d dummy, r r1, f rref; the wider gap in the middle
-# brings both centroids within a tenth of a pitch of the centre
-set array {d r r r f r r f r r f r r f r r f r r f r r f r r r r f r r f r r f r r f r r f r r f r r r d}
+# puts both centroids on the centre
+set array {d r r r f r r f r r f r r f r r f r r f r r r r f r r f r r f r r f r r f r r f r r r d}
 
 set outdir [template::outdir mcml_bias_1]
 
@@ -304,7 +304,7 @@ set device {}
 template::start mcml_bias_1 0
 
 # rppd array
-set rppd_l 3.77
+set rppd_l 4.0
 set r1 {}
 set rref {}
 foreach kind $array p [lsearch -all $array *] {
