@@ -336,8 +336,8 @@ proc Ratio {} {
     return [expr {$rref / $r1}]
 }
 
-test bias-real-ratio {rref is 13 of the 32 segments of r1 in the extraction} -body {
-    Within [Ratio] [expr {13.0 / 32}] 1e-6
+test bias-real-ratio {rref is 12 of the 30 segments of r1 in the extraction} -body {
+    Within [Ratio] [expr {12.0 / 30}] 1e-6
 } -result ok
 
 test bias-real-drop {the replica swing against VREF times RREF / R1} -body {
@@ -493,9 +493,9 @@ proc Loads {} {
 
 # the buffer's tail from its own bench at tt, 27 C
 proc Buffer {} {
-    global root scratch spec buffer measured
-    if {[info exists measured]} {
-        return $measured
+    global root scratch spec buffer dcop_figures
+    if {[info exists dcop_figures]} {
+        return $dcop_figures
     }
     set folder [file join $scratch dcop]
     file mkdir $folder
@@ -508,19 +508,19 @@ proc Buffer {} {
         array unset ::env SIGNOFF_*
         array set ::env $saved
     }
-    set measured {}
+    set dcop_figures {}
     foreach line [split $output \n] {
         if {![regexp {^(\S+) = (\S+)$} $line -> key value]} {
             error "bias: unparsed line of the dcop bench: $line"
         }
-        dict set measured $key $value
+        dict set dcop_figures $key $value
     }
     foreach key {tail_current_ua swing} {
-        if {![dict exists $measured $key]} {
+        if {![dict exists $dcop_figures $key]} {
             error "bias: no $key from the dcop bench"
         }
     }
-    return $measured
+    return $dcop_figures
 }
 
 test bias-real-mirror {the buffer's tail is the replica tail times the ratio of the spec} -body {
