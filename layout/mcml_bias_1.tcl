@@ -4,6 +4,7 @@ source [file join [file dirname [info script]] template.tcl]
 set tail_fingers 5
 set bleed_w 2
 set bleed_nf 1
+set quarter_bleed 1
 set load_w 0.57
 set load_l 0.66
 set return_w 1.7
@@ -304,7 +305,7 @@ set device {}
 template::start mcml_bias_1 0
 
 # rppd array
-set rppd_l 4.0
+set rppd_l 5.75
 set r1 {}
 set rref {}
 foreach kind $array p [lsearch -all $array *] {
@@ -545,10 +546,10 @@ mos sg13_lv_nmos tail_s [expr {[right bleed_sl] + 0.7}] $row_l 2 0.5 $tail_finge
 mos sg13_lv_nmos bleed_sh [expr {[right tail_s] + 0.7}] $row_l $bleed_finger 0.5 $bleed_nf top
 mos sg13_lv_nmos pair_sh [expr {[right bleed_sh] + 0.7}] $row_l 2 0.13 2 top
 mos sg13_lv_nmos pair_sl [expr {[right pair_sh] + 0.7}] $row_l 2 0.13 2 top
-mos sg13_lv_nmos pair [expr {[right pair_sl] + 0.7}] $row_l 2 0.13 2 top
-mos sg13_lv_nmos bleed_l [expr {[right pair] + 0.7}] $row_l $bleed_finger 0.5 $bleed_nf top
-mos sg13_lv_nmos tail [expr {[right bleed_l] + 0.7}] $row_l 2 0.5 $tail_fingers top
-mos sg13_lv_nmos bleed_h [expr {[right tail] + 0.7}] $row_l $bleed_finger 0.5 $bleed_nf top
+mos sg13_lv_nmos pair [expr {[right pair_sl] + 0.7}] $row_l 2 0.13 1 top
+mos sg13_lv_nmos bleed_l [expr {[right pair] + 0.7}] $row_l $quarter_bleed 0.5 1 top
+mos sg13_lv_nmos tail [expr {[right bleed_l] + 0.7}] $row_l 1 0.5 $tail_fingers top
+mos sg13_lv_nmos bleed_h [expr {[right tail] + 0.7}] $row_l $quarter_bleed 0.5 1 top
 set replica_vbn_x [expr {[right bleed_h] + 0.45}]
 
 foreach name {bleed_sl tail_s bleed_sh bleed_l tail bleed_h} {
@@ -591,7 +592,7 @@ bar_via $sense_h_x 3.25
 rect metal1 [strip amp_n 4] 3.17 $sense_h_x 3.33
 
 # low, over the sense pair to Xpair_sh
-bus pair {0 2} $level_a
+bus pair {0} $level_a
 bus bleed_l [strips bleed_l 1] $level_a [strip pair 2]
 set x [channel pair_sh 1]
 via1 [strip pair 0] $level_d
@@ -639,10 +640,11 @@ foreach name {sl sh l h} {
     set x [dict get $load_at $name]
     set out [dict get $out_at $name]
     segment rhigh r_$name $x $rbias_l $rbias_y
-    mos sg13_lv_nmos load_$name $x $load_y $load_w $load_l 2 bottom
+    set fingers [expr {$name in {sl sh} ? 2 : 1}]
+    mos sg13_lv_nmos load_$name $x $load_y $load_w $load_l $fingers bottom
     gate_to load_$name [strip load_$name 0]
     rect metal1 [expr {$x + 0.15}] [expr {[head $rbias_l top $rbias_y] - 0.08}] [expr {$x + 0.41}] [expr {[gate load_$name] + 0.08}]
-    to_vcc load_$name {0 2}
+    to_vcc load_$name [strips load_$name 0]
     set supply [expr {$x + 0.25}]
     head_via $x [head $rbias_l bottom $rbias_y]
     vwire metal2 $supply [head $rbias_l bottom $rbias_y] 7.3
@@ -656,7 +658,7 @@ foreach name {sl sh l h} {
 # gate up to its own track
 proc clamp {name x track} {
     global row_h
-    mos sg13_lv_nmos $name $x $row_h 2.6 3 1 bottom
+    mos sg13_lv_nmos $name $x $row_h 2.6 2.6 1 bottom
     set x [strip $name 1]
     via1 $x 3.8
     vwire metal2 $x 2.77 3.8
