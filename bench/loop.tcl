@@ -182,6 +182,14 @@ proc loop::margin {ratio} {
     return [list $frequency $margin [expr {hypot([lindex $low 1], [lindex $low 2])}]]
 }
 
+# a gain ratio in dB
+proc loop::decibels {gain} {
+    if {![string is double -strict $gain] || $gain <= 0} {
+        error "loop: a gain of $gain has no value in dB"
+    }
+    return [expr {20 * log10($gain)}]
+}
+
 # least phase margin of the runs, from figures named phase_margin_RUN_deg
 proc loop::worst {figures} {
     set margins [dict values [dict filter $figures key phase_margin_*_deg]]
@@ -257,7 +265,7 @@ proc loop::main {argv} {
         lassign [margin [ratio $voltage $current]] frequency margin gain
         dict set figures phase_margin_${name}_deg $margin
         dict set figures crossing_${name}_mhz [expr {1e-6 * $frequency}]
-        dict set figures dc_gain_${name}_db [expr {20 * log10($gain)}]
+        dict set figures dc_gain_${name}_db [decibels $gain]
     }
     dict set figures phase_margin_deg [worst $figures]
     return $figures

@@ -84,16 +84,20 @@ proc sweep::servo {folder corner netlist swing} {
     set run [file join $folder servo_$corner]
     file mkdir $run
     set header [header $run $corner 0.4]
-    set lines [list "servo" ".include $header" ".include $netlist" \
+    fileutil::writeFile [file join $run servo.sp] [join [servo_deck $header $netlist $vcc $swing] \n]\n
+    set values [netlist::readop [step::spice $run servo.sp servo.log]]
+    return [netlist::lookup $values servo vbnset]
+}
+
+# a like cell fed 0.30 V under VCC drives the cell under test, loaded by a third
+proc sweep::servo_deck {header netlist vcc swing} {
+    list "servo" ".include $header" ".include $netlist" \
         "vcc vcc 0 {vdd}" "vbn vbn 0 0.4" \
         "vb b 0 [expr {$vcc - 0.55}]" "vbn_ b_n 0 [expr {$vcc - 0.85}]" \
         "xdrv b b_n d d_n vbn vcc 0 mcml_buf_1" "xdut d d_n y y_n vbn vcc 0 mcml_buf_1" \
         "xload y y_n o o_n vbn vcc 0 mcml_buf_1" \
         .control "set num_threads=1" "dc vbn 0.15 0.9 0.0025" "let swing = v(y)-v(y_n)" \
-        "meas dc vbnset find v(vbn) when swing=$swing" "echo state servo" {print vbnset} .endc .end]
-    fileutil::writeFile [file join $run servo.sp] [join $lines \n]\n
-    set values [netlist::readop [step::spice $run servo.sp servo.log]]
-    return [netlist::lookup $values servo vbnset]
+        "meas dc vbnset find v(vbn) when swing=$swing" "echo state servo" {print vbnset} .endc .end
 }
 
 # the step bench at one corner with the servoed VBN

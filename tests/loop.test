@@ -74,6 +74,15 @@ test loop-ratio-frequency {runs at different frequencies fail} -body {
 } -returnCodes error -result {loop: the two runs differ in frequency at 1e3 Hz}
 
 # the least of the runs, in both orders
+# the loop gain in dB
+test loop-decibels-hand {a gain of 100 is 40 dB and a gain of 0.5 is -6.02 dB} -body {
+    list [format %.2f [loop::decibels 100]] [format %.2f [loop::decibels 0.5]]
+} -result {40.00 -6.02}
+
+test loop-decibels-none {a gain of zero, below zero or no number has no value in dB} -body {
+    list [catch {loop::decibels 0} one] $one [catch {loop::decibels -2} two] [catch {loop::decibels x} three]
+} -result {1 {loop: a gain of 0 has no value in dB} 1 1}
+
 test loop-worst-least-first {the least load has the lower margin} -body {
     loop::worst {phase_margin_least_deg 61 crossing_least_mhz 7 phase_margin_largest_deg 80}
 } -result 61

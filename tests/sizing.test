@@ -254,5 +254,42 @@ test sizing-slow-9 {a value below one 0.5 um segment takes a wider one within 2 
     list [expr {[dict get $geometry rbias_w] > 0.5}] [Within [dict get $geometry resistance] 1000 0.02]
 } -result {1 ok}
 
+# the length and width grids include both ends
+test sizing-grid-ends {a grid from 0.50 um to 0.55 um holds both ends} -body {
+    sizing::Grid 0.50 0.55
+} -result {0.50 0.51 0.52 0.53 0.54 0.55}
+
+test sizing-grid-one {a grid from one value to itself holds that value} -body {
+    sizing::Grid 0.66 0.66
+} -result 0.66
+
+# the bracket before the smooth RBIAS search tries one to sixty whole segments;
+# the damping is a stand-in whose least lies at seven segments of 10 kOhm
+test sizing-bracket-whole {the bracket lies at whole segment counts and finds the least} -setup {
+    set saved $sizing::memo
+    dict set sizing::memo [list point 9.99] {gm 1e-3 cgs 10e-15 cgd 1e-15 cgb 1e-15 cl 40e-15}
+    dict set sizing::memo [list segment {0.50 5.50}] {r 10000.0 c 1e-15}
+    rename sizing::Damping sizing::DampingDrawn
+    rename sizing::rhigh_geometry sizing::GeometryDrawn
+    set ::trials {}
+    proc sizing::Damping {point logr} {
+        lappend ::trials [expr {exp($logr)}]
+        expr {($logr - log(70000.0)) ** 2 + 0.5}
+    }
+    proc sizing::rhigh_geometry {resistance args} {
+        dict create resistance $resistance capacitance 1e-15
+    }
+} -body {
+    set result [sizing::least_zeta 9.99]
+    set counts [lmap r [lrange $::trials 0 59] {format %.6f [expr {$r / 10000.0}]}]
+    list [lrange $counts 0 2] [lindex $counts end] [Within [dict get $result resistance] 70000 0.01]
+} -cleanup {
+    rename sizing::Damping {}
+    rename sizing::rhigh_geometry {}
+    rename sizing::DampingDrawn sizing::Damping
+    rename sizing::GeometryDrawn sizing::rhigh_geometry
+    set sizing::memo $saved
+} -result {{1.000000 2.000000 3.000000} 60.000000 ok}
+
 file delete -force $scratch $sizing::scratch
 cleanupTests

@@ -40,6 +40,31 @@ Cw3 gate_y VSS 0.1f
 .ends mcml_buf_1
 }
 
+# the load's capacitances over its two devices against the hand sums
+proc Half {} {
+    global cell
+    set elements [netlist::elements [Netlist half $cell] mcml_buf_1]
+    set values {}
+    foreach {device gm cgs cgd cgsol cgdol cgb} {
+        X1 100e-6 2e-15 1.0e-15 0.5e-15 0.50e-15 0.2e-15
+        X2 150e-6 3e-15 2.0e-15 0.5e-15 0.25e-15 0.3e-15
+        X5 400e-6 5e-15 0.4e-15 0.3e-15 0.30e-15 0.1e-15
+    } {
+        foreach field {gm cgs cgd cgsol cgdol cgb cjs cjd cdd css cgg ids} value \
+                [list $gm $cgs $cgd $cgsol $cgdol $cgb 0.1e-15 0.2e-15 0.05e-15 0 0 50e-6] {
+            dict set values bal "[step::path xdut $device]\[$field\]" $value
+        }
+    }
+    dict set values bal i(vrend) 1e-6
+    step::halfcircuit $values $elements Y {load_cap 20e-15} {c 1e-9}
+}
+
+test step-half-sums {gm, cgs and cgd of the load are the sums over its two devices} -body {
+    set half [Half]
+    list [format %.3g [dict get $half gm]] [format %.3g [dict get $half cgd]] [format %.3g [dict get $half cgb]] \
+        [format %.3g [expr {[dict get $half cgs] - 0.25e-15}]]
+} -result {0.00025 3.75e-15 5e-16 6e-15}
+
 test step-elements-kinds {devices, resistors and capacitors are told apart} -body {
     set elements [netlist::elements [Netlist cell $cell] mcml_buf_1]
     lmap name {X2 X3 Cw2} {lrange [dict get $elements $name] 0 1}

@@ -84,6 +84,15 @@ test sweep-load-fingers {the load width of (6) in fingers of at most 1 um} -body
     list [dict get $sizes load_nf] [expr {[dict get $sizes load_w] / [dict get $sizes load_nf] <= 1.0}]
 } -result {2 1}
 
+# the servo deck's driver: 0.55 V and 0.85 V under VCC, both inside the supply
+test sweep-servo-levels {the driver of the servo deck sits 0.55 V and 0.85 V under VCC} -body {
+    set lines [sweep::servo_deck header.spice cell.spice 1.71 0.24]
+    set high [lindex [lsearch -inline $lines "vb *"] 3]
+    set low [lindex [lsearch -inline $lines "vbn_ *"] 3]
+    list [format %.2f $high] [format %.2f $low] [expr {$high > $low && $high < 1.71 && $low > 0}] \
+        [llength [lsearch -all $lines "meas dc vbnset find v(vbn) when swing=0.24"]]
+} -result {1.16 0.86 1 1}
+
 # the servo's VBN, put back into an operating point at that VBN, gives the swing it was set for
 test sweep-servo-swing {the searched VBN gives 0.30 V at the operating point} -body {
     set folder [file join $scratch servo]
