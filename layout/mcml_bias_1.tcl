@@ -1,10 +1,19 @@
 source [file join [file dirname [info script]] template.tcl]
 
-# replicas: tail fingers, bleed width and fingers, load finger width and length, return width
+# sense replica: tail fingers, bleed width and fingers, pair and load fingers
 set tail_fingers 5
 set bleed_w 2
 set bleed_nf 1
-set quarter_bleed 1
+set pair_nf 2
+set load_nf 2
+
+# high and low replicas: finger width of tail and bleeds, pair, tail and load fingers
+set replica_finger 1
+set replica_pair_nf 1
+set replica_tail_nf 5
+set replica_load_nf 1
+
+# load finger width and length, return width
 set load_w 0.57
 set load_l 0.66
 set return_w 1.7
@@ -14,6 +23,12 @@ set bleed_finger [expr {double($bleed_w) / $bleed_nf}]
 if {$bleed_finger < 0.3 || $bleed_finger > 2.0} {
     error "mcml_bias_1: bleed fingers of $bleed_finger um are outside 0.3 to 2.0"
 }
+
+# the replica strips take vias at the two lower bus levels, below their own gate bar
+if {$replica_finger < 1.0 || $replica_finger > 2.0} {
+    error "mcml_bias_1: replica fingers of $replica_finger um are outside 1.0 to 2.0"
+}
+
 if {$return_w < 0.3 || $return_w > 2.0} {
     error "mcml_bias_1: return_w of $return_w um is outside 0.3 to 2.0"
 }
@@ -538,46 +553,54 @@ gate_to sink $sink_x
 bar_via $sink_x [gate sink]
 riser $sink_x [gate sink] 7.14
 
-# replicas, the sense replica mirrored against the others
+# replicas, the sense replica mirrored against the others; the high and low bleeds sit
+# between Xpair and Xtail, so that their outputs rise clear of the clamp drops
 set sense_vbn_x [expr {$sink_x + 0.75}]
 set replica_x [expr {$sense_vbn_x + 0.45}]
 mos sg13_lv_nmos bleed_sl $replica_x $row_l $bleed_finger 0.5 $bleed_nf top
 mos sg13_lv_nmos tail_s [expr {[right bleed_sl] + 0.7}] $row_l 2 0.5 $tail_fingers top
 mos sg13_lv_nmos bleed_sh [expr {[right tail_s] + 0.7}] $row_l $bleed_finger 0.5 $bleed_nf top
-mos sg13_lv_nmos pair_sh [expr {[right bleed_sh] + 0.7}] $row_l 2 0.13 2 top
-mos sg13_lv_nmos pair_sl [expr {[right pair_sh] + 0.7}] $row_l 2 0.13 2 top
-mos sg13_lv_nmos pair [expr {[right pair_sl] + 0.7}] $row_l 2 0.13 1 top
-mos sg13_lv_nmos bleed_l [expr {[right pair] + 0.7}] $row_l $quarter_bleed 0.5 1 top
-mos sg13_lv_nmos tail [expr {[right bleed_l] + 0.7}] $row_l 1 0.5 $tail_fingers top
-mos sg13_lv_nmos bleed_h [expr {[right tail] + 0.7}] $row_l $quarter_bleed 0.5 1 top
-set replica_vbn_x [expr {[right bleed_h] + 0.45}]
+mos sg13_lv_nmos pair_sh [expr {[right bleed_sh] + 0.7}] $row_l 2 0.13 $pair_nf top
+mos sg13_lv_nmos pair_sl [expr {[right pair_sh] + 0.7}] $row_l 2 0.13 $pair_nf top
+mos sg13_lv_nmos pair [expr {[right pair_sl] + 0.7}] $row_l 2 0.13 $replica_pair_nf top
+mos sg13_lv_nmos bleed_l [expr {[right pair] + 0.7}] $row_l $replica_finger 0.5 1 top
+mos sg13_lv_nmos bleed_h [expr {[right bleed_l] + 0.7}] $row_l $replica_finger 0.5 1 top
+mos sg13_lv_nmos tail [expr {[right bleed_h] + 0.7}] $row_l $replica_finger 0.5 $replica_tail_nf top
+set replica_vbn_x [expr {[right tail] + 0.45}]
 
-foreach name {bleed_sl tail_s bleed_sh bleed_l tail bleed_h} {
+# ground strips; Xbleed_h turned, its output on the left
+foreach name {bleed_sl tail_s bleed_sh bleed_l tail} {
     to_vss $name [strips $name 0]
 }
+to_vss bleed_h {1}
 
 # vbn gates joined through the gaps, each chain down to the track at its outer end
 join_gates bleed_sl tail_s
 join_gates tail_s bleed_sh
-join_gates bleed_l tail
-join_gates tail bleed_h
+join_gates bleed_l bleed_h
+join_gates bleed_h tail
 gate_to bleed_sl $sense_vbn_x
-gate_to bleed_h $replica_vbn_x
-foreach {name x} [list bleed_sl $sense_vbn_x bleed_h $replica_vbn_x] {
+gate_to tail $replica_vbn_x
+foreach {name x} [list bleed_sl $sense_vbn_x tail $replica_vbn_x] {
     rect metal1 [expr {$x - 0.13}] 1.26 [expr {$x + 0.13}] [expr {[gate $name] + 0.08}]
     stack $x 1.26
 }
 
 # tails to their pairs
-bus tail_s [strips tail_s 1] $level_b [strip pair_sl 1]
-bus tail [strips tail 1] $level_b [strip pair 1]
-foreach name {pair_sh pair_sl pair} {
-    via1 [strip $name 1] $level_b
+bus tail_s [strips tail_s 1] $level_b [strip pair_sl [expr {$pair_nf - 1}]]
+foreach name {pair_sh pair_sl} {
+    foreach k [strips $name 1] {
+        via1 [strip $name $k] $level_b
+    }
+}
+bus tail [strips tail 1] $level_a [strip pair 1]
+foreach k [strips pair 1] {
+    via1 [strip pair $k] $level_a
 }
 
 # sense_l on metal3
-foreach x [list [strip pair_sl 0] [strip pair_sl 2]] {
-    sense_drop $x
+foreach k [strips pair_sl 0] {
+    sense_drop [strip pair_sl $k]
 }
 foreach k [strips bleed_sl 1] {
     sense_drop [strip bleed_sl $k]
@@ -585,62 +608,61 @@ foreach k [strips bleed_sl 1] {
 set sense_l_x [strip bleed_sl 1]
 
 # sense_h, up to its load and across to Xamp_n
-bus pair_sh {0 2} $level_c
+bus pair_sh [strips pair_sh 0] $level_c
 bus bleed_sh [strips bleed_sh 1] $level_c [strip pair_sh 0]
 set sense_h_x [strip bleed_sh 1]
 bar_via $sense_h_x 3.25
 rect metal1 [strip amp_n 4] 3.17 $sense_h_x 3.33
 
-# low, over the sense pair to Xpair_sh
-bus pair {0} $level_a
-bus bleed_l [strips bleed_l 1] $level_a [strip pair 2]
+# low rises from Xbleed_l and runs over Xpair to the gate of Xpair_sh
+set low_x [strip bleed_l 1]
+via1 $low_x $level_b
+vwire metal2 $low_x $level_b $level_d
 set x [channel pair_sh 1]
-via1 [strip pair 0] $level_d
-hwire metal2 $level_d $x [strip pair 0]
+bus pair [strips pair 0] $level_d $x $low_x
 vwire metal2 $x $level_d [gate pair_sh]
 bar_via $x [gate pair_sh]
 
-# high to both pair gates
-set high_x [channel pair 1]
-bus bleed_h [strips bleed_h 1] $level_c $high_x
-vwire metal2 $high_x $level_c [gate pair]
-bar_via $high_x [gate pair]
-rect metal1 [strip pair_sl 2] [expr {[gate pair] - 0.08}] [strip pair 0] [expr {[gate pair] + 0.08}]
+# high rises from Xbleed_h and runs on the gate line to both pair gates; the riser
+# stops flush with the run, clear of the clamp gate drops above it
+set high_x [strip bleed_h 0]
+via1 $high_x $level_b
+run metal2 $high_x [expr {$level_b - 0.15}] [expr {[gate pair] + 0.1}]
+set x [channel pair 0]
+hwire metal2 [gate pair] $x $high_x
+bar_via $x [gate pair]
+rect metal1 [strip pair_sl $pair_nf] [expr {[gate pair] - 0.08}] [strip pair 0] [expr {[gate pair] + 0.08}]
 
 # replica loads at the top over their gate resistors, whose supply ends rise past
 # the loads to the rail
 set rbias_l 0.67
 set rbias_y 3.6
 set load_y [expr {6.9 - $load_w}]
-set load_pitch [expr {[span 2 $load_l] + 0.7}]
 set output_offset [expr {0.15 + $load_l + 0.38}]
 
-# each output rises where no higher bus crosses it; a load may sit right of its riser
-# only as far as the riser keeps its space from the supply riser, and low can move
-# its riser along its top-level run instead
-set low_range [list [expr {[channel pair_sh 1] + 0.45}] [expr {[strip pair 0] - 0.45}]]
+# each output rises where no higher bus crosses it: the sense outputs at their bleeds,
+# low on its run short of the Xpair gate drop, high on its run; a load may sit right
+# of its riser only as far as the riser keeps its space from the supply riser
+set low_range [list [expr {[channel pair_sh 1] + 0.45}] [expr {[channel pair 0] - 0.45}]]
 set load_at {}
-set out_at {}
 set x [expr {$sink_x + 0.16}]
-foreach {name out} [list sl $sense_l_x sh $sense_h_x l [lindex $low_range 0] h $high_x] {
+foreach {name fingers first last level} [list \
+        sl $load_nf $sense_l_x $sense_l_x $level_a \
+        sh $load_nf $sense_h_x $sense_h_x $level_c \
+        l $replica_load_nf {*}$low_range $level_d \
+        h $replica_load_nf [channel pair 0] $high_x [gate pair]] {
+    set out [expr {min(max($x + $output_offset, $first), $last)}]
     set x [expr {max($x, $out - $output_offset)}]
-    if {$name eq "l" && $out - $x < 0.66} {
-        set out [expr {min($x + $output_offset, [lindex $low_range 1])}]
-    }
     if {$out - $x < 0.66} {
         error "mcml_bias_1: the output of load_$name rises too close to its supply"
     }
-    dict set load_at $name $x
-    dict set out_at $name $out
-    set x [expr {$x + $load_pitch}]
+    dict set load_at $name [list $x $fingers $out $level]
+    set x [expr {$x + [span $fingers $load_l] + 0.7}]
 }
-set rise_from [dict create sl $level_a sh $level_c l $level_d h $level_c]
 
 foreach name {sl sh l h} {
-    set x [dict get $load_at $name]
-    set out [dict get $out_at $name]
+    lassign [dict get $load_at $name] x fingers out level
     segment rhigh r_$name $x $rbias_l $rbias_y
-    set fingers [expr {$name in {sl sh} ? 2 : 1}]
     mos sg13_lv_nmos load_$name $x $load_y $load_w $load_l $fingers bottom
     gate_to load_$name [strip load_$name 0]
     rect metal1 [expr {$x + 0.15}] [expr {[head $rbias_l top $rbias_y] - 0.08}] [expr {$x + 0.41}] [expr {[gate load_$name] + 0.08}]
@@ -649,9 +671,8 @@ foreach name {sl sh l h} {
     head_via $x [head $rbias_l bottom $rbias_y]
     vwire metal2 $supply [head $rbias_l bottom $rbias_y] 7.3
     bar_via $supply 7.3
-    via1 [strip load_$name 1] 6.62
-    hwire metal2 6.62 [strip load_$name 1] $out
-    vwire metal2 $out [dict get $rise_from $name] 6.62
+    bus load_$name [strips load_$name 1] 6.62 $out
+    vwire metal2 $out $level 6.62
 }
 
 # a clamp: source to VBN through the replica gate bar below, drain to the pull track,
@@ -660,9 +681,10 @@ proc clamp {name x track} {
     global row_h
     mos sg13_lv_nmos $name $x $row_h 2.6 2.6 1 bottom
     set x [strip $name 1]
+    set y [gate tail]
     via1 $x 3.8
-    vwire metal2 $x 2.77 3.8
-    bar_via $x 2.77
+    vwire metal2 $x $y 3.8
+    bar_via $x $y
     set x [strip $name 0]
     via1 $x 4.8
     riser $x 4.8 5.88
@@ -671,14 +693,14 @@ proc clamp {name x track} {
     riser $x [gate $name] $track
 }
 
-# clamp on gate_vi, and the start-up clamp on sub beside it, over the replica tail
-set clamp_x [expr {[dict get $load_at h] + $load_pitch}]
+# clamp on gate_vi, and the start-up clamp on sub beside it, right of the loads
+set clamp_x [expr {[right load_h] + 0.7}]
 clamp clamp $clamp_x 4.62
 clamp clamp_sub [expr {[right clamp] + 0.5}] 6.3
 foreach name {clamp clamp_sub} {
     set x [strip $name 1]
-    if {$x - 0.15 > $replica_vbn_x + 0.13 || $x < [strip bleed_l 0]} {
-        error "mcml_bias_1: the clamp $name misses the vbn gates below it"
+    if {$x - 0.15 > $replica_vbn_x + 0.13 || $x < $high_x + 0.46} {
+        error "mcml_bias_1: the clamp $name misses the vbn gates right of the high riser"
     }
 }
 
@@ -813,7 +835,7 @@ bar_via $caught_x [gate caught]
 riser $caught_x [gate caught] 5.04
 
 # long tracks on metal3
-hwire metal3 0.6 $rref_x [strip pair_sl 2]
+hwire metal3 0.6 $rref_x [strip pair_sl $pair_nf]
 hwire metal3 2.1 [strip vi 4] [strip mirror 1]
 hwire metal3 2.52 $shift_x [strip mirror 3]
 hwire metal3 2.94 [strip return_d 1] [strip mirror 5]
