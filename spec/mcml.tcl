@@ -16,6 +16,7 @@ spec tail_ratio_max 1.80    {}
 # from the chip's bandgap, referenced to VSS
 spec vref           0.60    V
 spec vref_tolerance 0.02    {}
+# the sense replica; the high and low replicas that drive it are half of it again
 spec replica_ratio  2       {}
 spec vbn_cells_min  1       {}
 spec vbn_cells_max  64      {}

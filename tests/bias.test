@@ -427,10 +427,10 @@ test bias-real-single-state-absent {the same with VREF absent} -body {
     Pull absent 0
 } -result {201 ok}
 
-# square law of the replica loads at the operating point: the high load carries
-# the replica bleed at its VGS, and the low load sits one drop lower, so its
-# current follows from the same beta; the cell's tail is N times the replica's
-# tail, which is the low load's current less its bleed. The high load runs in
+# square law of the sense replica's loads at the operating point: the high load
+# carries the replica bleed at its VGS, and the low load sits one drop lower, so
+# its current follows from the same beta; the cell's tail is N times the sense
+# replica's tail, which is the low load's current less its bleed. The high load runs in
 # moderate inversion, where the square law reads about a quarter high, so the
 # test allows 35 %, which still tells a mirror ratio of 1 or 4 from 2.
 proc Loads {} {
@@ -440,19 +440,19 @@ proc Loads {} {
     set header [netlist::header $spec tt [file join $folder header.spice]]
     set lines [list "loads" ".include $header" ".include $generator" \
         "vcc vcc 0 {vdd}" "vref vref 0 {vref}" "xbias vbn vref vcc 0 mcml_bias_1" \
-        .control "set num_threads=1" op "echo state op" "print v(xbias.high) v(xbias.low)"]
+        .control "set num_threads=1" op "echo state op" "print v(xbias.sense_h) v(xbias.sense_l)"]
     set elements [netlist::elements $generator mcml_bias_1]
     set names {}
     dict for {name element} $elements {
         lassign $element kind nodes model
         lassign $nodes drain gate source
-        if {$model eq "sg13_lv_nmos" && $drain eq "VCC" && $source in {high low}} {
-            dict lappend names $source [string tolower $name]
+        if {$model eq "sg13_lv_nmos" && $drain eq "VCC" && $source in {sense_h sense_l}} {
+            dict lappend names [dict get {sense_h high sense_l low} $source] [string tolower $name]
         } elseif {$model eq "sg13_lv_nmos" && $drain eq "VCC" && $source eq "VCC"} {
             error "bias: a load with both ends on VCC"
-        } elseif {$model eq "sg13_lv_nmos" && $source eq "VCC" && $drain in {high low}} {
-            dict lappend names $drain [string tolower $name]
-        } elseif {$model eq "sg13_lv_nmos" && $gate eq "VBN" && "tail" in [list $drain $source]} {
+        } elseif {$model eq "sg13_lv_nmos" && $source eq "VCC" && $drain in {sense_h sense_l}} {
+            dict lappend names [dict get {sense_h high sense_l low} $drain] [string tolower $name]
+        } elseif {$model eq "sg13_lv_nmos" && $gate eq "VBN" && "sense_tail" in [list $drain $source]} {
             dict lappend names tail [string tolower $name]
         }
     }
