@@ -54,7 +54,7 @@ point-table:
 # servoed figures of the last signoff run, for the design document
 servo-table:
 	tclsh char/table.tcl build/signoff/mcml/spec/values.csv doc/servo_table.rst \
-		vbn_zero "VBN V" replica_swing_zero "replica V" swing "buffer swing V" \
+		vbn_zero "VBN V" replica_swing_zero "replica V" replica_offset "replica offset %" swing "buffer swing V" \
 		tail_current "tail uA" pair_margin "pair margin mV" tail_margin "tail margin mV" \
 		bias_current_zero "generator uA" clamp_headroom "clamp above VBN mV" fold_margin "fold above clamp mV"
 

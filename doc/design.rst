@@ -55,87 +55,88 @@ outside the operating conditions.
 
 Every bench and the logic check run the cells on the VBN of the generator
 mcml_bias_1, so the stack is budgeted at the current that the servo really
-sets. The table below holds the figures of the signoff run of the design-point
-step at the twelve corner points. It is written by `make servo-table` from the
-values of the last signoff run.
+sets. The table below holds the figures of the signoff run of the generator
+repair at the twelve corner points, with the swing read where a chain of like
+cells has settled. It is written by `make servo-table` from the values of the
+last signoff run.
 
 .. include:: servo_table.rst
 
-The servo sets the buffer's tail between 47.7 uA (ss, 150 C) and 125.1 uA
-(ff, -40 C), and the swing stays between 0.223 V and 0.247 V. The conducting
-pair keeps at least 51.4 mV (ff, 150 C) and the tail at least 198.7 mV. The
-tail current falls under the specification's floor of 60 uA at five points,
-because holding the swing at 150 C takes about half the current of 27 C at
-this design point, and the tail VDSAT at ss, -40 C, 1.71 V is 134.8 mV against
-the 0.10 V budget. Both misses are listed in signoff/pending. Each process
-corner runs at one VCC (ss at 1.71 V, tt at 1.80 V, ff at 1.89 V). At ff with
-VCC at 1.71 V, which no corner covers, the pair keeps about 40 mV at 150 C
-(review case 32).
+The servo sets the buffer's tail between 54.2 uA (ss, 150 C) and 141.2 uA
+(ff, -40 C), and 100.4 uA at tt, 27 C, and the swing stays between 0.2384 V
+and 0.2418 V. The conducting pair keeps at least 61.3 mV (ff, 150 C) and the
+tail at least 167.3 mV. The tail current falls under the specification's floor
+of 60 uA at three points (54.2 uA at ss, 150 C, 55.7 uA at tt, 150 C and
+57.0 uA at ff, 150 C), because holding the swing at 150 C takes about half the
+current of 27 C at this design point, and the tail VDSAT at ss, -40 C, 1.71 V
+is 140.9 mV against the 0.10 V budget. Both misses are listed in
+signoff/pending. Each process corner runs at one VCC (ss at 1.71 V, tt at
+1.80 V, ff at 1.89 V). At ff with VCC at 1.71 V, which no corner covers, the
+pair kept about 40 mV at 150 C at the generator's earlier swing of 0.247 V
+there (review case 32); this was not rerun.
 
 Replica-bias generator
 ----------------------
 
 The generator mcml_bias_1 sets VBN for every cell on its net. It holds the
-difference between two replica outputs equal to a drop made from a reference
-voltage, so the swing follows neither VCC nor the rppd sheet resistance. The
-replicas are half the size of the buffer (replica_ratio 2 in the spec), so a
-cell's tail and bleeds carry twice the replica's current.
+difference between the two outputs of a replica buffer equal to a drop made
+from a reference voltage, so the swing follows neither VCC nor the rppd sheet
+resistance. That sense replica is a whole buffer at half the size of
+mcml_buf_1 (replica_ratio 2 in the spec), so a cell's tail and bleeds carry
+twice its current. Its inputs come from a high and a low replica at quarter
+size, which reproduce the levels that a like cell drives.
 
 =================== ===========================================================
 block               devices and function
 =================== ===========================================================
-high replica        load 1.14/0.66 um in two fingers with its RBIAS (one rhigh
-                    segment of 0.5 by 0.67 um, as in the buffer), bleed
-                    2/0.5 um on VBN; its output (high) follows an off load at
-                    bleed current
-low replica         load, RBIAS, bleed, pair 4/0.13 um with its gate on high,
-                    tail 10/0.5 um on VBN; its output (low) follows a
-                    conducting output of the buffer
-reference           Xvi holds VREF on source across R1 (21 rppd segments of
-                    0.5 by 5.75 um, about 64 kOhm), about 9.4 uA; a PMOS
-                    mirror passes the same current from shift through RREF
-                    (8 segments) down to low, and the return mirror (Xreturn_d
-                    2/4 um, Xreturn 1.75/4 um) takes most of it back below
-                    low, so that shift sits VREF x RREF / R1 above low
+high replica        load 0.57/0.66 um with its RBIAS (one rhigh segment of 0.5
+                    by 0.67 um, as in the buffer), bleed 1/0.5 um on VBN; its
+                    output (high) follows an off output at bleed current
+low replica         load, RBIAS, bleed, pair 2/0.13 um with its gate on high,
+                    tail 5/0.5 um in 1 um fingers on VBN; its output (low)
+                    follows a conducting output
+sense replica       loads 1.14/0.66 um in two fingers with their RBIAS, bleeds
+                    2/0.5 um, pair 4/0.13 um a side with its gates on high and
+                    low, tail 10/0.5 um; its outputs (sense_h, sense_l) carry
+                    the off device's leakage as a stage in a settled chain does
+reference           Xvi holds VREF on source across R1 (30 rppd segments of
+                    0.5 by 5.75 um, about 80 kOhm), about 7.5 uA; a PMOS mirror
+                    passes the same current from shift through RREF
+                    (12 segments) down to sense_l, and the return mirror
+                    (Xreturn_d 2/4 um, Xreturn 1.7/4 um) takes most of it back
+                    below sense_l, so that shift sits VREF x RREF / R1 above
+                    sense_l
 reference amplifier PMOS-input amplifier that holds source at VREF
-error amplifier     NMOS pair comparing shift with high; the shift side is
-                    mirrored at twice its current (Xup 8/1 um against Xamp_pd
-                    4/1 um) through a cascode onto VBN
-hold                Xhold sinks a current equal to the amplifier tail from
-                    VBN, which the pull-up returns at balance
-clamp               Xclamp (3.4/3 um) in the pull-up path, gated by the
+error amplifier     NMOS pair comparing shift with sense_h; each side is
+                    mirrored onto VBN through a cascode on pcas, the shift side
+                    as pull-up (Xup 4/1 um from Xamp_pd), the other as hold
+                    (Xdown 4/1 um from Xamp_nd into Xsink 4/4 um, and Xhold
+                    3.94/4 um from VBN)
+clamp               Xclamp (2.6/2.6 um) in the pull-up path, gated by the
                     reference amplifier output, stops the pull-up under the
                     fold-back of the replica difference
-compensation        Xcomp (4/16 um) and Xcomp2 (2/16 um), about 1.05 pF on VBN
-start-up            Xsub_d on bias makes a stand-in reference sub; Xsub holds
-                    source one VGS below it and Xclamp_sub (3.4/3 um) opens
-                    the pull-up while VREF is absent
 catch               Xcatch, a PMOS with its gate on VBN, draws the pull-up
-                    current to VSS once a clamp has stopped it and the pull
-                    node rises a threshold above VBN
-bias                131 kOhm of rhigh from VCC sets the amplifier currents
+                    current once a clamp has stopped it, into Xcaught
+                    (0.5/4 um), which Xcatch_sink (1.5/4 um) mirrors from VBN
+compensation        Xcomp (8/16 um) and Xcomp2 (4/16 um), about 2.1 pF on VBN
+start-up            Xsub_d on bias makes a stand-in reference sub; Xsub holds
+                    source one VGS below it and Xclamp_sub (2.6/2.6 um) opens
+                    the pull-up while VREF is absent
+bias                131 kOhm of rhigh from VCC sets the amplifier currents;
+                    Xnb_c and the PMOS diode Xpc set the cascode bias pcas
 =================== ===========================================================
 
-R1 and RREF are drawn as one array of 31 equal segments with a dummy at each
-end. RREF takes every third position from the fourth, so both resistors have
-their centroid near the middle of the array. RREF / R1 is 8/21 at every
-resistor corner and the drop is 0.381 times VREF, 0.229 V at the specified
-VREF of 0.60 V. The counts were chosen with the whole generator at the twelve
-corner points, where rows bound the ratio from both sides. With 7/18 and the
-replicas of the final load, the buffer's swing at ff, 150 C was 0.253 V and
-its pair kept 48.8 mV against 50 mV in a signoff run, so the ratio was
-lowered to 8/21. With 8/21, Xreturn at 1.85 um and the replicas of a
-0.69 um load, the buffer's low level at ss, 125 C had stood 3 mV above the low
-logic level of the signoff configuration (0.91 V at 1.71 V); with Xreturn at
-1.75 um and the final load the logic check passes. The generator was not run
-with VREF moved by 2 % at 8/21. At 7/18 that gave 0.264 V of replica
-difference at ff, 150 C with VREF high, at the top of the band, and a buffer
-swing of 0.223 V at ss, -40 C with VREF low, so at 8/21 the low side of the
-band is the closer one.
+R1 and RREF are drawn as one array of 42 equal segments with a dummy at each
+end. RREF takes 12 positions spread so that the centroids of both resistors
+fall on the middle of the array. RREF / R1 is 12/30 at every resistor corner,
+so the drop is 0.4 times VREF, 0.240 V at the specified VREF of 0.60 V. The
+segments are 5.75 um long, which keeps the reference current near 6.5 uA and
+the generator under its supply-current limit. The generator was not run with
+VREF moved by 2 %, which moves the drop and the swing by the same 2 %.
 
-The loop reads the replicas with amplifier gates only, so neither replica
-output is loaded. Its output, VBN, carries the gates of every tail and bleed on
-the net, between 108 fF for one buffer and 6.9 pF for the largest net of the
+The loop reads the sense replica with amplifier gates only, so neither of its
+outputs is loaded. Its output, VBN, carries the gates of every tail and bleed
+on the net, between 108 fF for one buffer and 6.9 pF for the largest net of the
 spec (64 buffers).
 
 ========= ========= ==========================================================
@@ -148,94 +149,110 @@ VCC       supply    CML supply, top rail
 VSS       ground    bottom rail and ptap1 strip
 ========= ========= ==========================================================
 
-Two effects set the buffer's swing apart from the replica difference. The off
-device of a cell's pair leaks into its off load and the replica has no off
-device, which lowers the buffer's swing most where the threshold is least. The
-return output is narrower than its diode, so the return takes back 8 % to
-11 % less than Xinject gives, the replica tail carries the rest, and the cells'
-tails run that much above the replica's share, which raises the buffer's
-swing. In the signoff run the buffer's swing lies between 0.2 mV above the
-replica difference (ss, -40 C) and 9.4 mV below it (ff, 150 C). An off device
-in the high replica, gated by the low replica, would close a positive loop
-across the two replicas and give the generator a second, inverted state, so
-the leakage is left out.
+The swing is read where a chain of like cells has settled, because that is
+where a cell in a block works. The dcop and bias benches drive the first of
+eight buffers at the library's own swing (0.61 V and 0.85 V under VCC) and read
+the first stage whose swing lies within 0.2 % of the next one's, the second or
+third stage at most corners. A cell behind one driver fed a 0.30 V swing reads
+about 1 % high.
 
-The hold current is drawn as the two outer fingers of the amplifier tail's
-device, equal to the tail. At ff, 150 C its drain sits at VBN (0.22 V) against
-about 1.2 V on the tail, the lower drain voltage costs it about 20 % of its
-current, and the amplifier makes up the difference with an offset of about
-27 mV, so the replica difference runs highest there. The rhigh corner moves
-the amplifier currents and with them this offset, so the buffer's swing at
-ff, 150 C moves by 9.4 mV over the three resistor corners, against 10 mV
-allowed. In a schematic run with RREF / R1 of 8/20 and the earlier output
-stage, an ideal hold of exactly half the tail took the replica difference at
-ff, 150 C from 0.268 V down to 0.241 V, so a hold that keeps its current at a
-drain of 0.2 V would free most of the band.
+A replica without the off device of a cell's pair cannot follow the settled
+swing. The off device leaks into the off load, most where the threshold is
+least, so the earlier generator, whose replicas were a single off load and a
+half circuit, left the settled swing 1.8 mV (ss, -40 C) to 11.8 mV (ff, 150 C)
+under its replica difference on the schematic. The sense replica is a whole
+buffer whose pair is driven by the high and low replicas, so its outputs carry
+that leakage. Because its outputs drive nothing in the replicas, no positive
+loop forms across them. At ff, 150 C on the schematic the high and low
+replicas differ by 0.257 V while the sense replica differs by 0.243 V, which is
+what the loop holds to the drop. The settled swing then lies between 2.0 mV
+under and 4.2 mV over the sense replica's difference at the twelve corner
+points and the three resistor corners (schematic). It lies highest at ss.
+The part of the reference current that the return does not take back (about
+10 %) flows into sense_l, so the load of sense_l carries that much less and the
+servo sets the tails a little higher than a settled stage needs. The high and low
+replicas are quarter size, because they only set the sense replica's input
+levels. Their 1 um fingers carry a little less current per width than the 2 um
+fingers of the buffer, which the choice of RREF / R1 takes up.
+
+The error amplifier drives VBN from both of its sides. The shift side is
+mirrored into VBN by Xup, and the other side through Xdown into the diode Xsink,
+which Xhold mirrors out of VBN. At balance both sides carry half the amplifier
+tail, so the output current is zero whatever the tail current is. The earlier
+generator sank a fixed hold current equal to the tail from VBN and pulled up
+twice the shift side. At ff, 150 C the hold had its drain at VBN (0.214 V)
+under its VDSAT of 0.337 V and sank 4.97 uA instead of 6.26 uA, so the
+amplifier's sides settled at 2.47 uA and 3.78 uA, an offset of 28 mV that
+raised the replica difference from 0.229 V at -40 C to 0.257 V at ff, 150 C.
+Now the remaining error is that the drain of Xhold sits at VBN while the drain
+of Xsink sits at its own VGS. At ss, -40 C the two are 0.499 V and 0.352 V
+and the sides carry 1.74 uA and 1.66 uA, at ff, 150 C they are 0.212 V and
+0.255 V and the sides carry 3.08 uA and 3.18 uA (schematic). Xhold is 1.5 %
+narrower than Xsink, which centres that error over the corners. The cascodes of
+both mirrors take their gate from pcas, a diode set below pbias. On pbias the
+cascode of Xdown saw 1.59 V for 2 ns at ff, -40 C when the amplifier came back
+from one side, in the clamped case of the ramp bench, because the sink node
+starts near 0 V and the cascode's source rises first.
 
 The clamp acts on the pull-up current, not on VBN itself. Xclamp sits between
 the pull-up cascode and VBN with its gate on the reference amplifier's output,
-one VGS of Xvi above VREF. While VBN is low, Xclamp is a closed switch that
-carries the hold current. When VBN approaches that gate less the VGS of
-Xclamp at the hold current, Xclamp saturates and the amplifier can pull no
-further. The replica difference peaks at VBN between 0.53 V and 0.61 V at
-every corner and falls beyond it, and in that folded state the loop would
-drive VBN further up. The clamp keeps VBN below the peak, so a start with VBN
-held high returns to the same operating point as a start from zero. The bias
-bench finds the clamp by holding the high replica at 0.6 V, which drives the
-amplifier to its limit, and the fold-back by sweeping a forced VBN. Both
-clamps are 3.4 um wide, twice their earlier width, so that they carry the
-doubled hold current at about their earlier VGS.
+one VGS of Xvi above VREF. While VBN is low, Xclamp is a closed switch. When VBN
+approaches that gate less the VGS of Xclamp, Xclamp saturates and the
+amplifier can pull no further. The replica difference peaks at a VBN between
+0.53 V and 0.61 V at every corner and falls beyond it, and in that folded state
+the loop would drive VBN further up. The clamp keeps VBN below the peak, so a
+start with VBN held high returns to the same operating point as a start from
+zero. The bias bench finds the clamp by holding sense_h at 0.6 V, which drives
+the amplifier to its limit, and the fold-back by sweeping a forced VBN.
 
-A clamp that stops the pull-up leaves the current of Xup with nowhere to go,
-and without the catch the pull node would rise to VCC. Xclamp would then see
-VCC from its gate whenever gate_vi is low, which is the case while VREF is
-absent. Xcatch conducts once the pull node lies a PMOS threshold or more
-above VBN and draws the surplus to VSS, so the pull node stays at or below
-1.37 V while a clamp limits (1.11 V to 1.37 V in the ramp bench). In normal
-operation the pull node sits a few tens of millivolts above VBN and Xcatch
-carries no current, so the loop and the clamp levels do not see it.
+With the amplifier driven to one side, Xhold carries nothing, so a clamp has no
+current of its own to set its level. A clamp that stops the pull-up leaves the
+current of Xup with nowhere to go, and the pull node rises until Xcatch
+conducts, one PMOS threshold above VBN. Xcatch feeds the diode Xcaught, and
+Xcatch_sink draws three times that current out of VBN, so the clamp settles at
+a defined current. Both are 4 um long, because at 150 C a 1 um sink with its
+gate near 0 V leaked 83 nA out of VBN in normal operation and moved the
+replica difference by 1 %. In normal operation the pull node sits a few tens
+of millivolts above VBN, Xcatch carries no current, and the loop and the clamp
+levels do not see the catch.
 
-The reference current is 10.8 uA at tt, 27 C, and the PMOS mirror is 16/4 um,
-so Xinject stays in saturation even when the tails are off and the replica
-outputs rise to within a threshold of VCC. With a 20 uA reference and a
-narrower mirror, the generator had a second stable state with VBN near 20 mV
-at ss, -40 C, which the design review found. With Xreturn as wide as its
-diode, the return took up to 10 % more than Xinject gave at low VBN, because
-Xreturn_p and Xreturn see larger drain-source voltages than Xinject and
-Xreturn_d. The low load then supplied the difference and the replica
-difference stood above the drop with the tails off. A forced VBN sweep found
-a second state near VBN = 0.05 V at ss, -40 C with VREF 2 % low and res_wcs,
-and with Xreturn at 1.85 um still one with VREF absent, which the generator of
-the earlier design point had as well. Xreturn is therefore 1.75 um wide. Two
-tests in tests/bias.test sweep a forced VBN in both cases and require the
-generator to push at least 0.2 uA into VBN everywhere below its operating
-point.
+The reference current is about 6.5 uA at tt, 27 C, and the PMOS mirror is
+16/4 um, so Xinject stays in saturation even when the tails are off and the
+replica outputs rise to within a threshold of VCC. The return mirror takes
+back less than Xinject gives (Xreturn 1.7 um against 2 um), so that with the
+tails off sense_l is not pulled under the drop. A forced VBN sweep at ss, -40 C
+with res_wcs finds the generator pushing at least 2.9 uA into VBN everywhere
+from 0 V to 0.4 V with VREF absent and 3.3 uA with VREF 2 % low (schematic).
+On the schematic, Xreturn at 1.85 um gave a second state near VBN = 0.04 V
+with VREF absent. Two tests in tests/bias.test sweep a forced VBN in both cases
+and require the generator to push at least 0.2 uA into VBN everywhere below its
+operating point.
 
-The loop is broken at the gates of the replica tails and bleeds, which take
-VBN through a port of their own in a copy of the extracted generator, and
-its return ratio is found by Middlebrook's two injections there (bench/loop.tcl).
+The loop is broken at the gates of the tails and bleeds of the three replicas,
+which take VBN through a port of their own in a copy of the extracted
+generator, and its return ratio is found by Middlebrook's two injections there
+(bench/loop.tcl). The figures below are those of the signoff run of this
+revision.
 
 ====== ================ ================ =============== ==============
 corner margin, 108 fF   margin, 6.9 pF   crossing 108 fF DC loop gain
 ====== ================ ================ =============== ==============
-tt     68.7 deg         86.0 deg         6.1 MHz         38.2 dB
-ss     73.1 deg         87.5 deg         4.0 MHz         34.5 dB
-ff     63.6 deg         84.3 deg         9.2 MHz         40.2 dB
+tt     66.6 deg         83.3 deg         4.1 MHz         39.5 dB
+ss     71.1 deg         85.3 deg         2.7 MHz         36.6 dB
+ff     61.2 deg         80.7 deg         6.2 MHz         41.5 dB
 ====== ================ ================ =============== ==============
 
 The corners run at their own temperatures (tt 27 C, ss 125 C, ff -40 C).
-The least load, one buffer on the net, sets the margin. The pull-up at twice
-the current of Xamp_pd and the hold equal to the tail give VBN twice the slew
-current of the earlier generator, which the 1 us ramp needs on the 6.9 pF net,
-and they raise the crossing with the least load as well. Xcomp2 sits in the
-lower row beside the return mirror and keeps the margin at ff above 60
-degrees. A test compares the margin with the ringing after a 5 mV step of
-VREF at tt, 27 C with the largest load. With a pole added before the replica
-gates the injections give 28.3 degrees and the ringing 27.8 degrees, and the
-generator as drawn at RREF / R1 of 7/18 did not ring, where the injections
-gave 86.3 degrees. The
-first peak after a VREF step carries the slower response of the reference
-amplifier, so the decay from the second peak to the third is what is read.
+The least load, one buffer on the net, sets the margin. Each side of the
+amplifier gives VBN up to the whole amplifier tail, in either direction, which
+the 1 us ramp needs on the 6.9 pF net. The mirror Xsink and Xhold adds a pole
+near 25 MHz to half of the loop's path, so Xcomp and Xcomp2 were doubled to
+12/16 um (about 2.1 pF), which lowers the crossing with the least load from
+about 10 MHz to 6.2 MHz at ff. A test compares the margin with the ringing
+after a 5 mV step of VREF at tt, 27 C with the largest load, with a pole added
+before the replica gates. The first peak after a VREF step carries the slower
+response of the reference amplifier, so the decay from the second peak to the
+third is what is read.
 
 The ramp bench (bench/ramp.tcl) runs the generator with three buffers on its
 VBN and the rest of the largest load as a capacitor, from one ramped VCC, in
@@ -249,46 +266,37 @@ signoff run of this revision on the extracted netlists.
 ========= ================================= =============== ==================
 case      condition                         largest voltage swing settles in
 ========= ================================= =============== ==================
-fast      VCC from 0 V in 1 us              1.26 V - 1.44 V 0 us - 1.2 us
-slow      VCC from 0 V in 1 ms              1.16 V - 1.42 V at the ramp's end
-brownout  VCC to 1.0 V for 5 us and back    1.23 V - 1.42 V 0 us - 0.7 us
-clamped   high replica held at 0.6 V until  1.34 V - 1.45 V 0.4 us - 0.9 us
+fast      VCC from 0 V in 1 us              1.31 V - 1.43 V 0.1 us - 1.1 us
+slow      VCC from 0 V in 1 ms              1.18 V - 1.43 V at the ramp's end
+brownout  VCC to 1.0 V for 5 us and back    1.20 V - 1.43 V 0.1 us - 0.7 us
+clamped   sense_h held at 0.6 V until       1.29 V - 1.45 V 0.3 us - 0.9 us
           10 us after VCC has settled
-late      VREF 10 us after VCC              1.29 V - 1.46 V 0.3 us - 0.6 us
-forced    VBN forced to 1.0 V, released     1.67 V - 1.79 V 1.2 us - 2.0 us
+late      VREF 10 us after VCC              1.33 V - 1.48 V 0.2 us - 0.6 us
+forced    VBN forced to 1.0 V, released     1.57 V - 1.73 V 1.1 us - 1.8 us
 ========= ================================= =============== ==================
 
 The final swing is the steady one in every case, and the settling time of the
 clamped, late and forced cases is counted from the release or from the
-arrival of VREF. The clamped case holds the high replica at 0.6 V through
-the ramp, as the bias bench does, so the amplifier drives VBN to the
-generator's own clamp, the highest level that the generator can drive. It
-shows that the loop leaves the clamp for the operating point once the hold is
-released. The forced case drives VBN from outside to 1.0 V, far above the
-clamp. The tails then pull the outputs down to 0.14 V to 0.5 V and the loads
-carry 1.57 V to 1.73 V. Both clamps are off, so the pull node rises until
-Xcatch conducts, and Xcatch carries 1.67 V to 1.79 V. This is outside the
-operating conditions, so the case's two rows are stretch rows that are
-printed but gate nothing.
+arrival of VREF. The clamped case holds sense_h at 0.6 V through the ramp, as
+the bias bench does, so the amplifier drives VBN to the generator's own clamp,
+the highest level that the generator can drive. It shows that the loop leaves
+the clamp for the operating point once the hold is released. The forced case
+drives VBN from outside to 1.0 V, far above the clamp. The tails then pull the
+outputs down and the loads carry up to 1.73 V. This is outside the operating
+conditions, so the case's two rows are stretch rows that are printed but gate
+nothing.
 
 The largest voltages of the gating cases come at the end of the 1 us ramp, on
-the pull-up cascode Xup_cascode at -40 C, on the high-replica bleed at
-150 C and on the bleed of the driving buffer in the late case at ff, -40 C.
-VBN is then still up to 0.31 V below its operating point (ss, -40 C), because
-the amplifier charges the 6.9 pF of the largest net with a current equal to
-its tail, and the off outputs lie within a threshold of VCC. With the earlier
-output stage, which slewed VBN with half the tail, the ramp bench on the
-extracted generator with RREF / R1 of 8/21 gave 1.52 V in the fast case and
-1.54 V in the late case at ff, -40 C, on the bleed of the driving buffer. The
-late case reaches 1.459 V (ff, 150 C), against 1.441 V for the fast ramp
-(tt, -40 C), so its margin under 1.5 V is about 40 mV. A 1 ms ramp is run
-with gear integration and steps of at most 0.1 us, because the trapezoidal
-rule stalls where the loop leaves the clamp at about 1.4 V, and gear with
-0.25 us steps stalled there too on the generator without its start-up path.
+the bleed of the high replica, and in the late case at ff, -40 C on the return
+mirror's PMOS (1.477 V), whose drain falls while VREF arrives. The margin
+under 1.5 V is therefore 23 mV in that case. A 1 ms ramp is run with gear
+integration and steps of at most 0.1 us, because the trapezoidal rule stalls
+where the loop leaves the clamp at about 1.4 V.
 
 The start-up path stands in for a missing VREF. The figures of this and the
 next paragraph were taken on the generator at RREF / R1 of 7/18 with replica
-loads of 1.18/0.69 um and were not rerun at 8/21. Xsub_p feeds about 1 uA
+loads of 1.18/0.69 um and were not rerun on the present generator, whose ramp
+rows judge the same path. Xsub_p feeds about 1 uA
 into the diode Xsub_d, which sits on the bias node of the amplifiers, so net
 sub lies one VGS above bias. Xsub, 8/0.5 um with its drain on the mirror like
 Xvi, holds source one VGS below sub, and Xclamp_sub, beside Xclamp, lets the
@@ -322,31 +330,37 @@ fold-back of the new replicas stays above the VREF clamp (the rows
 clamp_headroom and fold_margin), and that the off output stays under 1.5 V at
 the end of the 1 us ramp, which the ramp rows judge.
 
-In the same signoff run the buffer's swing lies between 0.223 V (ss, -40 C)
-and 0.247 V (ff, 150 C) at the twelve corner points. The generator holds its
-replica difference between 0.222 V and 0.257 V and VBN between 0.214 V (ff,
-150 C) and 0.488 V (ss, -40 C), and draws 103 uA to 180 uA from VCC. A start
-from zero and a start with VBN at VCC give the same VBN at every point. The
-clamp lies at least 59 mV above the servoed VBN and at least 45 mV below the
-fold-back. With the same VREF and the resistors at res_typ, res_wcs and
-res_bcs, the buffer's swing moves by at most 9.4 mV (ff, 150 C). No device of
-the generator sees more than 1.42 V at its operating point.
+In the same signoff run the buffer's swing lies between 0.2384 V (ff, -40 C)
+and 0.2418 V (ff, 150 C) at the twelve corner points, within 0.7 % of the
+specification's 0.24 V, and is 0.2399 V at tt, 27 C, where the tail carries
+100.4 uA. The sense replica's difference lies between 0.2368 V and 0.2430 V and
+follows its drop within 0.90 % (ff, 150 C) over the twelve points and the three
+resistor corners. VBN lies between 0.212 V (ff, 150 C) and 0.499 V (ss,
+-40 C), and the generator draws 122 uA to 238 uA from VCC. A start from zero
+and a start with VBN at VCC give the same VBN at every point. The clamp lies at
+least 40 mV above the servoed VBN and at least 57 mV below the fold-back. With
+the same VREF and the resistors at res_typ, res_wcs and res_bcs, the buffer's
+swing moves by at most 3.7 mV (ff, 150 C). No device of the generator sees
+more than 1.43 V at its operating point.
 
-The cell is 261.12 um by 7.56 um (1974.1 um2). The resistor array, the 16/4 um
-PMOS mirror, the long-channel amplifier devices and the two compensation
-capacitors set its width. One generator serves a whole VBN net of up to 64
-buffers.
+The cell is 258.24 um by 7.56 um (1952.3 um2). The resistor array, the sense
+replica, the 16/4 um PMOS mirror, the long-channel amplifier devices and the
+two compensation capacitors set its width. One generator serves a whole VBN
+net of up to 64 buffers.
 
 The benches of the buffer include the generator's netlist from
 build/extracted, which `make` writes with `signoff extract`, because signoff
 hands a bench the netlist of its own cell only. The planted faults that halve
 the replica mirror and that remove the start-up path (Xsub_p, Xsub_d, Xsub and
 Xclamp_sub, from schematic and layout) therefore build with `make gds
-extract`. With the replica mirror halved the cells carry half their current,
-and the buffer's swing falls to 0.167 V to 0.195 V at all twelve points
-(0.178 V to 0.195 V at 150 C), so the swing rows fail. Without the start-up
-path VBN stays near zero until VREF arrives, and the late case reaches 1.53 V
-to 1.72 V at four of the six points, so ramp_voltage_late fails.
+extract`. The halved-mirror fault doubles the tails and bleeds of all three
+replicas and leaves their loads and pairs as drawn, so the servo holds the
+sense replica's difference at twice the current that its loads were drawn for,
+and the cells carry half the current that their loads need. The buffer's swing
+then falls to 0.169 V to 0.178 V at all twelve points (0.172 V to 0.177 V at
+150 C), so the swing rows fail. Without the start-up path VBN stays near zero
+until VREF arrives, and the late case reaches 1.51 V to 1.71 V at five of the
+six points, so ramp_voltage_late fails.
 
 Load families
 -------------
@@ -390,7 +404,7 @@ Cells
 =========== ===================== =================== ==================================
 cell        function              size                status
 =========== ===================== =================== ==================================
-mcml_bias_1 drives VBN from VREF  261.12 um x 7.56 um drawn, DRC and LVS clean, extracted,
+mcml_bias_1 drives VBN from VREF  258.24 um x 7.56 um drawn, DRC and LVS clean, extracted,
                                                       start-up path for a missing VREF
 mcml_buf_1  Y = A, Y_N = !A       24.00 um x 7.56 um  drawn, DRC and LVS clean, extracted
 =========== ===================== =================== ==================================

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed seven times by reviewers who had no part in the plan.
+The architecture was reviewed eight times by reviewers who had no part in the plan.
 They worked concrete cases through it at the worst corner, with real loads, and
 reported only faults that they could show with a failing case.
 
@@ -780,6 +780,61 @@ moved generator one operating point from both starts, the clamp at least
 above 1.413 V at the operating point. The reviewer did not run the extracted
 generator, its loop, VREF moved by 2 % during the ramps, mismatch, the forced
 case, the delay and toggle benches, a MUX2 with wiring or signoff.
+
+Eighth review
+-------------
+
+The plan was reviewed again after the design point had landed, with the
+generator's swing profile, the speed levers left at the point and the reading
+of the swing rows as its cases. Three of its findings bear on the generator
+repair, which comes before the characteriser. The review's other findings
+belong to the two-level cells, the block and later steps, and are taken up
+with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 27 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - A repair of the generator changes the swing profile over the corners.
+       With a flat offset ss, -40 C becomes the highest point and ff, 150 C
+       the lowest, the tail at tt, 27 C rises from 88 uA to about 99 uA, and
+       every Liberty table, datasheet figure and the -40 C fault built on the
+       earlier profile would have to be redone.
+     - medium
+     - The repair lands before the characteriser of step 6, so that no view
+       copies the earlier profile.
+     - The rows swing_accuracy and swing_accuracy_typical. In the signoff run
+       of the repair the settled swing lies between 0.2384 V (ff, -40 C) and
+       0.2418 V (ff, 150 C), and the tail at tt, 27 C carries 100.4 uA.
+   * - 39
+     - RBIAS has no room left for speed. The overshoot at ss, res_wcs, -40 C
+       rises from 2.65 % to 12.97 % as the rhigh segment goes from 0.67 um to
+       1.17 um, and reaches 4.26 % at today's RBIAS once the swing is centred,
+       against the 5 % limit. A narrower next pair raises it further.
+     - high
+     - RBIAS is not used as a speed lever. The damping sweep runs again
+       whenever the capacitance of the output node changes.
+     - The overshoot row at every point. In the signoff run of the repair,
+       with the swing centred, the overshoot is at most 3.60 % (ss, -40 C).
+       The node capacitance did not change, so the sweep was not rerun.
+   * - 41
+     - The swing rows read the second cell behind a driver fed a 0.30 V
+       swing. In a chain the swing settles lower: at ss, -40 C the extracted
+       cells give 0.2363 V, 0.2225 V, 0.2209 V, 0.2206 V and then 0.2205 V
+       along nine stages, so the row read about 1 % high.
+     - medium
+     - The swing rows read the first stage of a chain of eight like cells,
+       driven at the library's own swing, whose swing lies within 0.2 % of
+       the next one's.
+     - The dcop and bias benches with the swing, swing_accuracy and
+       swing_res rows, and the tests of the settled stage in tests/bench.test
+       (a chain that settles late, and one that never settles, which fails).
 
 Found sound
 -----------

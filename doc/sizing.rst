@@ -229,37 +229,39 @@ the junction, intrinsic and overlap capacitance of the pair, bleed and load
 on the output, and the gate of the next cell's pair. The same bench measures
 overshoot and delay on full-swing edges through a like driver.
 
-The figures below come from `signoff run signoff/mcml.toml` on this revision,
-with VBN from the generator at each point. The errors are those of (5b) and
-(5c) against the fit, which the zeta_error and omega_error rows judge.
+The figures below come from `signoff run signoff/mcml.toml` on the revision of
+the generator repair, with VBN from the generator at each point. The errors
+are those of (5b) and (5c) against the fit, which the zeta_error and
+omega_error rows judge.
 
 ====== ====== ========= ========= ========= ========= ========= ========= ======= ======= ==========
 corner temp   zeta fit  zeta (5b) zeta full wn fit    wn (5c)   wn full   zeta    wn      overshoot
                                             Grad/s    Grad/s    Grad/s    error   error
 ====== ====== ========= ========= ========= ========= ========= ========= ======= ======= ==========
-tt     -40 C  0.90      0.72      0.93      16.3      18.1      16.6      19.7 %  10.5 %  1.1 %
-tt     27 C   1.08      0.93      1.15      15.7      17.0      15.6      14.2 %  8.4 %   0.0 %
-tt     125 C  1.44      1.36      1.62      14.4      15.4      14.0      6.1 %   6.7 %   0.0 %
-tt     150 C  1.54      1.48      1.76      14.1      15.0      13.7      3.8 %   6.7 %   0.0 %
-ss     -40 C  0.86      0.68      0.88      14.5      16.0      14.8      21.3 %  10.8 %  2.6 %
-ss     27 C   1.03      0.87      1.08      14.1      15.3      14.1      16.0 %  8.7 %   0.0 %
-ss     125 C  1.38      1.27      1.51      13.1      13.9      12.7      8.3 %   6.4 %   0.0 %
-ss     150 C  1.48      1.39      1.65      12.8      13.6      12.4      6.0 %   6.3 %   0.0 %
-ff     -40 C  0.96      0.79      1.01      18.6      20.6      19.0      17.8 %  10.5 %  0.0 %
-ff     27 C   1.16      1.02      1.26      17.7      19.2      17.7      12.5 %  8.6 %   0.0 %
-ff     125 C  1.53      1.46      1.76      16.3      17.5      16.0      4.3 %   7.2 %   0.0 %
-ff     150 C  1.61      1.57      1.89      16.2      17.3      15.9      2.2 %   6.9 %   0.0 %
+tt     -40 C  0.88      0.70      0.90      16.8      18.5      17.1      20.6 %  10.3 %  1.8 %
+tt     27 C   1.05      0.90      1.12      16.2      17.5      16.0      15.0 %  8.1 %   0.0 %
+tt     125 C  1.41      1.31      1.57      14.9      15.8      14.4      7.0 %   6.0 %   0.0 %
+tt     150 C  1.51      1.44      1.72      14.5      15.4      14.0      4.5 %   6.0 %   0.0 %
+ss     -40 C  0.84      0.66      0.86      14.8      16.4      15.1      22.2 %  10.7 %  3.6 %
+ss     27 C   1.01      0.84      1.05      14.5      15.7      14.4      16.8 %  8.4 %   0.0 %
+ss     125 C  1.34      1.22      1.46      13.5      14.3      13.1      9.2 %   5.8 %   0.0 %
+ss     150 C  1.44      1.34      1.59      13.2      13.9      12.7      7.0 %   5.6 %   0.0 %
+ff     -40 C  0.94      0.77      0.98      19.1      21.1      19.4      18.6 %  10.3 %  0.2 %
+ff     27 C   1.14      0.99      1.23      18.2      19.7      18.1      13.1 %  8.2 %   0.0 %
+ff     125 C  1.51      1.44      1.74      16.6      17.7      16.2      4.7 %   6.8 %   0.0 %
+ff     150 C  1.62      1.58      1.90      16.1      17.3      15.8      2.0 %   7.1 %   0.0 %
 ====== ====== ========= ========= ========= ========= ========= ========= ======= ======= ==========
 
-Equation (5c) meets the fitted natural frequency within 10.8 % everywhere.
-Equation (5b) misses the fitted damping factor at ss, -40 C by 21.3 % against
-the specification's 20 %, and by 19.7 % at tt, -40 C, just inside. At the
+Equation (5c) meets the fitted natural frequency within 10.7 % everywhere.
+Equation (5b) misses the fitted damping factor at ss, -40 C by 22.2 % and at
+tt, -40 C by 20.6 % against the specification's 20 %, and keeps 18.6 % at ff,
+-40 C. The centred swing raised the cold currents, which lowered zeta there. At the
 longer load Cgs is about a third of CL, and (5b) leaves out the Cgs that the
 full form adds to CL, so (5b) reads low wherever the fitted zeta is small.
-The full form meets the fit within 5.2 % at -40 C and 8.6 % at 27 C, and reads
+The full form meets the fit within 4.3 % at -40 C and 7.9 % at 27 C, and reads
 up to 17 % high at 125 C and 150 C, where the lumped gate node no longer describes the
 drawn RBIAS and its wiring. The miss of (5b) stands in signoff/pending. The
-full-swing edges overshoot by at most 2.6 % (ss, -40 C).
+full-swing edges overshoot by at most 3.6 % (ss, -40 C).
 
 Hand checks
 -----------
@@ -271,7 +273,7 @@ netlist (the frequency where the pole pair, with the zero divided out, passes
 -90 degrees, and its gain there), and compares the bench's delays with
 ngspice's own measure of the same edges. tests/bench.test compares the dcop
 swing at tt, 27 C with the square-law swing of the load pair from its
-operating point (beta 1.01 mA/V^2, 0.243 V by hand against 0.226 V on the
+operating point (beta 1.01 mA/V^2, 0.243 V by hand against 0.240 V on the
 generator's VBN, within the test's 10 %). tests/point.test compares the
 study's gain with an AC run of the same circuit and its switch share with
 currents read by sense sources in a second MUX2 deck, and tests/toggle.test

@@ -37,7 +37,7 @@ Sign-off is the command `signoff run signoff/mcml.toml`. Only a run whose last l
 
 | cell | function | status |
 |---|---|---|
-| mcml_bias_1 | replica-bias generator, drives VBN from VREF | drawn, DRC, abutment, LVS, extraction and LEF clean; 261.12 um x 7.56 um; judged by its own benches at three corners and four temperatures, with a start-up path for a missing VREF and a catch on its pull-up |
+| mcml_bias_1 | replica-bias generator, drives VBN from VREF | drawn, DRC, abutment, LVS, extraction and LEF clean; 258.24 um x 7.56 um; servoes a half-size replica buffer, so that the buffer's swing where a chain has settled lies within 3 % of 0.24 V at every corner and temperature and within 1 % at tt, 27 C; judged by its own benches at three corners and four temperatures, with a start-up path for a missing VREF and a catch on its pull-up |
 | mcml_buf_1 | Y = A, Y_N = !A | at the design point (swing 0.24 V, bleed 20 %, load 2.28/0.66 um), drawn, DRC, abutment, LVS, extraction and LEF clean; 24.00 um x 7.56 um; every bench and the logic check run on the generator's VBN |
 
 The inverter is the buffer with its outputs read the other way round. The other cells of the library are listed in `signoff/pending`.
