@@ -100,7 +100,7 @@ sense replica       loads 1.14/0.66 um in two fingers with their RBIAS, bleeds
                     low, tail 10/0.5 um; its outputs (sense_h, sense_l) carry
                     the off device's leakage as a stage in a settled chain does
 reference           Xvi holds VREF on source across R1 (30 rppd segments of
-                    0.5 by 5.75 um, about 80 kOhm), about 7.5 uA; a PMOS mirror
+                    0.5 by 5.75 um, about 92 kOhm), about 6.5 uA; a PMOS mirror
                     passes the same current from shift through RREF
                     (12 segments) down to sense_l, and the return mirror
                     (Xreturn_d 2/4 um, Xreturn 1.7/4 um) takes most of it back
@@ -132,7 +132,8 @@ fall on the middle of the array. RREF / R1 is 12/30 at every resistor corner,
 so the drop is 0.4 times VREF, 0.240 V at the specified VREF of 0.60 V. The
 segments are 5.75 um long, which keeps the reference current near 6.5 uA and
 the generator under its supply-current limit. The generator was not run with
-VREF moved by 2 %, which moves the drop and the swing by the same 2 %.
+VREF moved by 2 %; the drop moves with VREF, so the swing is expected to move
+by about the same 2 %.
 
 The loop reads the sense replica with amplifier gates only, so neither of its
 outputs is loaded. Its output, VBN, carries the gates of every tail and bleed
