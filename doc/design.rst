@@ -188,8 +188,11 @@ raised the replica difference from 0.229 V at -40 C to 0.257 V at ff, 150 C.
 Now the remaining error is that the drain of Xhold sits at VBN while the drain
 of Xsink sits at its own VGS. At ss, -40 C the two are 0.499 V and 0.352 V
 and the sides carry 1.74 uA and 1.66 uA, at ff, 150 C they are 0.212 V and
-0.255 V and the sides carry 3.08 uA and 3.18 uA (schematic). Xhold is 1.5 %
-narrower than Xsink, which centres that error over the corners. The cascodes of
+0.255 V and the sides carry 3.08 uA and 3.18 uA (schematic). There the drain
+of Xhold lies 16 mV under its VDSAT of 0.228 V, so the hold works just into
+triode and the loop's DC gain falls from 41.5 dB at ff, -40 C to 27.7 dB
+(review case 44). Xhold is 1.5 % narrower than Xsink, which centres the error
+over the corners, that one included. The cascodes of
 both mirrors take their gate from pcas, a diode set below pbias. On pbias the
 cascode of Xdown saw 1.59 V for 2 ns at ff, -40 C when the amplifier came back
 from one side, in the clamped case of the ramp bench, because the sink node

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed eight times by reviewers who had no part in the plan.
+The architecture was reviewed nine times by reviewers who had no part in the plan.
 They worked concrete cases through it at the worst corner, with real loads, and
 reported only faults that they could show with a failing case.
 
@@ -835,6 +835,57 @@ with them.
      - The dcop and bias benches with the swing, swing_accuracy and
        swing_res rows, and the tests of the settled stage in tests/bench.test
        (a chain that settles late, and one that never settles, which fails).
+
+Ninth review
+------------
+
+The repaired generator (sense replica, two-sided amplifier output, catch sink,
+quarter-size level replicas) was reviewed by a reviewer who had no part in the
+repair. The reviewer read the requirements, the plan, the schematic, the
+specification and the design document, and ran ngspice on the schematic and
+the extracted generator with chains of eight extracted buffers, and the
+project's ramp and loop benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 27 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 44
+     - Xhold has its drain on VBN, which is 0.212 V at ff, 150 C against the
+       device's VDSAT of 0.228 V, so the hold works 16 mV into triode
+       (19.5 mV with VREF 2 % low) and 27 mV inside saturation at ff, 125 C.
+       The loop's DC gain falls from 41.5 dB at ff, -40 C to 27.7 dB at ff,
+       150 C. No row fails: the swing there is 0.73 % over 0.24 V at the
+       specified VREF and 2.70 % over with VREF 2 % high.
+     - low
+     - None in this repair. The narrower hold centres the offset over the
+       corners that include this one. A hold that stays saturated at a drain
+       of 0.21 V (a wider device or a cascode) is left for the next change of
+       the generator.
+     - The swing, swing_accuracy and replica_offset rows at ff, 150 C
+       (0.2418 V and 0.90 % in the signoff run of the repair) and
+       loop_phase_margin.
+
+The reviewer found the following sound. With VREF 2 % low and high the
+settled swing on the extracted netlists stays within 2.81 % of 0.24 V at all
+twelve points (+2.81 % at ss, 150 C, -2.70 % at ff, -40 C). A forced VBN from
+0 V to 1.2 V finds one stable state at all twelve points with VREF at its
+nominal value, 2 % low, 2 % high and absent, on the schematic and the
+extracted generator. The sense replica's outputs invert at low VBN below the
+clamp at ss at 27 C and below, where the generator still pulls VBN up, so no
+state is added. The clamp lies at least 45 mV under the fold-back (ss, 150 C,
+VREF 2 % high). The supply current is at most 243.6 uA (ff, -40 C, VREF 2 %
+high). No device exceeds 1.466 V at its operating point with VREF absent, and
+the ramp cases stay at or under 1.477 V. The loop keeps at least 61.2 degrees
+(ff, -40 C, least load) over twelve points, and the pull-up and both cascodes
+are in saturation everywhere. The reviewer did not run the ramp cases at tt or
+the hot corners with VREF moved, the rppd corners crossed with other MOS
+corners, the loop with VREF moved, or mismatch.
 
 Found sound
 -----------
