@@ -1,5 +1,11 @@
 namespace eval netlist {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # chain of like cells: stages read, share of the next stage's swing that counts
+    # as settled, and the first input's high level under VCC (the library's A level)
+    variable stages 8
+    variable settle 0.002
+    variable drive 0.61
 }
 
 # mos devices of one subcircuit: name -> {drain gate source bulk}
@@ -287,17 +293,13 @@ proc netlist::generator {} {
 
 # a chain of like cells behind ideal levels at the library's own swing, each
 # stage on a supply of its own and loaded by the next; stage count + 1 is load only
-namespace eval netlist {
-    variable stages 8
-    variable settle 0.002
-}
-
 proc netlist::row {cell vdd swing {count {}}} {
     variable stages
+    variable drive
     if {$count eq ""} {
         set count $stages
     }
-    set high [expr {$vdd - 0.61}]
+    set high [expr {$vdd - $drive}]
     set low [expr {$high - $swing}]
     set lines [list "vin s0 0 $high" "vinn s0n 0 $low"]
     for {set k 1} {$k <= $count + 1} {incr k} {
@@ -347,7 +349,7 @@ proc netlist::stage {values k} {
     return $result
 }
 
-# least swing of each stage over the two input states, from v(sk)-v(skn) or v(sk) and v(skn)
+# least swing of each stage over the two input states, from v(sk) and v(skn)
 proc netlist::swings {values count} {
     set states [lsort [dict keys $values]]
     if {$states ne {0 1}} {

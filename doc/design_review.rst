@@ -8,10 +8,13 @@ reported only faults that they could show with a failing case.
 A test that does not exist yet is named with the step of the order of work
 that brings it. Step 1 laid the first buffer, step 2 sized it for shunt
 peaking, step 3 added the replica-bias generator, step 4 its start-up and
-loop, and step 5 chose the design point. From step 6 the order is the
-characteriser (6), the datasheets (7), the routed block with the fillers (8),
-AND2 and MUX2 (9), the D-latch (10), XOR2 and the full adder (11), the rppd
-and PMOS families (12), the termination (13) and the phase detector (14).
+loop, and step 5 chose the design point, which the generator repair (5r)
+completed. From step 6 the order is the characteriser (6), the datasheets (7),
+the routed block of the buffer and the generator without fillers (8), AND2 and
+MUX2 (9), the D-latch (10), the bias-track fillers (11), XOR2 and the full
+adder (12), the rppd and PMOS families (13), the termination (14), the phase
+detector (15) and further drives (16). Rows written before this order was set
+name the step numbers of their time.
 
 First review
 ------------
@@ -784,12 +787,11 @@ case, the delay and toggle benches, a MUX2 with wiring or signoff.
 Eighth review
 -------------
 
-The plan was reviewed again after the design point had landed, with the
-generator's swing profile, the speed levers left at the point and the reading
-of the swing rows as its cases. Three of its findings bear on the generator
-repair, which comes before the characteriser. The review's other findings
-belong to the two-level cells, the block and later steps, and are taken up
-with them.
+The plan was reviewed twice more after the design point had landed, once on
+the two-level cells, the generator's accuracy and the first block, and once on
+a drafted speed step. Three of the findings of those two rounds bear on the
+generator repair, which comes before the characteriser. The others belong to
+the two-level cells, the block and later steps, and are taken up with them.
 
 .. list-table::
    :header-rows: 1

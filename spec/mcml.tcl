@@ -29,7 +29,7 @@ spec vbn_max        0.55    V
 spec bias_current_max 250e-6 A
 spec start_difference_max 0.001 V
 spec res_spread_max 0.010   V
-# replica difference against VREF x RREF / R1, at every resistor corner
+# replica difference against the drop across RREF, at every resistor corner
 spec replica_offset_max 0.01 {}
 # at the servoed current of ss, -40 C, 1.71 V
 spec tail_vdsat_max 0.10    V
