@@ -49,7 +49,9 @@ VDD    1.20 V  1.08 V to 1.32 V   CML-to-CMOS converters only (later release)
 
 The input pair and the tail of every cell must keep VDS - VDSAT of at least
 50 mV at every corner and temperature. No device may see more than 1.5 V
-between any two of drain, gate and source. With VBN at zero an output floats
+between any two of drain, gate and source. VCC must take at least 1 us to
+rise from 0 V and to return from a brownout. A faster edge can take devices of
+the generator above 1.5 V while VBN comes up. With VBN at zero an output floats
 to within 0.2 V to 0.3 V of VCC, so VCC above 1.5 V with the bias off is
 outside the operating conditions.
 
@@ -272,7 +274,8 @@ case      condition                         largest voltage swing settles in
 ========= ================================= =============== ==================
 fast      VCC from 0 V in 1 us              1.31 V - 1.43 V 0.1 us - 1.1 us
 slow      VCC from 0 V in 1 ms              1.18 V - 1.43 V at the ramp's end
-brownout  VCC to 1.0 V for 5 us and back    1.20 V - 1.43 V 0.1 us - 0.7 us
+brownout  VCC to 1.0 V for 5 us and back,   1.20 V - 1.43 V 0.1 us - 0.7 us
+          1 us edges
 clamped   sense_h held at 0.6 V until       1.29 V - 1.45 V 0.3 us - 0.9 us
           10 us after VCC has settled
 late      VREF 10 us after VCC              1.33 V - 1.48 V 0.2 us - 0.6 us

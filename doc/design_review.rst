@@ -872,6 +872,12 @@ project's ramp and loop benches.
      - The swing, swing_accuracy and replica_offset rows at ff, 150 C
        (0.2418 V and 0.90 % in the signoff run of the repair) and
        loop_phase_margin.
+   * - 45
+     - VCC edges under 1 us take generator devices above 1.5 V while VBN
+       comes up (1.65 V, 50 ns ramp, ff, -40 C).
+     - low
+     - The design document requires edges of at least 1 us.
+     - Ramp rows at 1 us edges.
 
 The reviewer found the following sound. With VREF 2 % low and high the
 settled swing on the extracted netlists stays within 2.81 % of 0.24 V at all
