@@ -873,11 +873,11 @@ project's ramp and loop benches.
        (0.2418 V and 0.90 % in the signoff run of the repair) and
        loop_phase_margin.
    * - 45
-     - VCC edges under 1 us take generator devices above 1.5 V while VBN
-       comes up (1.65 V, 50 ns ramp, ff, -40 C).
+     - Found after this review: VCC edges under 1 us lift generator devices
+       over 1.5 V (1.65 V at 50 ns, ff, -40 C).
      - low
-     - The design document requires edges of at least 1 us.
-     - Ramp rows at 1 us edges.
+     - Stated limit: edges of 1 us or slower.
+     - No row; ramp rows use 1 us edges.
 
 The reviewer found the following sound. With VREF 2 % low and high the
 settled swing on the extracted netlists stays within 2.81 % of 0.24 V at all
